@@ -1,0 +1,137 @@
+"""Deck bodies shared by the command benches: the whole Baylof circuit in its test fixtures."""
+
+from measure.ngspice import ROOT, trim_pins
+
+PERIOD = 1e-6  # one refresh, eight clocks of 8 MHz
+CLOCK = 125e-9
+
+
+def outputs(vout):
+    return "\n".join(f"Vout{index} iout{index} 0 {vout:g}" for index in range(4))
+
+
+def reset_held(code, vout, stop=60e-6, ramp=10e-6):
+    """Whole circuit from a supply ramp with the sequencer's outputs in reset: refresh and bypass high.
+
+    Prints i0..i3, the mean output currents over the last 5 us, in amperes (sunk currents are positive)."""
+    return f"""
+Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
+Rsupply vsrc vdd 1
+{trim_pins(code)}
+Rhigh hi vdd 1k
+Xbuf_refresh hi refresh vdd 0 sg13g2_buf_2
+Xbuf_bypass hi bypass vdd 0 sg13g2_buf_2
+Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{outputs(vout)}
+.control
+set num_threads=1
+save i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(xdut.pgate)
+tran 20n {stop:g}
+meas tran m0 avg i(Vout0) from={stop - 5e-6:g} to={stop:g}
+meas tran m1 avg i(Vout1) from={stop - 5e-6:g} to={stop:g}
+meas tran m2 avg i(Vout2) from={stop - 5e-6:g} to={stop:g}
+meas tran m3 avg i(Vout3) from={stop - 5e-6:g} to={stop:g}
+meas tran mpgate avg v(xdut.pgate) from={stop - 5e-6:g} to={stop:g}
+let i0 = -m0
+let i1 = -m1
+let i2 = -m2
+let i3 = -m3
+let pgate = mpgate
+print i0
+print i1
+print i2
+print i3
+print pgate
+.endc
+"""
+
+
+def refresh_running(code, vout, hold, stop, record):
+    """Whole circuit at its supply in the refresh state, hold node started at hold volts.
+
+    refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. Writes the record
+    (time, hold, pgate, the four output currents, vbn, vcn) to the file named record."""
+    return f"""
+Vsupply vsrc 0 {{vdd}}
+Rsupply vsrc vdd 1
+{trim_pins(code)}
+Vrefresh rsrc 0 pulse(0 {{vdd}} {PERIOD - CLOCK:g} 100p 100p {CLOCK - 100e-12:g} {PERIOD:g})
+Rrefresh rsrc rin 1k
+Xbuf_refresh rin refresh vdd 0 sg13g2_buf_2
+Rlow lo 0 1k
+Xbuf_bypass lo bypass vdd 0 sg13g2_buf_2
+Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{outputs(vout)}
+.ic v(xdut.pgate_hold)={hold:.6f}
+.options reltol=1e-5
+.control
+set num_threads=1
+save v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(xdut.vbn) v(xdut.vcn)
+tran 2n {stop:g}
+wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) -i(Vout0) -i(Vout1) -i(Vout2) -i(Vout3) v(xdut.vbn) v(xdut.vcn)
+.endc
+"""
+
+
+def sequencer_model():
+    return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/refresh_sequencer_cosim.vvp"])'
+
+
+def powered_up(code, vout, ramp, stop, record):
+    """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
+
+    The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
+    the four output currents, refresh, bypass, ready) to the file named record."""
+    return f"""
+.include {ROOT}/benches/sequencer_cosim.inc
+{sequencer_model()}
+Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
+Rsupply vsrc vdd 1
+{trim_pins(code)}
+Vclock csrc 0 pulse(0 {{vdd}} 0 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})
+Rclock csrc clk 1k
+Rrst rst_n vdd 1k
+Xseq vdd 0 clk rst_n bias_ok refresh bypass ready sequencer_cosim
+Cready ready 0 5f
+Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{outputs(vout)}
+.control
+set num_threads=1
+save v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
+tran 5n {stop:g}
+wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) -i(Vout0) -i(Vout1) -i(Vout2) -i(Vout3) v(refresh) v(bypass) v(ready)
+.endc
+"""
+
+
+def closed_noise(code, vout, output, raw):
+    """.noise of the whole circuit with the filter switches held closed, bypass open.
+
+    output is the node whose noise is taken. iout0 reaches it as 1 V/A through a current-controlled
+    source on the sense node. Writes the noise densities, with every device's share, to raw."""
+    return f"""
+Vsupply vdd 0 {{vdd}} ac 0
+{trim_pins(code)}
+Rhigh hi vdd 1k
+Xbuf_refresh hi refresh vdd 0 sg13g2_buf_2
+Rlow lo 0 1k
+Xbuf_bypass lo bypass vdd 0 sg13g2_buf_2
+Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+Vmeas iout0 x0 0
+Vout0 x0 0 {vout:g}
+Hsense sense 0 Vmeas 1
+{chr(10).join(f"Vout{index} iout{index} 0 {vout:g}" for index in range(1, 4))}
+.control
+set num_threads=1
+set filetype=ascii
+op
+let isink = -i(Vmeas)
+print isink
+noise {output} Vsupply dec 20 100 10meg 1
+setplot noise1
+write {raw} all
+.endc
+"""

@@ -1,0 +1,29 @@
+.subckt sequencer_cosim vdd vss clk rst_n bias_ok refresh bypass ready
+
+* INPUT BUFFERS
+Xclk_buffer     clk_buffered     clk     vdd vss sg13g2_buf_1
+Xrst_n_buffer   rst_n_buffered   rst_n   vdd vss sg13g2_buf_1
+Xbias_ok_buffer bias_ok_buffered bias_ok vdd vss sg13g2_buf_1
+
+* BRIDGES AND RTL
+* sequencer_model is defined by the including deck, which holds the path to the compiled wrapper.
+* Node lists run from the highest bit of the wrapper's vectors down.
+Ainputs [clk_buffered rst_n_buffered bias_ok_buffered]
++ [clk_digital rst_n_digital bias_ok_digital] input_bridge
+Asequencer [clk_digital rst_n_digital bias_ok_digital]
++ [refresh_digital bypass_digital ready_digital] sequencer_model
+Aoutputs [refresh_digital bypass_digital ready_digital]
++ [refresh_driver bypass_driver ready_driver] output_bridge
+
+* Both thresholds sit at vdd/2 to avoid an unknown band, because Icarus takes 0 to x as a clock edge.
+.model input_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+* The bridge is an ideal source, so its high level follows the deck's vdd parameter.
+.model output_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=60p t_fall=60p)
+
+* OUTPUT BUFFERS
+Xrefresh_buffer refresh refresh_driver vdd vss sg13g2_buf_2
+Xbypass_buffer  bypass  bypass_driver  vdd vss sg13g2_buf_2
+Xready_buffer   ready   ready_driver   vdd vss sg13g2_buf_2
+
+.ends

@@ -1,0 +1,120 @@
+"""Settle bench: trim at 27 C, refresh steady state by shooting, then the whole circuit from a supply ramp."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import circuit  # noqa: E402
+from measure import ngspice, settle, trim  # noqa: E402
+from measure.raw import read_columns  # noqa: E402
+
+TARGET = 10e-6
+VOUT = 0.4
+RAMP = 10e-6
+STOP = 170e-6
+SHOOT_PERIODS = 14
+SHOOT_STEP = 0.010
+
+
+def static_currents(env, code, temp=None, vdd=None, name="static"):
+    text = ngspice.header(env["header"], temp=temp, vdd=vdd)
+    log = ngspice.run(env["dir"], name, "Baylof, reset held", text, env["netlist"], circuit.reset_held(code, VOUT))
+    return [ngspice.value(log, f"i{index}") for index in range(4)], ngspice.value(log, "pgate")
+
+
+def search(env):
+    def measure(code):
+        return static_currents(env, code, temp=27, vdd=1.2, name=f"trim_{code}")[0][0]
+
+    code, current, _ = trim.nearest_code(measure, TARGET)
+    return code, current
+
+
+def shoot(env, code, hold, name):
+    record = f"{name}.dat"
+    text = ngspice.header(env["header"])
+    body = circuit.refresh_running(code, VOUT, hold, SHOOT_PERIODS * circuit.PERIOD, record)
+    ngspice.run(env["dir"], name, "Baylof, refresh running", text, env["netlist"], body)
+    data = read_columns(pathlib.Path(env["dir"]) / record, 16)
+    return data[:, 0], data[:, 1::2]
+
+
+def drift_per_refresh(time, hold):
+    # hold voltage just before each refresh pulse, over the last six periods
+    samples = np.interp(np.arange(SHOOT_PERIODS - 6, SHOOT_PERIODS) * circuit.PERIOD - 2 * circuit.CLOCK, time, hold)
+    return float(np.mean(np.diff(samples)))
+
+
+def main():
+    env = ngspice.corner()
+    code, trimmed = search(env)
+    print(f"code = {code}")
+    print(f"trimmed_27c_ua = {trimmed * 1e6:.4f}")
+
+    # REFRESH STEADY STATE BY SHOOTING
+    _, pgate = static_currents(env, code, name="closed")
+    starts = [pgate - SHOOT_STEP, pgate + SHOOT_STEP]
+    drifts = []
+    for index, start in enumerate(starts):
+        time, columns = shoot(env, code, start, f"shoot_{index}")
+        drifts.append(drift_per_refresh(time, columns[:, 0]))
+    hold_final = settle.fixed_point(starts[0], drifts[0], starts[1], drifts[1])
+    time, columns = shoot(env, code, hold_final, "shoot_final")
+    last = (SHOOT_PERIODS - 1) * circuit.PERIOD
+    finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
+    residual = drift_per_refresh(time, columns[:, 0])
+    print(f"hold_final_v = {hold_final:.6f}")
+    print(f"hold_offset_mv = {(hold_final - pgate) * 1e3:.4f}")
+    print(f"residual_drift_uv = {residual * 1e6:.3f}")
+
+    # SPUR AND ITS PARTS
+    for index in range(4):
+        print(f"spur_pct = {settle.spur_percent(time, columns[:, 2 + index], circuit.PERIOD, last):.4f}")
+    for label, column in (("hold", 0), ("vbn", 6), ("vcn", 7)):
+        window = columns[time >= last, column]
+        print(f"ripple_{label}_uv = {(window.max() - window.min()) * 1e6:.2f}")
+
+    # WHOLE CIRCUIT FROM THE SUPPLY RAMP
+    record = "powered_up.dat"
+    body = circuit.powered_up(code, VOUT, RAMP, STOP, record)
+    ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
+    data = read_columns(pathlib.Path(env["dir"]) / record, 18)
+    time = data[:, 0]
+    hold, pgate_wave, currents = data[:, 1], data[:, 3], data[:, 5:13:2]
+    refresh, bypass, ready = data[:, 13], data[:, 15], data[:, 17]
+
+    # the sequencer must have left reset and be refreshing one clock in eight
+    vdd = env["vdd"]
+    tail = time > STOP - 10 * circuit.PERIOD
+    high = refresh > vdd / 2
+    rises = np.count_nonzero(high[tail][1:] & ~high[tail][:-1])
+    duty = np.trapezoid(high[tail].astype(float), time[tail]) / (time[tail][-1] - time[tail][0])
+    if not (ready[-1] > vdd / 2 and bypass[-1] < vdd / 2 and rises in (9, 10) and abs(duty - 0.125) < 0.02):
+        raise settle.SettleError(
+            f"the sequencer is not refreshing: ready {ready[-1]:.2f} V, bypass {bypass[-1]:.2f} V, "
+            f"{rises} refresh pulses, duty {duty:.3f} in the last 10 us"
+        )
+    opened = time[np.nonzero((bypass[:-1] > vdd / 2) & (bypass[1:] <= vdd / 2))[0][-1]]
+    print(f"bypass_opens_us = {opened * 1e6:.3f}")
+    error = np.interp(opened, time, hold) - np.interp(opened, time, pgate_wave)
+    print(f"settle_phase_error_mv = {error * 1e3:.4f}")
+
+    worst = 0.0
+    for index in range(4):
+        ends, means = settle.period_means(time, currents[:, index], circuit.PERIOD, RAMP)
+        worst = max(worst, settle.settle_time(ends, means, finals[index], 0.01, RAMP))
+        print(f"iout_ua = {means[-1] * 1e6:.4f}")
+        print(f"final_ua = {finals[index] * 1e6:.4f}")
+    print(f"settle_us = {worst * 1e6:.3f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, settle.SettleError, trim.TrimError, ValueError) as error:
+        print(f"settle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+"""Decks for the command benches: the corner's header, the cells, the top level and a body."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that the sign-off command set in the environment."""
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"]
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise SimulationError("not set: " + ", ".join("SIGNOFF_" + name for name in missing))
+    values = {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
+    values["vdd"] = float(values["vdd"])
+    values["temp"] = float(values["temp"])
+    for name in ("header", "netlist"):
+        if not pathlib.Path(values[name]).is_file():
+            raise SimulationError(f"missing {values[name]}")
+    return values
+
+
+def header(path, temp=None, vdd=None):
+    """The header text, with its temperature and supply replaced where given."""
+    text = pathlib.Path(path).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp:g}", text)
+        if count != 1:
+            raise SimulationError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
+        if count != 1:
+            raise SimulationError("the header has no single .param vdd line")
+    return text
+
+
+def run(folder, name, title, header_text, netlist, body, timeout=3600):
+    """Write NAME.sp in folder and run it in ngspice. Returns the log text.
+
+    Any ngspice error, a failed measurement or a time-out raises SimulationError."""
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"{title}\n{header_text}\n.include {netlist}\n.include {ROOT}/circuits/baylof.spice\n{body}\n.end\n"
+    )
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck} ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|failed|timestep too small", line)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck}: exit {result.returncode}; " + "; ".join(bad[:3]))
+    return log
+
+
+def value(log, name):
+    """The one value that a log prints as 'name = number'."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} values of {name} in the log")
+    return float(found[0])
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def trim_pins(code):
+    """Source lines that set trim3..trim0 through 1 kOhm from vdd or ground."""
+    if not 0 <= code <= 15:
+        raise ValueError("trim code out of range")
+    lines = []
+    for bit in range(4):
+        rail = "vdd" if (code >> bit) & 1 else "0"
+        lines.append(f"Rtrim{bit} trim{bit} {rail} 1k")
+    return "\n".join(lines)

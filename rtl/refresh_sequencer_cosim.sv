@@ -1,0 +1,18 @@
+// Vector-port wrapper that lets ngspice's d_cosim run the refresh sequencer.
+`timescale 1ns / 1ps
+
+module refresh_sequencer_cosim (
+    input  logic [2:0] digital_in,   // clk, rst_n, bias_ok
+    output logic [2:0] digital_out   // refresh, bypass, ready
+);
+
+    refresh_sequencer sequencer (
+        .clk     (digital_in[2]),
+        .rst_n   (digital_in[1]),
+        .bias_ok (digital_in[0]),
+        .refresh (digital_out[2]),
+        .bypass  (digital_out[1]),
+        .ready   (digital_out[0])
+    );
+
+endmodule
