@@ -76,7 +76,7 @@ wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) -i(Vout0) -i(Vout1) -i(Vout2) -
 
 
 def sequencer_model():
-    return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/refresh_sequencer_cosim.vvp"])'
+    return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/refresh_sequencer_cosim.vvp"] delay=330p)'
 
 
 def powered_up(code, vout, ramp, stop, record):
@@ -133,5 +133,28 @@ print isink
 noise {output} Vsupply dec 20 100 10meg 1
 setplot noise1
 write {raw} all
+.endc
+"""
+
+
+def reference_impedance(code):
+    """The reference and its start-up alone, with a 1 A ac current into pgate.
+
+    Prints pgate_v, the operating point, and pgate_ohm, the magnitude of the impedance at 100 Hz."""
+    return f"""
+Vsupply vdd 0 {{vdd}}
+{trim_pins(code)}
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
+Xstart vdd 0 pgate ngate bias_ok startup
+Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Iprobe 0 pgate dc 0 ac 1
+.control
+set num_threads=1
+op
+let pgate_v = v(pgate)
+print pgate_v
+ac lin 1 100 100
+let pgate_ohm = mag(v(pgate))
+print pgate_ohm
 .endc
 """

@@ -7,6 +7,9 @@ Xbias_ok_buffer bias_ok_buffered bias_ok vdd vss sg13g2_buf_1
 
 * BRIDGES AND RTL
 * sequencer_model is defined by the including deck, which holds the path to the compiled wrapper.
+* Its delay must be set to 330p, because d_cosim holds every output change for 1 ns by default.
+* With 330p the pins follow the clock pin by 0.5 ns, as in the synthesised cells at tt, where the
+* clock buffer drives all 15 flops.
 * Node lists run from the highest bit of the wrapper's vectors down.
 Ainputs [clk_buffered rst_n_buffered bias_ok_buffered]
 + [clk_digital rst_n_digital bias_ok_digital] input_bridge

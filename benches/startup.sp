@@ -1,7 +1,7 @@
 Baylof cold start with the sequencer, from a supply ramp
 .include $ROOT/circuits/baylof.spice
 .include $ROOT/benches/sequencer_cosim.inc
-.model sequencer_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/refresh_sequencer_cosim.vvp"])
+.model sequencer_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/refresh_sequencer_cosim.vvp"] delay=330p)
 .param ramp=10u
 .csparam ramp_time={ramp}
 .csparam vdd_value={vdd}

@@ -18,6 +18,7 @@ module refresh_sequencer_tb;
 
     int errors = 0;
     int checks = 0;
+    int unknowns = 0;
     int edges = 0;
     bit reset_seen = 1'b0;
 
@@ -39,6 +40,7 @@ module refresh_sequencer_tb;
     always @(refresh or bypass or ready or negedge clk) begin
         if (reset_seen && (^{refresh, bypass, ready}) === 1'bx) begin
             errors++;
+            unknowns++;
             $display("FAIL %0t: unknown output refresh=%b bypass=%b ready=%b",
                      $time, refresh, bypass, ready);
         end
@@ -48,6 +50,7 @@ module refresh_sequencer_tb;
     task automatic expect_outputs(input logic want_refresh, input logic want_bypass,
                                   input logic want_ready, input string where);
         checks++;
+        if ((^{refresh, bypass, ready}) === 1'bx) unknowns++;
         if (refresh !== want_refresh || bypass !== want_bypass || ready !== want_ready) begin
             errors++;
             $display("FAIL %0t: %s: refresh=%b bypass=%b ready=%b, expected %b %b %b",
@@ -146,7 +149,7 @@ module refresh_sequencer_tb;
         expect_settle(4 + SettleClocks, "settle after rst_n");
         expect_run(1, 17, "third run");
 
-        $display("refresh_sequencer_tb: checks=%0d errors=%0d", checks, errors);
+        $display("refresh_sequencer_tb: checks=%0d errors=%0d unknowns=%0d", checks, errors, unknowns);
         if (errors == 0 && checks >= MinimumChecks) $display("PASS");
         else $display("FAIL");
         $finish;
@@ -155,7 +158,8 @@ module refresh_sequencer_tb;
     initial begin
         #2ms;
         $display("FAIL %0t: timeout", $time);
-        $display("refresh_sequencer_tb: checks=%0d errors=%0d", checks, errors + 1);
+        $display("refresh_sequencer_tb: checks=%0d errors=%0d unknowns=%0d", checks, errors + 1, unknowns);
+        $display("FAIL");
         $finish;
     end
 

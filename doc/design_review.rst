@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it read the Baylof
+specification and the plan, worked concrete cases through them at the worst corner, and reported
+only faults that they could show. Nothing was simulated in the review itself. The table keeps what
+was found and how the plan was changed. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The hold node drove the 512 um2 of output gates. Gate tunnelling of 0.5 nA at 27 C and 4 nA at
+       ff and 105 C across R/m of 12.8 MOhm gives 6 to 50 mV of offset, 5 to 40% of the current.
+     - serious
+     - The filter sits on the reference's PMOS gate line, and the hold node drives only the gate of
+       Ms. Leakage into the hold node is budgeted at 260 pA (0.6 mV) at ff_hot.
+     - settle bench at every corner; the noise bench prints the hold offset Ig/G
+   * - DR2
+     - The rppd's terminal capacitance recharged to the input between refreshes, a switched-capacitor
+       conductance twice m/R. The corner tripled and the 10 kHz advantage fell to 3.3 dB.
+     - serious
+     - Both ends of the rppd are switched, and R and C (300 kOhm, 60 pF) are sized against
+       G = m/R + fs Cx.
+     - the noise bench prints the measured corner against G/(2 pi C); noise_reduction at every corner
+   * - DR3
+     - Net switch charge of 1.25 fC per refresh leaves 16 mV on the hold node through R/m. A reset-held
+       bench cannot see it, and a run that ends while still drifting judges against the wrong final value.
+     - serious
+     - Net charge under 0.13 fC. The final value is the refresh steady state, found by shooting from
+       the drift per refresh at two starting hold voltages.
+     - settle bench; a pytest case on a 137 us exponential whose last sample is not the final value
+   * - DR4
+     - On a 1 ms ramp at ss_cold the sequencer left its settle phase at 0.64 V of supply, before the
+       reference could run. The output was half its final value 20 us after the ramp.
+     - serious
+     - The start-up circuit gives bias_ok, and the sequencer stays in reset until it is high.
+       The startup bench runs the whole circuit with the sequencer from 0 V.
+     - startup row at 10 us and 1 ms ramps at every corner
+   * - DR5
+     - With the filter on the NMOS gate line near 0.6 V, both halves of each transmission gate had
+       under 0.1 V of overdrive at ss_cold, and the settle phase ran with a 40 us time constant.
+     - serious
+     - The filter sits at pgate, where both halves conduct. Switch resistance under 2% of R, bypass
+       under 50 kOhm at ss_cold.
+     - the settle bench prints the hold-node error at the end of the settle phase
+   * - DR6
+     - Tones in separate runs, the standard-cell supply run and the settle runs came to about
+       390 CPU minutes.
+     - serious
+     - One multitone run per corner, runs started from a settled state, the supply averaged over
+       eight refresh periods, and each bench prints its CPU time.
+     - cpu_seconds of each bench in the CI log
+   * - DR7
+     - Folded tones out to 2 fs + f capture 4.5 of the 8 that white input noise folds to, so the
+       refresh noise read up to 2.4 dB low.
+     - moderate
+     - Folded tones out to 8 fs + f, the first null of the on-window, and an anti-alias capacitor
+       on pgate.
+     - pytest: a white input folds to 1/m within 10%
+   * - DR8
+     - The kT/C check integrated the measured transfer from 1 kHz up, which holds only a third of
+       kT/C, so it would fail at every corner.
+     - moderate
+     - A single-pole fit of the baseband transfer is integrated over all frequencies, within 20% of
+       kT/C.
+     - pytest: a known pole, a corner off by 2, a truncated input
+   * - DR9
+     - At ss_cold the trimmed current is near 8 uA, so gm/Id is near 10 and a 0.25 mV spur budget
+       gave 0.25%.
+     - moderate
+     - A spur budget of 0.2 mV on the hold node, 50 uV for each of four parts.
+     - refresh_spur at ss_cold, with the parts printed separately
+
+Second review
+-------------
+
+A second reading of the plan raised two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Row
+     - Case
+     - Outcome
+     - Covered by
+   * - R2.1
+     - If bias_ok never rises at a corner, the sequencer stays in reset with both switches closed.
+       The outputs are then unfiltered, yet current, settling and spur all pass.
+     - held; the settle and startup benches print no figure unless ready is high and refresh
+       pulses for one clock in eight, and the bias_ok trip point has a budget below 1.08 V
+     - settle and startup at every corner
+   * - R2.2
+     - On a 1 ms supply ramp the bypass opens while the supply is still rising, and the hold
+       voltage then follows pgate only with 137 us. The reference's supply sensitivity decides
+       whether the 1% settling limit still holds 100 us after the ramp.
+     - held; see the pending list for what is still open
+     - startup at 1 ms; the supply sensitivity of the reference
