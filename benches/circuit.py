@@ -19,9 +19,9 @@ Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
 Rsupply vsrc vdd 1
 {trim_pins(code)}
 Rhigh hi vdd 1k
-Xbuf_refresh hi refresh vdd 0 sg13g2_buf_2
-Xbuf_bypass hi bypass vdd 0 sg13g2_buf_2
-Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
+Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
 {outputs(vout)}
 .control
@@ -58,10 +58,10 @@ Rsupply vsrc vdd 1
 {trim_pins(code)}
 Vrefresh rsrc 0 pulse(0 {{vdd}} {PERIOD - CLOCK:g} 100p 100p {CLOCK - 100e-12:g} {PERIOD:g})
 Rrefresh rsrc rin 1k
-Xbuf_refresh rin refresh vdd 0 sg13g2_buf_2
+Xbuf_refresh refresh rin vdd 0 sg13g2_buf_2
 Rlow lo 0 1k
-Xbuf_bypass lo bypass vdd 0 sg13g2_buf_2
-Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xbuf_bypass bypass lo vdd 0 sg13g2_buf_2
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
@@ -115,10 +115,10 @@ def closed_noise(code, vout, output, raw):
 Vsupply vdd 0 {{vdd}} ac 0
 {trim_pins(code)}
 Rhigh hi vdd 1k
-Xbuf_refresh hi refresh vdd 0 sg13g2_buf_2
+Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Rlow lo 0 1k
-Xbuf_bypass lo bypass vdd 0 sg13g2_buf_2
-Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xbuf_bypass bypass lo vdd 0 sg13g2_buf_2
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
 Vmeas iout0 x0 0
 Vout0 x0 0 {vout:g}
@@ -146,7 +146,7 @@ Vsupply vdd 0 {{vdd}}
 {trim_pins(code)}
 Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
 Xstart vdd 0 pgate ngate bias_ok startup
-Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Iprobe 0 pgate dc 0 ac 1
 .control
 set num_threads=1

@@ -15,9 +15,9 @@ Rtrim0 trim0 0 1k
 * The sequencer's output flops hold refresh and bypass high while it is in reset, so its two output buffers are
 * tied high here, and its bias_ok input buffer is the load on bias_ok.
 Rhigh hi vdd 1k
-Xbuf_refresh hi refresh vdd 0 sg13g2_buf_2
-Xbuf_bypass hi bypass vdd 0 sg13g2_buf_2
-Xbuf_ok bias_ok ok_seq vdd 0 sg13g2_buf_1
+Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
+Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 
 Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
 

@@ -13,7 +13,7 @@ Rrst rst_n vdd 1k
 * 8 MHZ CLOCK THROUGH 1 KOHM AND THE INPUT BUFFER
 Vclock csrc 0 pulse(0 {vdd} 0 100p 100p 62.4n 125n)
 Rclock csrc clk_pad 1k
-Xbuf_clock clk_pad clk vdd 0 sg13g2_buf_1
+Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1
 
 * MID CODE 1000B
 Rtrim3 trim3 vdd 1k
@@ -22,8 +22,8 @@ Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
 
 Xseq vdd 0 clk rst_n bias_ok refresh_q bypass_q ready refresh_sequencer_cells
-Xbuf_refresh refresh_q refresh vdd 0 sg13g2_buf_2
-Xbuf_bypass bypass_q bypass vdd 0 sg13g2_buf_2
+Xbuf_refresh refresh refresh_q vdd 0 sg13g2_buf_2
+Xbuf_bypass bypass bypass_q vdd 0 sg13g2_buf_2
 Cready ready 0 5f
 Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
 
