@@ -51,7 +51,8 @@ def refresh_running(code, vout, hold, stop, record):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
 
     refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. Writes the record
-    (time, hold, pgate, the four output currents, vbn, vcn) to the file named record."""
+    (time, hold, pgate, the currents of the four output sources, negative when sunk, vbn, vcn) to the
+    file named record."""
     return f"""
 Vsupply vsrc 0 {{vdd}}
 Rsupply vsrc vdd 1
@@ -70,7 +71,7 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout
 set num_threads=1
 save v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(xdut.vbn) v(xdut.vcn)
 tran 2n {stop:g}
-wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) -i(Vout0) -i(Vout1) -i(Vout2) -i(Vout3) v(xdut.vbn) v(xdut.vcn)
+wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(xdut.vbn) v(xdut.vcn)
 .endc
 """
 
@@ -83,7 +84,8 @@ def powered_up(code, vout, ramp, stop, record):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
-    the four output currents, refresh, bypass, ready) to the file named record."""
+    the currents of the four output sources, negative when sunk, refresh, bypass, ready) to the file
+    named record."""
     return f"""
 .include {ROOT}/benches/sequencer_cosim.inc
 {sequencer_model()}
@@ -101,7 +103,7 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout
 set num_threads=1
 save v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
 tran 5n {stop:g}
-wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) -i(Vout0) -i(Vout1) -i(Vout2) -i(Vout3) v(refresh) v(bypass) v(ready)
+wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
 .endc
 """
 

@@ -39,7 +39,10 @@ def shoot(env, code, hold, name):
     body = circuit.refresh_running(code, VOUT, hold, SHOOT_PERIODS * circuit.PERIOD, record)
     ngspice.run(env["dir"], name, "Baylof, refresh running", text, env["netlist"], body)
     data = read_columns(pathlib.Path(env["dir"]) / record, 16)
-    return data[:, 0], data[:, 1::2]
+    columns = data[:, 1::2].copy()
+    # the output sources see the sunk currents as negative
+    columns[:, 2:6] *= -1
+    return data[:, 0], columns
 
 
 def drift_per_refresh(time, hold):
@@ -83,7 +86,7 @@ def main():
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
     data = read_columns(pathlib.Path(env["dir"]) / record, 18)
     time = data[:, 0]
-    hold, pgate_wave, currents = data[:, 1], data[:, 3], data[:, 5:13:2]
+    hold, pgate_wave, currents = data[:, 1], data[:, 3], -data[:, 5:13:2]
     refresh, bypass, ready = data[:, 13], data[:, 15], data[:, 17]
 
     # the sequencer must have left reset and be refreshing one clock in eight

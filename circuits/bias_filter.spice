@@ -1,8 +1,7 @@
 .subckt bias_filter vdd vss refresh bypass vin vout
 
 * REFRESH PHASES
-* Both stages drive about 0.2 pF of switch and dummy gates, so they are wider than a
-* minimum inverter to keep the gate edges near 100 ps.
+* Each phase drives the gates of two 4 um switch halves and four 2 um dummies.
 XMI1N ref_n refresh vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMI1P ref_n refresh vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMI2N ref_p ref_n vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -15,31 +14,33 @@ XMI4N byp_p byp_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u
 XMI4P byp_p byp_n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT SWITCH
-* Every switch and dummy PMOS has its well on vin rather than vdd. The wells' junctions then
-* see millivolts, where at ff_hot a 12 um PMOS drain biased from vdd leaks about 0.3 nA into the node.
-* At ss_cold and 0.55 V both halves are near threshold and give about 240 kOhm um each,
-* so 24 um a half holds the switch near 5 kOhm, under 2% of R.
-XMD1N vin ref_n vin vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMD1P vin ref_p vin vin sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMS1N a ref_p vin vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMS1P a ref_n vin vin sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
-XMD2N a ref_n a vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMD2P a ref_p a vin sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+* Every switch and dummy PMOS has its well on vin rather than vdd, so its junctions on the hold
+* node and the resistor see only millivolts.
+* Halves of 4 um give 3.5 kOhm at ss_cold (1% of R). Wider halves only add channel charge, which
+* kicks the floating resistor at each turn-off and comes back from the hold node at the next turn-on.
+XMD1N vin ref_n vin vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD1P vin ref_p vin vin sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMS1N a ref_p vin vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMS1P a ref_n vin vin sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMD2N a ref_n a vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD2P a ref_p a vin sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * FILTER RESISTOR
 XR1 a b vss rppd w=0.5u l=48.5u b=11 ; 300 kOhm, minimum width for the least terminal capacitance
 
 * OUTPUT SWITCH
-XMD3N b ref_n b vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMD3P b ref_p b vin sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMS2N b ref_p vout vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMS2P b ref_n vout vin sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
-XMD4N vout ref_n vout vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMD4P vout ref_p vout vin sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMD3N b ref_n b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD3P b ref_p b vin sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMS2N b ref_p vout vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMS2P b ref_n vout vin sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMD4N vout ref_n vout vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD4P vout ref_p vout vin sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * BYPASS SWITCH
-XMB1N vin byp_p vout vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 30 kOhm at ss_cold and 0.55 V
-XMB1P vin byp_n vout vin sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Used only to settle, so 1 um halves are enough for well under 50 kOhm at ss_cold, and they leave
+* little charge on the hold node when bypass opens.
+XMB1N vin byp_p vout vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMB1P vin byp_n vout vin sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * HOLD CAPACITOR
 XC1 vout vdd cap_cmim w=100u l=100u ; four 15 pF units

@@ -1,13 +1,16 @@
 .subckt cascode_bias vdd vss pgate pgate_hold vbn vcn
 
-* MS SOURCE, FOUR PMOS UNITS ON THE HOLD NODE
-* Each unit is the reference's mirror unit, so the four give four times the branch current.
+* MS SOURCE ON THE HOLD NODE
+* Four copies of the reference's mirror unit give four times its 2.5 uA. Their 48 um2 of gate is
+* all that the hold node drives, which keeps its leakage inside the filter's offset budget.
 XMS0 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMS1 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMS2 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMS3 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * WIDE-SWING DIODE
+* XMD0-3 are the output unit, four of them as in each output, so vbn mirrors 1:1.
+* XMC copies the output cascode and holds y at the outputs' source voltage.
 XMC vbn vcn y vss sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMD0 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMD1 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -15,7 +18,15 @@ XMD2 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMD3 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * CASCODE GATE BRANCH
+* One mirror unit on the unfiltered pgate, 2.5 uA. The long, narrow diode runs at a high
+* overdrive, so vcn sits about 0.1 V above vbn plus the cascode's own Vgs, enough for the unit
+* devices to stay saturated at every corner.
 XMV1 vcn pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMV vcn vcn vss vss sg13_lv_nmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* VCN DECOUPLING
+* pgate carries the input switch's edge at every refresh, and XMV1 passes it to vcn. Through the
+* cascodes' gates it reached the outputs as a 0.4% spike. 2.4 pF to vss cuts it to 0.07%.
+XCV vcn vss cap_cmim w=40u l=40u
 
 .ends cascode_bias

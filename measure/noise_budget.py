@@ -11,24 +11,29 @@ class NoiseError(ValueError):
     pass
 
 
-def group_densities(plot, groups, prefix="onoise_n."):
-    """Split a noise1 plot's output density into groups of devices.
+def group_densities(plot, groups):
+    """Split a noise plot's output density into groups of devices.
 
     groups maps a label to the instance path that starts its devices' names (xdut.xref. for the
-    reference). Returns (frequency, total, {label: density}) as power densities; devices that match
-    no group go under 'other'. Each device's own total is dropped in favour of its parts, and the
-    parts must add up to onoise_spectrum within 1%."""
+    reference). ngspice names each source onoise_ and the device, whose hierarchical names carry a
+    one-letter type first (onoise_n.xdut.xref.xm1..., onoise_r.xdut.xfilter.xc1.r1...). Returns
+    (frequency, total, {label: density}) as power densities; devices that match no group go under
+    'other'. Each device's own total is dropped in favour of its parts, and the parts must add up to
+    onoise_spectrum within 1%."""
     frequency = np.real(plot["frequency"])
     total = np.real(plot["onoise_spectrum"]) ** 2
-    names = [name for name in plot.names if name.startswith(prefix)]
+    names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
     if not names:
         raise NoiseError("the plot holds no device contributions (run .noise with a summary)")
-    parts = [name for name in names if not any(other.startswith(name + "_") for other in names)]
+    parts = {name for name in names if not any(other.startswith(name + "_") for other in names)}
     densities = {label: np.zeros_like(frequency) for label in list(groups) + ["other"]}
     for name, column in plot.columns():
         if name not in parts:
             continue
-        label = next((label for label, path in groups.items() if name[len(prefix):].startswith(path)), "other")
+        path = name[len("onoise_"):]
+        if len(path) > 2 and path[1] == ".":
+            path = path[2:]
+        label = next((label for label, start in groups.items() if path.startswith(start)), "other")
         densities[label] = densities[label] + np.real(column) ** 2
     added = sum(densities.values())
     if not np.allclose(added, total, rtol=0.01, atol=0):

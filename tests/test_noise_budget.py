@@ -14,12 +14,13 @@ def plot_of(columns):
     return Plot("noise1", names, data)
 
 
-def synthetic_plot(reference=2e-12, mirror=1e-12, flicker_corner=1e4, garble=1.0):
+def synthetic_plot(reference=2e-12, mirror=1e-12, flicker_corner=1e4, garble=1.0, resistor=0.5e-12):
     # densities in V/sqrt(Hz), as ngspice writes them; the device totals repeat one of their parts
     ref_white = np.full_like(FREQUENCY, reference)
     ref_flicker = reference * np.sqrt(flicker_corner / FREQUENCY)
     mirror_white = np.full_like(FREQUENCY, mirror)
-    total = np.sqrt(ref_white ** 2 + ref_flicker ** 2 + mirror_white ** 2) * garble
+    resistor_white = np.full_like(FREQUENCY, resistor)
+    total = np.sqrt(ref_white ** 2 + ref_flicker ** 2 + mirror_white ** 2 + 2 * resistor_white ** 2) * garble
     return plot_of([
         ("frequency", FREQUENCY),
         ("onoise_spectrum", total),
@@ -29,16 +30,21 @@ def synthetic_plot(reference=2e-12, mirror=1e-12, flicker_corner=1e4, garble=1.0
         ("onoise_n.xdut.xref.xm1.nsg13_lv_nmos_flicker", ref_flicker),
         ("onoise_n.xdut.xmirrors.xa0.nsg13_lv_nmos", mirror_white),
         ("onoise_n.xdut.xmirrors.xa0.nsg13_lv_nmos_idid", mirror_white),
+        ("onoise_r.xdut.xfilter.xc1.r1", resistor_white),
+        ("onoise_r.xdut.xfilter.xc1.r1_thermal", resistor_white),
+        ("onoise_rtrim0", resistor_white),
+        ("onoise_rtrim0_thermal", resistor_white),
     ])
 
 
 def test_groups_add_parts_and_drop_device_totals():
-    groups = {"reference": "xdut.xref.", "mirrors": "xdut.xmirrors."}
+    groups = {"reference": "xdut.xref.", "mirrors": "xdut.xmirrors.", "filter": "xdut.xfilter."}
     frequency, total, densities = group_densities(synthetic_plot(), groups)
     at = np.searchsorted(frequency, 1e4)
     assert densities["reference"][at] == pytest.approx(2 * (2e-12) ** 2, rel=1e-6)
     assert densities["mirrors"][at] == pytest.approx((1e-12) ** 2, rel=1e-6)
-    assert np.all(densities["other"] == 0)
+    assert densities["filter"][at] == pytest.approx((0.5e-12) ** 2, rel=1e-6)
+    assert densities["other"][at] == pytest.approx((0.5e-12) ** 2, rel=1e-6)
 
 
 def test_groups_in_either_order():
