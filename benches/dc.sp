@@ -35,7 +35,7 @@ meas tran i0 avg i(Vout0) from=55u to=60u
 meas tran i1 avg i(Vout1) from=55u to=60u
 meas tran i2 avg i(Vout2) from=55u to=60u
 meas tran i3 avg i(Vout3) from=55u to=60u
-if (i0 < 0) & (i1 < 0) & (i2 < 0) & (i3 < 0)
+if (i0 lt 0) & (i1 lt 0) & (i2 lt 0) & (i3 lt 0)
   let iout_ua = -i0*1e6
   print iout_ua
   let iout_ua = -i1*1e6

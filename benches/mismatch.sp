@@ -35,7 +35,7 @@ meas tran i0 avg i(Vout0) from=55u to=60u
 meas tran i1 avg i(Vout1) from=55u to=60u
 meas tran i2 avg i(Vout2) from=55u to=60u
 meas tran i3 avg i(Vout3) from=55u to=60u
-if (i0 < 0) & (i1 < 0)
+if (i0 lt 0) & (i1 lt 0)
   let delta_pct = 200*(i0 - i1)/(i0 + i1)
   print delta_pct
 else

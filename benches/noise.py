@@ -45,6 +45,12 @@ def pgate_source(env, code):
     return ngspice.value(log, "pgate_v"), ngspice.value(log, "pgate_ohm")
 
 
+def band_rms(frequency, density):
+    """Root of the density integrated over the band on the sweep's own points, for parts that may be zero."""
+    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    return float(np.sqrt(np.trapezoid(density[inside], frequency[inside])))
+
+
 def main():
     env = ngspice.corner()
     print("note: every figure of this bench is an estimate. ngspice's .noise cannot see the switched filter, so the "
@@ -90,10 +96,10 @@ def main():
         "bench": parts["other"],
     }
     for label, density in shares.items():
-        if np.all(density > 0):
-            print(f"part_{label}_na = {noise_budget.integrated_rms(frequency, density, *BAND) * 1e9:.4f}")
-        else:
-            print(f"part_{label}_na = 0")
+        print(f"part_{label}_na = {band_rms(frequency, density) * 1e9:.4f}")
+        print(f"part_{label}_10k_pa = {np.sqrt(np.interp(SPOT, frequency, density)) * 1e12:.4f}")
+    for label in ("reference", "filter"):
+        print(f"closed_{label}_10k_pa = {np.sqrt(np.interp(SPOT, frequency, parts[label])) * 1e12:.4f}")
     print(f"closed_integrated_na = {noise_budget.integrated_rms(frequency, closed_total, *BAND) * 1e9:.4f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
 

@@ -6,6 +6,9 @@ Baylof cold start with the sequencer, from a supply ramp
 .csparam ramp_time={ramp}
 .csparam vdd_value={vdd}
 
+* The row judges 10%, so a looser reltol serves, and it halves the 1 ms ramp's run time.
+.options reltol=1e-3
+
 * SUPPLY FROM 0 V, RST_N RELEASED AT THE RAMP'S START
 Vsupply vsrc 0 pwl(0 0 {ramp} {vdd})
 Rsupply vsrc vdd 1
@@ -58,7 +61,7 @@ meas tran ready_end find v(ready) at=$&t_late
 meas tran duty avg v(refresh) from=$&t_window to=$&t_late
 meas tran rise1 when v(refresh)=$&threshold rise=1 from=$&t_window
 meas tran rise2 when v(refresh)=$&threshold rise=2 from=$&t_window
-let refreshing = (ready_end > threshold) & (abs(duty/vdd_value - 0.125) < 0.02) & (abs(rise2 - rise1 - 1u) < 10n)
+let refreshing = (ready_end gt threshold) & (abs(duty/vdd_value - 0.125) lt 0.02) & (abs(rise2 - rise1 - 1u) lt 10n)
 if refreshing
   let settled_pct = 100*e0/f0
   print settled_pct

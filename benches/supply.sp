@@ -45,7 +45,7 @@ meas tran ready_end find v(ready) at=68u
 meas tran bypass_end find v(bypass) at=68u
 meas tran duty avg v(refresh) from=60u to=68u
 let threshold = vdd_value/2
-let refreshing = (ready_end > threshold) & (bypass_end < threshold) & (abs(duty/vdd_value - 0.125) < 0.02)
+let refreshing = (ready_end gt threshold) & (bypass_end lt threshold) & (abs(duty/vdd_value - 0.125) lt 0.02)
 if refreshing
 * delivered output currents flow into the output sources, not out of vdd
   let idd_ua = -supply*1e6
