@@ -59,10 +59,20 @@ def run(folder, name, title, header_text, netlist, body, timeout=3600):
         raise SimulationError(f"{deck} ran past {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|failed|timestep too small", line)]
+    bad = failures(log)
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck}: exit {result.returncode}; " + "; ".join(bad[:3]))
     return log
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run.
+
+    gmin stepping that fails before source stepping succeeds is only a warning; any other failure,
+    an error or a time step too small voids the run."""
+    return [line for line in log.splitlines()
+            if re.search(r"(?i)\berror\b|failed|timestep too small", line)
+            and not re.search(r"(?i)gmin stepping failed", line)]
 
 
 def value(log, name):
