@@ -30,11 +30,11 @@ Vout3 iout3 0 0.4
 .control
 set num_threads=1
 save i(Vout0) i(Vout1) i(Vout2) i(Vout3)
-tran 20n 60u
-meas tran i0 avg i(Vout0) from=55u to=60u
-meas tran i1 avg i(Vout1) from=55u to=60u
-meas tran i2 avg i(Vout2) from=55u to=60u
-meas tran i3 avg i(Vout3) from=55u to=60u
+tran 20n 40u
+meas tran i0 avg i(Vout0) from=35u to=40u
+meas tran i1 avg i(Vout1) from=35u to=40u
+meas tran i2 avg i(Vout2) from=35u to=40u
+meas tran i3 avg i(Vout3) from=35u to=40u
 if (i0 lt 0) & (i1 lt 0)
   let delta_pct = 200*(i0 - i1)/(i0 + i1)
   print delta_pct

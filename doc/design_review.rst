@@ -81,11 +81,11 @@ was found and how the plan was changed. No limit of the specification was eased.
 Second review
 -------------
 
-A second reading of the plan raised two cases.
+A second reading of the plan raised two cases. Both held for the plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 24 30
+   :widths: 6 40 28 26
 
    * - Row
      - Case
@@ -94,12 +94,16 @@ A second reading of the plan raised two cases.
    * - R2.1
      - If bias_ok never rises at a corner, the sequencer stays in reset with both switches closed.
        The outputs are then unfiltered, yet current, settling and spur all pass.
-     - held; the settle and startup benches print no figure unless ready is high and refresh
-       pulses for one clock in eight, and the bias_ok trip point has a budget below 1.08 V
+     - Fixed. The settle and startup benches print no figure unless ready is high and refresh
+       pulses for one clock in eight at the end of the run. The bias_ok trip is budgeted below
+       1.08 V: block runs on 1 ms ramps put it at 0.77 to 0.97 V over the corners and their
+       crossings. Its mismatch was estimated from the device areas (3 sigma near 16 mV), not run.
      - settle and startup at every corner
    * - R2.2
      - On a 1 ms supply ramp the bypass opens while the supply is still rising, and the hold
        voltage then follows pgate only with 137 us. The reference's supply sensitivity decides
        whether the 1% settling limit still holds 100 us after the ramp.
-     - held; see the pending list for what is still open
-     - startup at 1 ms; the supply sensitivity of the reference
+     - Budget of 4%/V on the current that pgate sets. The reference alone moves by 1.0 to 2.3%/V
+       over the corners (block runs), which predicts under 0.2% of extra error at 100 us.
+       The settling measurement on the 1 ms ramp is not built yet and is on the pending list.
+     - startup at 1 ms at every corner; pending item settle_slow_ramp

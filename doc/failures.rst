@@ -32,3 +32,46 @@ Start-up node stopped the transient
 
 A cap_cmim on a small start-up node stopped a 10 us ramp at ss_cold with "timestep too small".
 The node now uses an NMOS gate capacitor.
+
+Refresh spike at the outputs
+----------------------------
+
+The first settle run at tt read a refresh spur of 0.43% against the limit of 0.2%. The output
+current carried a spike of about 0.2 ns at each opening of the switch. The input switch's edge
+reaches pgate, and the vcn branch, whose PMOS sits on the unfiltered pgate, passed it to the
+cascode gates. A 2.4 pF cap_cmim from vcn to vss brought the spur to 0.07% at tt and 0.12% at
+ff_hot (settle bench, all three corners).
+
+Filter switches kicked the resistor ends
+----------------------------------------
+
+The first filter had 8 um switch halves. Their channel charge kicked the floating ends of the
+rppd to -50 mV at every turn-off, and the hold node rippled by 238 uV peak to peak at tt in block
+runs. Halves of 4 um with 2 um dummies and a 1 um bypass gate bring it to 120 uV raw and 10 to
+15 uV once the sub-nanosecond edges are averaged over 10 ns, at every corner.
+
+Slow start through the hold capacitor
+-------------------------------------
+
+During the settle phase the bypass gate puts the 60 pF hold capacitor on pgate, and the
+reference's own 2.5 uA needed about 15 us to pull it down. The first start-up left the outputs at
+87% of their final value 20 us after a 10 us ramp at tt. It also let bias_ok pulse high for
+12 us at 0.66 V on a 1 ms ramp, fooled by the slow pgate. The start-up now pulls pgate down with
+a two-transistor kick until a replica of the reference's output branch sees about 0.8 of the
+final current, with hysteresis, and bias_ok is gated by a separate running signal. The 10 us
+ramp gives 98.7% at tt, 91.3% at ss_cold and 99.8% at ff_hot (startup bench).
+
+Shooting runs refused on a gmin warning
+---------------------------------------
+
+The refresh steady state is found from short runs that start the hold node at a set voltage.
+With the new start-up their operating point needed source stepping after gmin stepping failed,
+and the bench took the warning as a failed run. The log screen now lets a failed gmin stepping
+pass when nothing else fails; a failed source stepping still voids the run.
+
+The 10 kHz row at ss_cold
+-------------------------
+
+noise_reduction reads 5.95 dB at ss_cold against at least 6 dB. The refresh-mode floor is the
+flicker noise of Ms, which shares its device with the reference's mirror. See the noise budget
+note. The row is on the pending list.

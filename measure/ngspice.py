@@ -25,7 +25,16 @@ def corner():
     for name in ("header", "netlist"):
         if not pathlib.Path(values[name]).is_file():
             raise SimulationError(f"missing {values[name]}")
+    check_kit(pathlib.Path(values["header"]).read_text())
     return values
+
+
+def check_kit(header_text):
+    """The header must load its MOS models from the IHP SG13G2 kit, the only kit Baylof is drawn in."""
+    libraries = re.findall(r"(?mi)^\.lib\s+\"?(\S+?)\"?\s+\S+\s*$", header_text)
+    mos = [path for path in libraries if "cornerMOSlv" in path]
+    if not mos or not all("/ihp-sg13g2/" in path for path in mos):
+        raise SimulationError("the header does not load the ihp-sg13g2 sg13_lv models")
 
 
 def header(path, temp=None, vdd=None):

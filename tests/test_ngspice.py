@@ -49,3 +49,13 @@ def test_header_replaces_temperature_and_supply(tmp_path):
     path.write_text("* no temperature here\n.param vdd=1.32\n")
     with pytest.raises(SimulationError):
         header(path, temp=27)
+
+
+def test_header_must_load_the_ihp_kit():
+    from measure.ngspice import check_kit
+    good = ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+    check_kit(good)
+    with pytest.raises(SimulationError):
+        check_kit(".lib /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(SimulationError):
+        check_kit("* a header without model libraries\n")

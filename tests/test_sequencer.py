@@ -60,6 +60,8 @@ def test_bench_passes_with_every_check(bench_log):
 
 
 # BENCH ON BROKEN COPIES OF THE RTL
+# Deliberate test bugs: each pair below turns a copy of the RTL into a broken one in a temporary
+# folder. The project's RTL is never changed.
 
 BROKEN = {
     "settle of 255 clocks": ("SettleClocks = 256", "SettleClocks = 255"),
