@@ -80,13 +80,15 @@ def sequencer_model():
     return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/refresh_sequencer_cosim.vvp"] delay=330p)'
 
 
-def powered_up(code, vout, ramp, stop, record):
+def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
-    the currents of the four output sources, negative when sunk, refresh, bypass, ready) to the file
-    named record."""
+    the currents of the four output sources, negative when sunk, refresh, bypass, ready) from start
+    on to the file named record. reltol, where given, replaces the header's."""
+    options = f".options reltol={reltol:g}" if reltol else ""
     return f"""
+{options}
 .include {ROOT}/benches/sequencer_cosim.inc
 {sequencer_model()}
 Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
@@ -102,7 +104,7 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout
 .control
 set num_threads=1
 save v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
-tran 5n {stop:g}
+tran 5n {stop:g} {start:g}
 wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
 .endc
 """

@@ -1,5 +1,6 @@
 """Settle bench: trim at 27 C, refresh steady state by shooting, then the whole circuit from a supply ramp."""
 
+import argparse
 import pathlib
 import sys
 
@@ -9,12 +10,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import circuit  # noqa: E402
 from measure import ngspice, settle, trim  # noqa: E402
-from measure.raw import read_columns  # noqa: E402
+from measure.raw import drop_repeated_times, read_columns  # noqa: E402
 
 TARGET = 10e-6
 VOUT = 0.4
-RAMP = 10e-6
-STOP = 170e-6
+FAST_RAMP = 10e-6
+AFTER_RAMP = 160e-6
 SHOOT_PERIODS = 14
 SHOOT_STEP = 0.010
 
@@ -52,6 +53,12 @@ def drift_per_refresh(time, hold):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ramp", type=float, default=FAST_RAMP, help="supply ramp in seconds")
+    ramp = parser.parse_args().ramp
+    if not 1e-6 <= ramp <= 10e-3:
+        raise ValueError("ramp outside 1 us to 10 ms")
+    stop = ramp + AFTER_RAMP
     env = ngspice.corner()
     code, trimmed = search(env)
     print(f"code = {code}")
@@ -82,16 +89,20 @@ def main():
 
     # WHOLE CIRCUIT FROM THE SUPPLY RAMP
     record = "powered_up.dat"
-    body = circuit.powered_up(code, VOUT, RAMP, STOP, record)
+    # A slow ramp is recorded from its second half on. Its run takes a looser reltol, which still
+    # resolves the 1% band, because at 1e-4 it would take about half an hour.
+    slow = ramp > FAST_RAMP
+    body = circuit.powered_up(code, VOUT, ramp, stop, record, start=ramp / 2 if slow else 0.0,
+                              reltol=1e-3 if slow else None)
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
-    data = read_columns(pathlib.Path(env["dir"]) / record, 18)
+    data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 18))
     time = data[:, 0]
     hold, pgate_wave, currents = data[:, 1], data[:, 3], -data[:, 5:13:2]
     refresh, bypass, ready = data[:, 13], data[:, 15], data[:, 17]
 
     # the sequencer must have left reset and be refreshing one clock in eight
     vdd = env["vdd"]
-    tail = time > STOP - 10 * circuit.PERIOD
+    tail = time > stop - 10 * circuit.PERIOD
     high = refresh > vdd / 2
     rises = np.count_nonzero(high[tail][1:] & ~high[tail][:-1])
     duty = np.trapezoid(high[tail].astype(float), time[tail]) / (time[tail][-1] - time[tail][0])
@@ -107,8 +118,8 @@ def main():
 
     worst = 0.0
     for index in range(4):
-        ends, means = settle.period_means(time, currents[:, index], circuit.PERIOD, RAMP)
-        worst = max(worst, settle.settle_time(ends, means, finals[index], 0.01, RAMP))
+        ends, means = settle.period_means(time, currents[:, index], circuit.PERIOD, ramp)
+        worst = max(worst, settle.settle_time(ends, means, finals[index], 0.01, ramp))
         print(f"iout_ua = {means[-1] * 1e6:.4f}")
         print(f"final_ua = {finals[index] * 1e6:.4f}")
     print(f"settle_us = {worst * 1e6:.3f}")

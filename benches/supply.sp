@@ -35,7 +35,7 @@ Vout3 iout3 0 0.4
 .control
 set num_threads=1
 save i(Vsupply) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(ready) v(bypass)
-tran 2n 68u
+tran 5n 68u
 meas tran supply avg i(Vsupply) from=60u to=68u
 meas tran o0 avg i(Vout0) from=60u to=68u
 meas tran o1 avg i(Vout1) from=60u to=68u

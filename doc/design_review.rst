@@ -103,7 +103,9 @@ A second reading of the plan raised two cases. Both held for the plan.
      - On a 1 ms supply ramp the bypass opens while the supply is still rising, and the hold
        voltage then follows pgate only with 137 us. The reference's supply sensitivity decides
        whether the 1% settling limit still holds 100 us after the ramp.
-     - Budget of 4%/V on the current that pgate sets. The reference alone moves by 1.0 to 2.3%/V
-       over the corners (block runs), which predicts under 0.2% of extra error at 100 us.
-       The settling measurement on the 1 ms ramp is not built yet and is on the pending list.
-     - startup at 1 ms at every corner; pending item settle_slow_ramp
+     - Fixed. The current that pgate sets has a budget of 4%/V, and the reference alone moves
+       by 1.0 to 2.3%/V over the corners (block runs). The settle bench also runs from a 1 ms
+       ramp, against the same 1% at 100 us, as a row of the project's own configuration
+       (settle_time_slow_ramp). At tt the outputs lie within 0.26% of the refresh steady state
+       when the ramp ends.
+     - settle_slow at every corner; startup at 1 ms

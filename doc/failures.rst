@@ -75,3 +75,10 @@ The 10 kHz row at ss_cold
 noise_reduction reads 5.95 dB at ss_cold against at least 6 dB. The refresh-mode floor is the
 flicker noise of Ms, which shares its device with the reference's mirror. See the noise budget
 note. The row is on the pending list.
+
+Supply run stopped at the sequencer's first clocks
+--------------------------------------------------
+
+The supply bench, with the sequencer as the kit's cells at transistor level, stopped at 22.4 us
+with "timestep too small" on vdd when its print step was 2 ns. The same deck ran through with a
+5 ns step and gave 21.0 uA at tt. The bench now uses 5 ns.

@@ -110,3 +110,17 @@ def read_columns(path, count=None):
     if not np.all(np.isfinite(data)):
         raise RawError(f"{path}: a value is not finite")
     return data
+
+
+def drop_repeated_times(data):
+    """Rows of a wrdata record with each repeated time point kept once, the last of its run.
+
+    ngspice writes a time point more than once where breakpoints meet. A time that goes back fails."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise RawError("the record has fewer than two rows")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise RawError("time goes back in the record")
+    keep = np.append(step > 0, True)
+    return data[keep]
