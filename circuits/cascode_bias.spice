@@ -11,16 +11,16 @@ XMS3 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps
 * WIDE-SWING DIODE
 * XMD0-3 are the output unit, four of them as in each output, so vbn mirrors 1:1.
 * XMC copies the output cascode and holds y at the outputs' source voltage.
-XMC vbn vcn y vss sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMD0 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMD1 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMD2 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMD3 y vbn vss vss sg13_lv_nmos w=3u l=12u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMC vbn vcn y vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+XMD0 y vbn vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XMD1 y vbn vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XMD2 y vbn vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XMD3 y vbn vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 * CASCODE GATE BRANCH
 * One mirror unit on the unfiltered pgate, 2.5 uA. The long, narrow diode runs at a high
-* overdrive, so vcn sits about 0.1 V above vbn plus the cascode's own Vgs, enough for the unit
-* devices to stay saturated at every corner.
+* overdrive, and vcn stays within 0.51 to 0.53 V over the corners. Less the cascodes' Vgs, that
+* leaves the unit devices 0.25 V (ss_cold) to 0.35 V (ff_hot) of drain voltage.
 XMV1 vcn pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMV vcn vcn vss vss sg13_lv_nmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

@@ -49,4 +49,12 @@ XMA4 nand vok vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 XMI2N bias_ok nand vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMI2P bias_ok nand vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
+* ESTIMATED WIRE LOADS
+* The run latch regenerates within a few ns, and without the wiring's own capacitance one mismatch
+* draw stopped a run with a time step too small on its edge.
+Cw_k k vss 2f
+Cw_kl kl vss 2f
+Cw_kb kb vss 2f
+Cw_run run vss 2f
+
 .ends startup
