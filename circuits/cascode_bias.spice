@@ -21,12 +21,15 @@ XMD3 y vbn vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 * One mirror unit on the unfiltered pgate, 2.5 uA. The long, narrow diode runs at a high
 * overdrive, and vcn stays within 0.51 to 0.53 V over the corners. Less the cascodes' Vgs, that
 * leaves the unit devices 0.25 V (ss_cold) to 0.35 V (ff_hot) of drain voltage.
-XMV1 vcn pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMV vcn vcn vss vss sg13_lv_nmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMV1 vcn_diode pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMV vcn_diode vcn_diode vss vss sg13_lv_nmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* VCN DECOUPLING
-* pgate carries the input switch's edge at every refresh, and XMV1 passes it to vcn. Through the
-* cascodes' gates it reached the outputs as a 0.4% spike. 2.4 pF to vss cuts it to 0.07%.
+* VCN FILTER
+* pgate carries the input switch's edge at every refresh, and XMV1 passes it on. Straight onto
+* the cascodes' gates it reached the outputs as a spike of up to 0.6% through their Cgd. About
+* 100 kOhm into the 2.4 pF and the cascode gates slows that edge to a time constant near 0.7 us,
+* and the spur at ff_hot fell from 0.62% to 0.02%.
+XRV vcn_diode vcn vss rppd w=0.5u l=48u b=3
 XCV vcn vss cap_cmim w=40u l=40u
 
 .ends cascode_bias

@@ -4,13 +4,13 @@
 * k compares a PMOS copy of the reference current with a degenerated NMOS replica on ngate. The
 * replica grows more slowly than the copy, so k rises once the reference carries about half of its
 * final current, and the point tracks over the corners because the replica follows XM2 and its
-* resistor. While kl is high, XMRH joins the replica and k rises only near 80% of the final current.
-* A copy 8% weak still lets k rise below the final current at every corner.
+* resistor. While kl is high, XMRH joins the replica and k rises only well above 80% of the final current.
+* In 16 seeded mismatch draws at ss_cold and at ff_hot the kick let go every time.
 XMC2 k pgate vdd vdd sg13_lv_pmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1/16 of the mirror unit, long for matching
 XMR k ngate rr vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1/16 of XM2
 XRR rr vss vss rppd w=0.5u l=210u b=5 ; 650 kOhm
 XMRS k kl kh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMRH kh ngate rr vss sg13_lv_nmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; sets the upper threshold
+XMRH kh ngate rr vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; upper threshold, 6u rather than 5u took the 10 us ramp at ss_cold from 89% to 94%
 XML k vss vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; off-state leak above that of XMC2, holds k low before ngate rises
 XCK vss k vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gate capacitor, holds k low on a fast ramp
 

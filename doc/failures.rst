@@ -40,7 +40,9 @@ The first settle run at tt read a refresh spur of 0.43% against the limit of 0.2
 current carried a spike of about 0.2 ns at each opening of the switch. The input switch's edge
 reaches pgate, and the vcn branch, whose PMOS sits on the unfiltered pgate, passed it to the
 cascode gates. A 2.4 pF cap_cmim from vcn to vss brought the spur to 0.07% at tt and 0.12% at
-ff_hot (settle bench, all three corners).
+ff_hot (settle bench, all three corners). The wider 48u/3u cascodes of the larger mirror raised
+it again to 0.62% at ff_hot through their gate-drain capacitance. About 100 kOhm of rppd now
+sits between the vcn diode and the cascode gates, and the spur at ff_hot is 0.02%.
 
 Filter switches kicked the resistor ends
 ----------------------------------------
@@ -70,11 +72,32 @@ and the bench took the warning as a failed run. The log screen now lets a failed
 pass when nothing else fails; a failed source stepping still voids the run.
 
 The 10 kHz row at ss_cold
--------------------------
+------------------------
 
-noise_reduction reads 5.95 dB at ss_cold against at least 6 dB. The refresh-mode floor is the
-flicker noise of Ms, which shares its device with the reference's mirror. See the noise budget
-note. The row is on the pending list.
+noise_reduction read 5.95 dB at ss_cold against at least 6 dB. The refresh-mode floor is the
+flicker noise of Ms, which shares its device with the reference's mirror, so changing the unit
+moves the closed case as much as the floor. The output and diode units were the part that could
+move alone. At 7u/36u (252 um2, W/L 0.19, gm/Id near 7) they pass less of their own noise, and
+48u/3u cascodes keep the outputs saturated at 0.4 V. Two sizings were tried with noise runs at
+ss_cold: 6u/32u gave 6.27 dB and 7u/36u gave 6.28 dB. The second also brought the untrimmed pair
+spread at tt from 0.38% to 0.14% (50 samples). The mirror now covers about 5000 um2 of gate.
+
+Start-up latch and the time step
+--------------------------------
+
+One mismatch draw with the first larger output units stopped at 16 us with "timestep too small",
+on the edge of the start-up's run latch, and sizes 2 to 6% off let the same draw finish. The latch
+nodes had no capacitance beyond their small devices. With 2 fF of estimated wiring on each latch
+node the same draw runs through.
+
+Start-up margin lost to the larger mirror
+-----------------------------------------
+
+With the larger output units and the latch wiring the 10 us ramp at ss_cold gave 89.2% of the
+final current 20 us after the ramp, against at least 90% (startup bench). The latch wiring cost
+about 1.5% and the mirror about 0.5%. A wider XMRH (6u from 5u) hands the kick over later, which
+gave 94.0% at ss_cold, 98.9% at tt and 99.8% at ff_hot, and the kick still let go in every one of
+16 seeded mismatch draws at ss_cold and at ff_hot.
 
 Supply run stopped at the sequencer's first clocks
 --------------------------------------------------
