@@ -1,5 +1,7 @@
 """Deck bodies shared by the command benches: the whole Baylof circuit in its test fixtures."""
 
+import pathlib
+
 from measure.ngspice import ROOT, trim_pins
 
 PERIOD = 1e-6  # one refresh, eight clocks of 8 MHz
@@ -76,8 +78,25 @@ wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vo
 """
 
 
+SEQUENCER_VVP = "refresh_sequencer_cosim.vvp"
+
+
+def link_sequencer(folder):
+    """Link the compiled sequencer into the run folder.
+
+    ngspice lowers the case of the model line, sim_args too, so the model names the file by a
+    relative lower-case path and never by the project's own path."""
+    built = ROOT / "build" / "rtl" / SEQUENCER_VVP
+    if not built.is_file():
+        raise FileNotFoundError(f"{built} is not built (make rtl)")
+    link = pathlib.Path(folder) / SEQUENCER_VVP
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(built)
+
+
 def sequencer_model():
-    return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/refresh_sequencer_cosim.vvp"] delay=330p)'
+    return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["./{SEQUENCER_VVP}"] delay=330p)'
 
 
 def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None):

@@ -92,6 +92,7 @@ def main():
     # A slow ramp is recorded from its second half on. Its run takes a looser reltol, which still
     # resolves the 1% band, because at 1e-4 it would take about half an hour.
     slow = ramp > FAST_RAMP
+    circuit.link_sequencer(env["dir"])
     body = circuit.powered_up(code, VOUT, ramp, stop, record, start=ramp / 2 if slow else 0.0,
                               reltol=1e-3 if slow else None)
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
@@ -129,6 +130,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, settle.SettleError, trim.TrimError, ValueError) as error:
+    except (ngspice.SimulationError, settle.SettleError, trim.TrimError, ValueError, OSError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

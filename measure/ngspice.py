@@ -78,9 +78,9 @@ def failures(log):
     """Lines of an ngspice log that void its run.
 
     gmin stepping that fails before source stepping succeeds is only a warning; any other failure,
-    an error or a time step too small voids the run."""
+    an error, a time step too small or a file that could not be opened voids the run."""
     return [line for line in log.splitlines()
-            if re.search(r"(?i)\berror\b|failed|timestep too small", line)
+            if re.search(r"(?i)\berror\b|failed|timestep too small|unable to open", line)
             and not re.search(r"(?i)gmin stepping failed", line)]
 
 

@@ -18,6 +18,7 @@ def test_gmin_warning_alone_passes_but_source_stepping_fails():
     "Error: measure  rise1  when(WHEN) : out of interval",
     " meas tran rise1 when v(refresh)=0.6 rise=1 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+    "/work/ci/build/rtl/refresh_sequencer_cosim.vvp: Unable to open input file.",
 ])
 def test_failures_void_the_run(line):
     assert failures(CLEAN + line + "\n") == [line]
