@@ -106,6 +106,6 @@ A second reading of the plan raised two cases. Both held for the plan.
      - Fixed. The current that pgate sets has a budget of 4%/V, and the reference alone moves
        by 1.0 to 2.3%/V over the corners (block runs). The settle bench also runs from a 1 ms
        ramp, against the same 1% at 100 us, as a row of the project's own configuration
-       (settle_time_slow_ramp). At tt the outputs lie within 0.26% of the refresh steady state
-       when the ramp ends.
+       (settle_time_slow_ramp). In CI's sign-off run the outputs are within 1% of the refresh
+       steady state by the end of the ramp at every corner (settle_us of 0).
      - settle_slow at every corner; startup at 1 ms

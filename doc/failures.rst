@@ -105,3 +105,13 @@ Supply run stopped at the sequencer's first clocks
 The supply bench, with the sequencer as the kit's cells at transistor level, stopped at 22.4 us
 with "timestep too small" on vdd when its print step was 2 ns. The same deck ran through with a
 5 ns step and gave 21.0 uA at tt. The bench now uses 5 ns.
+
+Sequencer not found in a clean clone
+------------------------------------
+
+The first full sign-off run from a clean clone gave no settle figures. ngspice lowers the case
+of a model line, sim_args included, and the clone's path had capitals, so Icarus could not open
+the compiled sequencer. The sequencer then never left its reset state, and the settle bench
+refused to print a figure because refresh was not running. The benches now link the compiled
+sequencer into each run folder and name it by a relative lower-case path, and a log line
+"Unable to open" voids a run.

@@ -8,10 +8,9 @@ as a white R/m source behind a single-pole fit of the measured baseband transfer
 reference's noise at pgate reaches the hold node through the measured baseband and folded
 transfers.
 
-The figures below come from one run of the noise bench at tt (1.2 V, 27 C, trim code 8), made
-with ``signoff sim signoff/baylof.toml noise --corner tt`` on the circuits of the revision that
-added this note. CI repeats the bench at every corner in each sign-off run, and its log carries
-the same figures.
+The figures below come from the noise bench at tt (1.2 V, 27 C, trim code 8) in CI's sign-off
+run of revision d8f8d03 on a clean clone. The same run gives 1.76 nA rms and 6.28 dB at ss_cold,
+and 2.22 nA rms and 7.21 dB at ff_hot.
 
 Output noise from 1 kHz to 1 MHz
 --------------------------------
@@ -33,23 +32,23 @@ Output noise from 1 kHz to 1 MHz
      - 1.95
    * - Ms, vbn diode, vcn branch
      - cascode_bias, not filtered
-     - 1.92
-     - 3.99
+     - 1.36
+     - 3.87
    * - output devices and cascodes
      - output_mirrors
-     - 1.01
-     - 1.43
+     - 0.94
+     - 1.02
    * - total in refresh
      -
-     - 2.43
+     - 1.97
      -
    * - total, switch held closed
      -
-     - 3.07
+     - 2.72
      -
 
-The main figure (at most 5 nA rms, stretch 3) is met with room at tt. The floor that the filter
-cannot reach, Ms and the diode, is the largest part, and Ms's own flicker noise is most of it.
+The main figure (at most 5 nA rms, stretch 3) is met with room at every corner. The floor that
+the filter cannot reach is the largest part, and the flicker noise of Ms is most of it.
 
 Filter checks from the same run
 -------------------------------
@@ -81,7 +80,6 @@ The 10 kHz row
 At 10 kHz the refresh-mode density must lie 6 dB under that of the switch held closed. The
 closed case is dominated by the flicker noise of the reference's PMOS diode, and the refresh case
 by that of Ms, which is the same device type at four times the current. Any change of the mirror
-unit moves both, so the ratio is set mostly by the parts that differ: the reference's NMOS and
-rppd in the closed case, and the diode and output devices in refresh. The row is met at tt
-(6.55 dB) and ff_hot (6.99 dB) and missed at ss_cold (5.95 dB), where the flicker noise of Ms
-weighs most. The pending list carries it.
+unit moves both, so the ratio is set by the parts that differ. The first output units of 36 um2
+gave 5.95 dB at ss_cold. Units of 7u/36u pass less of their own noise, and the row now reads
+6.83 dB at tt, 6.28 dB at ss_cold and 7.21 dB at ff_hot, still the tightest in the design.
