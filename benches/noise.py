@@ -39,10 +39,10 @@ def closed(env, code, output, name):
 
 
 def pgate_source(env, code):
-    """Operating point and small-signal resistance of the reference at pgate."""
+    """Small-signal resistance of the reference at pgate."""
     log = ngspice.run(env["dir"], "pgate_source", "Baylof reference, pgate impedance", ngspice.header(env["header"]),
                       env["netlist"], circuit.reference_impedance(code))
-    return ngspice.value(log, "pgate_v"), ngspice.value(log, "pgate_ohm")
+    return ngspice.value(log, "pgate_ohm")
 
 
 def band_rms(frequency, density):
@@ -66,12 +66,11 @@ def main():
     floor = parts["cascode_bias"] + parts["mirrors"] + parts["other"]
 
     # FILTER TRANSFER IN REFRESH
-    vin, source_ohm = pgate_source(env, code)
+    source_ohm = pgate_source(env, code)
     print(f"pgate_source_kohm = {source_ohm / 1e3:.2f}")
     fit = filter_tones.filter_transfer(env["dir"], ngspice.header(env["header"]), env["netlist"], source_ohm)
     for line in filter_tones.report(fit):
         print(line)
-    print(f"fold_sum = {1 + sum(fit['fold'].values()):.3f}")
     if abs(fit["corner_hz"] / fit["predicted_corner_hz"] - 1) > 0.1:
         print("note: the measured corner lies more than 10% from G/(2 pi C)")
     filter_transfer.check_kt_over_c(fit["kt_over_c"])
