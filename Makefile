@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl cells
 
 include mk/logic.mk
+include mk/layout.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -52,7 +52,8 @@ def fixture(source_resistance, refresh, bypass="low", tones=(), load=True):
         lines.append(f"Vtone{index + 1} tone{index} tone{index + 1} sin(0 {amplitude:.6g} {frequency:.12g} 0 0 {phase:.4f})")
     lines += [
         f"Rsource tone{len(tones)} vin {source_resistance:g}",
-        "Xantialias vin vdd cap_cmim w=81.6u l=81.6u",
+        "Xantialias0 vin vdd cap_cmim w=40.8u l=81.6u",
+        "Xantialias1 vin vdd cap_cmim w=40.8u l=81.6u",
     ]
     if refresh in ("high", "low"):
         lines.append(f"Rrefresh rin {'vdd' if refresh == 'high' else '0'} 1k")

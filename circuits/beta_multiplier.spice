@@ -61,6 +61,7 @@ XMIP3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1
 * ANTI-ALIAS CAPACITOR
 * 9.6 pF against the diode's 1/gm of about 30 kOhm, near 0.5 MHz. It returns to vdd so that
 * pgate follows a fast supply step and the mirror stays off until the start-up acts.
-XCF pgate vdd cap_cmim w=80u l=80u
+XCF0 pgate vdd cap_cmim w=40u l=80u ; two units, each within MIM.g
+XCF1 pgate vdd cap_cmim w=40u l=80u
 
 .ends beta_multiplier

@@ -43,9 +43,15 @@ XMB1N vin byp_p vout vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 XMB1P vin byp_n vout vin sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * HOLD CAPACITOR
-XC1 vout vdd cap_cmim w=100u l=100u ; four 15 pF units
-XC2 vout vdd cap_cmim w=100u l=100u
-XC3 vout vdd cap_cmim w=100u l=100u
-XC4 vout vdd cap_cmim w=100u l=100u
+* Eight equal 7.5 pF units, because one MIM device may cover at most 5,625 um2 (MIM.g) and the
+* PCell stops at 8 pF.
+XC1 vout vdd cap_cmim w=50u l=100u
+XC2 vout vdd cap_cmim w=50u l=100u
+XC3 vout vdd cap_cmim w=50u l=100u
+XC4 vout vdd cap_cmim w=50u l=100u
+XC5 vout vdd cap_cmim w=50u l=100u
+XC6 vout vdd cap_cmim w=50u l=100u
+XC7 vout vdd cap_cmim w=50u l=100u
+XC8 vout vdd cap_cmim w=50u l=100u
 
 .ends
