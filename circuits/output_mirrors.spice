@@ -31,8 +31,10 @@ XK2 iout2 vcn n2 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96
 XK3 iout3 vcn n3 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 
 * DUMMIES
-* One at each end of the unit row.
+* One at each end of both unit rows.
 XE0 vss vss vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XE1 vss vss vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XE2 vss vss vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XE3 vss vss vss vss sg13_lv_nmos w=7u l=36u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 .ends output_mirrors
