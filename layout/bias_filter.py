@@ -1,0 +1,282 @@
+"""bias_filter in IHP SG13G2: the kit's PCells, placed and joined by straight metal."""
+
+import pathlib
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from layout import pcells  # noqa: E402
+
+# BUS HEIGHTS
+# Phase lines run on Metal2 below the row of devices, signal lines above it, so no phase line
+# crosses vin or the hold node.
+PHASE_Y = {"ref_n": -1.6, "ref_p": -2.4, "byp_n": -3.2, "byp_p": -4.0, "refresh": -4.8, "bypass": -5.6}
+VSS_RAIL = (-7.4, -6.6)
+LOWER_Y = 5.0  # vin, and vdd over the inverters
+UPPER_Y = 5.8  # a and b, and vss over the inverters
+HOLD_Y = 6.6  # Metal3
+LINE = 0.3
+TAP_PITCH = 8.0
+
+# HOLD CAPACITOR
+CAP_W, CAP_L = 50.0, 100.0
+CAP_MARGIN = 0.6  # Metal5 beyond the MIM on every side
+CAP_COLUMNS, CAP_ROWS = 4, 2
+CAP_Y = 9.0
+RPPD_Y = 8.0
+
+
+class Block:
+    def __init__(self):
+        pcells.library()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("bias_filter")
+
+    def box(self, name, x1, y1, x2, y2):
+        self.top.shapes(pcells.layer(self.layout, name)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, name, x, y, rotation=0, **parameters):
+        cell = pcells.variant(self.layout, name, **parameters)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+        return cell
+
+    def label(self, metal, text, x, y):
+        self.box(metal + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.top.shapes(pcells.layer(self.layout, metal + ".text")).insert(db.DText(text, db.DTrans(x, y)))
+
+    # VIAS
+
+    def via(self, lower, x, y, height=0.29):
+        """One cut from Metal(lower) to Metal(lower + 1), with square landings of 0.05 margin."""
+        cut = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}[lower]
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal, tall in ((lower, 0.29), (lower + 1, height)):
+            self.box(f"Metal{metal}", x - 0.145, y - tall / 2, x + 0.145, y + tall / 2)
+
+    def stack(self, x, y, lower, upper):
+        for level in range(lower, upper):
+            # lone middle landings need Metal2/3/4 area above 0.144 um2
+            self.via(level, x, y, 0.29 if level + 1 == upper else 0.6)
+
+    def top_via(self, x, y):
+        """2 x 2 TopVia1 from a Metal5 island to TopMetal1."""
+        for dx in (-0.42, 0.42):
+            for dy in (-0.42, 0.42):
+                self.box("TopVia1", x + dx - 0.21, y + dy - 0.21, x + dx + 0.21, y + dy + 0.21)
+        self.box("Metal5", x - 0.75, y - 0.75, x + 0.75, y + 0.75)
+        self.box("TopMetal1", x - 1.1, y - 1.1, x + 1.1, y + 1.1)
+
+    # DEVICES
+
+    def transistor(self, kind, x, width, fingers=1):
+        """A MOS PCell at (x, 0) with its gates joined below the channel to a contact.
+
+        Returns the x of each source/drain strip, the strip top and the gate contact's x."""
+        self.place(kind, x, 0, w=f"{width:g}u", l="0.13u", ng=str(fingers))
+        height = width / fingers
+        strips = [x + 0.15 + 0.51 * k for k in range(fingers + 1)]
+        gates = [x + 0.34 + 0.51 * k for k in range(fingers)]
+        centre = (gates[0] + gates[-1] + 0.13) / 2
+        self.box("GatPoly", min(gates[0], centre - 0.15), -0.70, max(gates[-1] + 0.13, centre + 0.15), -0.18)
+        self.box("Cont", centre - 0.08, -0.56, centre + 0.08, -0.40)
+        self.box("Metal1", centre - 0.08, -0.61, centre + 0.08, -0.35)
+        return strips, height, centre
+
+    def gate_to(self, centre, net):
+        y = PHASE_Y[net]
+        self.box("Metal1", centre - 0.08, -0.45, centre + 0.08, y)
+        self.via(1, centre, y)
+
+    def strip_to(self, strip, height, y, hold=False):
+        """A source/drain strip extended on Metal1 to the line at y (Metal3 for the hold node)."""
+        self.box("Metal1", strip - 0.08, height - 0.1, strip + 0.08, y)
+        if hold:
+            self.stack(strip, y, 1, 3)
+        else:
+            self.via(1, strip, y)
+
+    def line(self, metal, y, x1, x2):
+        self.box(metal, x1, y - LINE / 2, x2, y + LINE / 2)
+
+    def ntap(self, x, y):
+        self.place("ntap1", x, y, w="1u", l="1u")
+        return x + 0.5
+
+
+def inverter(block, x, n_width, p_width, source, target, mirrored=False):
+    """NMOS and PMOS of one phase inverter, 2 um apart, drains joined between them and dropped to target.
+
+    Unmirrored the NMOS is on the left; the drains face each other either way.
+    Returns the right edge, the x of the output drop and the x of the PMOS."""
+    gap = 2.0
+    order = [("pmos", p_width), ("nmos", n_width)] if mirrored else [("nmos", n_width), ("pmos", p_width)]
+    left_kind, left_width = order[0]
+    right_kind, right_width = order[1]
+    left_strips, left_height, left_gate = block.transistor(left_kind, x, left_width)
+    right_x = x + 0.81 + gap
+    right_strips, right_height, right_gate = block.transistor(right_kind, right_x, right_width)
+    for centre in (left_gate, right_gate):
+        block.gate_to(centre, source)
+
+    # RAILS
+    for kind, strip, height in ((left_kind, left_strips[0], left_height), (right_kind, right_strips[1], right_height)):
+        block.strip_to(strip, height, UPPER_Y if kind == "nmos" else LOWER_Y)
+
+    # OUTPUT
+    joint = max(left_height, right_height) + 0.45
+    block.box("Metal1", left_strips[1] - 0.08, left_height - 0.1, left_strips[1] + 0.08, joint + 0.15)
+    block.box("Metal1", right_strips[0] - 0.08, right_height - 0.1, right_strips[0] + 0.08, joint + 0.15)
+    block.box("Metal1", left_strips[1] - 0.08, joint - 0.15, right_strips[0] + 0.08, joint + 0.15)
+    drop = x + 0.81 + gap / 2
+    block.box("Metal1", drop - 0.08, joint, drop + 0.08, PHASE_Y[target])
+    block.via(1, drop, PHASE_Y[target])
+    return right_x + 0.81, drop, x if mirrored else right_x
+
+
+def switch(block, x, kind, width, fingers, gate, nets):
+    """One switch or dummy; nets names the line of each strip, left to right."""
+    strips, height, centre = block.transistor(kind, x, width, fingers)
+    block.gate_to(centre, gate)
+    for strip, net in zip(strips, nets):
+        y = {"vin": LOWER_Y, "a": UPPER_Y, "b": UPPER_Y, "vout": HOLD_Y}[net]
+        block.strip_to(strip, height, y, hold=net == "vout")
+    return x + 0.81 + 0.51 * (fingers - 1), centre
+
+
+def build(path):
+    block = Block()
+
+    # PHASE INVERTERS
+    # I1 and I2 make ref_n and ref_p from refresh, I3 and I4 make byp_n and byp_p from bypass.
+    # Each pair stands PMOS to PMOS in an n-well on vdd with a tap between them, and a bridge
+    # over the middle NMOS makes the two wells one.
+    x, drop_ref_n, pmos_1 = inverter(block, 3.0, 2, 4, "refresh", "ref_n")
+    x, drop_ref_p, pmos_2 = inverter(block, x + 2.5, 2, 4, "ref_n", "ref_p", mirrored=True)
+    x, drop_byp_n, pmos_3 = inverter(block, x + 1.5, 0.5, 1, "bypass", "byp_n")
+    x, drop_byp_p, pmos_4 = inverter(block, x + 2.5, 0.5, 1, "byp_n", "byp_p", mirrored=True)
+    inverters_end = x
+    for left, right, tap_y in ((pmos_1, pmos_2, 1.5), (pmos_3, pmos_4, 0.0)):
+        tap = block.ntap(left + 0.81 + 0.75, tap_y)
+        block.box("Metal1", tap - 0.08, tap_y + 0.9, tap + 0.08, LOWER_Y)
+        block.via(1, tap, LOWER_Y)
+        block.box("NWell", left - 0.5, -0.8, right + 0.81 + 0.5, 4.8)
+    block.box("NWell", pmos_2 + 1.21, 3.3, pmos_3 - 0.4, 4.8)
+
+    # SUPPLIES OF THE INVERTERS
+    block.line("Metal2", LOWER_Y, 1.0, inverters_end + 0.5)
+    block.line("Metal2", UPPER_Y, 0.3, inverters_end + 0.5)
+    block.box("Metal1", 0.3, VSS_RAIL[0], 0.6, UPPER_Y + 0.15)
+    block.via(1, 0.45, UPPER_Y)
+    block.stack(1.6, LOWER_Y, 2, 5)
+    block.box("Metal5", 1.0, LOWER_Y - 0.3, 2.2, CAP_Y)
+    block.label("Metal2", "vdd", 1.2, LOWER_Y)
+
+    # INPUTS
+    block.line("Metal2", PHASE_Y["refresh"], 0.8, drop_ref_n + 3.0)
+    block.line("Metal2", PHASE_Y["bypass"], 0.8, drop_byp_n + 3.0)
+    block.label("Metal2", "refresh", 1.0, PHASE_Y["refresh"])
+    block.label("Metal2", "bypass", 1.0, PHASE_Y["bypass"])
+
+    # INPUT SWITCH AND BYPASS NMOS
+    x = inverters_end + 3.0
+    switches = x
+    x, bypass_n_gate = switch(block, x, "nmos", 1, 1, "byp_p", ["vin", "vout"])
+    x, _ = switch(block, x + 1.5, "nmos", 2, 1, "ref_n", ["vin", "vin"])
+    x, _ = switch(block, x + 1.2, "nmos", 4, 1, "ref_p", ["vin", "a"])
+    x, _ = switch(block, x + 1.2, "nmos", 2, 1, "ref_n", ["a", "a"])
+    well = x + 1.5
+    x, _ = switch(block, x + 2.0, "pmos", 2, 2, "ref_p", ["vin"] * 3)
+    x, _ = switch(block, x + 1.2, "pmos", 4, 4, "ref_n", ["vin", "a", "vin", "a", "vin"])
+    x, _ = switch(block, x + 1.2, "pmos", 2, 2, "ref_p", ["a"] * 3)
+    x, bypass_p_gate = switch(block, x + 1.2, "pmos", 1, 1, "byp_n", ["vin", "vout"])
+    tap_in = block.ntap(x + 1.0, 0.0)
+
+    # FILTER RESISTOR
+    # Its terminals face down onto the a and b lines; the hold capacitor covers its body.
+    resistor = tap_in + 2.5
+    block.place("rppd", resistor, RPPD_Y, w="0.5u", l="48.5u", b="11")
+    ends = {"a": (resistor + 0.25, RPPD_Y - 0.28), "b": (resistor + 7.73, RPPD_Y - 0.32)}
+    for x_end, y_end in ends.values():
+        block.box("Metal1", x_end - 0.15, y_end - 0.15, x_end + 0.15, y_end + 0.15)
+        block.box("Metal1", x_end - 0.08, UPPER_Y, x_end + 0.08, y_end)
+        block.via(1, x_end, UPPER_Y)
+
+    # OUTPUT SWITCH
+    x = resistor + 8.2 + 1.5
+    tap_out = block.ntap(x, 0.0)
+    x += 2.5
+    x, _ = switch(block, x, "pmos", 2, 2, "ref_p", ["b"] * 3)
+    x, _ = switch(block, x + 1.2, "pmos", 4, 4, "ref_n", ["vout", "b", "vout", "b", "vout"])
+    x, _ = switch(block, x + 1.2, "pmos", 2, 2, "ref_p", ["vout"] * 3)
+    well_end = x + 0.5
+    x, _ = switch(block, x + 2.0, "nmos", 2, 1, "ref_n", ["b", "b"])
+    x, _ = switch(block, x + 1.2, "nmos", 4, 1, "ref_p", ["b", "vout"])
+    x, _ = switch(block, x + 1.2, "nmos", 2, 1, "ref_n", ["vout", "vout"])
+    end = x
+
+    # VIN WELL
+    # One n-well on vin holds every switch and dummy PMOS, tied on both sides of the resistor.
+    block.box("NWell", well, -0.8, well_end, 1.8)
+    for tap in (tap_in, tap_out):
+        block.box("Metal1", tap - 0.08, 0.9, tap + 0.08, LOWER_Y)
+        block.via(1, tap, LOWER_Y)
+
+    # SIGNAL LINES
+    block.line("Metal2", LOWER_Y, switches - 0.3, tap_out + 0.3)
+    block.line("Metal2", UPPER_Y, switches + 2.0, ends["a"][0] + 0.15)
+    block.line("Metal2", UPPER_Y, ends["b"][0] - 0.15, end)
+    block.label("Metal2", "vin", switches, LOWER_Y)
+
+    # PHASE LINES
+    block.line("Metal2", PHASE_Y["ref_n"], drop_ref_n - 0.15, end)
+    block.line("Metal2", PHASE_Y["ref_p"], drop_ref_p - 0.15, end)
+    block.line("Metal2", PHASE_Y["byp_n"], drop_byp_n - 0.15, bypass_p_gate + 0.15)
+    block.line("Metal2", PHASE_Y["byp_p"], drop_byp_p - 0.15, max(bypass_n_gate, drop_byp_p) + 0.15)
+
+    # HOLD NODE
+    # Metal3 along the row, up through a Metal5 island to TopMetal1 and the capacitor's top plates.
+    drop = end + 3.0
+    block.line("Metal3", HOLD_Y, switches - 0.3, drop)
+    block.stack(drop, HOLD_Y, 3, 5)
+    block.top_via(drop, HOLD_Y)
+    block.box("TopMetal1", drop - 1.1, HOLD_Y, drop + 1.1, CAP_Y + 5.0)
+    block.label("Metal3", "vout", switches, HOLD_Y)
+
+    # SUBSTRATE TIES
+    block.box("Metal1", 0.3, VSS_RAIL[0], drop, VSS_RAIL[1])
+    x = 1.0
+    while x < drop:
+        block.place("ptap1", x, VSS_RAIL[0] - 0.1, w="1u", l="1u")
+        x += TAP_PITCH
+    block.label("Metal1", "vss", 0.45, sum(VSS_RAIL) / 2)
+
+    # HOLD CAPACITOR
+    # Eight units on a pitch where the Metal5 plates abut, so the bottom plate is one vdd sheet.
+    pitch_x, pitch_y = CAP_W + 2 * CAP_MARGIN, CAP_L + 2 * CAP_MARGIN
+    for column in range(CAP_COLUMNS):
+        for row in range(CAP_ROWS):
+            block.place("cmim", CAP_MARGIN + column * pitch_x, CAP_Y + row * pitch_y, w=f"{CAP_W:g}u", l=f"{CAP_L:g}u")
+    middle_y = [CAP_Y + row * pitch_y + CAP_L / 2 for row in range(CAP_ROWS)]
+    for column in range(CAP_COLUMNS - 1):
+        right = CAP_MARGIN + (column + 1) * pitch_x
+        for y in middle_y:
+            block.box("TopMetal1", right - 5.0, y - 5.0, right + 5.0, y + 5.0)
+    for column in range(CAP_COLUMNS):
+        x = CAP_MARGIN + column * pitch_x + CAP_W / 2
+        block.box("TopMetal1", x - 5.0, middle_y[0], x + 5.0, middle_y[1])
+
+    if drop > CAP_MARGIN + CAP_COLUMNS * pitch_x - 3.0:
+        raise ValueError("the row is wider than the capacitor array")
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False  # the same script gives the same bytes
+    block.layout.write(path, options)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: bias_filter.py OUT.gds")
+    build(sys.argv[1])
