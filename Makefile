@@ -3,10 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test signoff clean
 
-all: rtl cells
+all: rtl cells layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -129,6 +129,70 @@ wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vo
 """
 
 
+def clock_source(delay=0.0):
+    """The 8 MHz clock through 1 kOhm and the kit's input buffer, low until delay."""
+    return f"""Vclock csrc 0 pulse(0 {{vdd}} {delay:g} 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})
+Rclock csrc clk_pad 1k
+Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1"""
+
+
+# Port nets of the sequencer's cell netlist and the nets that they meet in refresh_with_cells
+SEQUENCER_PORTS = {"vdd": "vdd", "vss": "0", "clk": "clk", "rst_n": "rst_n", "bias_ok": "bias_ok",
+                   "refresh": "refresh_q", "bypass": "bypass_q", "ready": "ready"}
+
+
+def refresh_with_cells(code, vout, hold, sequencer_nodes, delay, stop, average_from):
+    """Whole circuit and the sequencer as the kit's standard cells at transistor level, in refresh.
+
+    The hold node starts at hold volts and the sequencer's nodes at sequencer_nodes ({node: volts},
+    named inside the sequencer's subcircuit), with the clock low until delay. Prints supply, the mean
+    current into vdd from average_from to stop, the output currents, the lowest ready and highest
+    bypass over that window, and the refresh duty and pulse times."""
+    initial = []
+    for node, volts in sorted(sequencer_nodes.items()):
+        outer = SEQUENCER_PORTS.get(node, f"xseq.{node}")
+        initial.append(f".ic v({outer.lower()})={volts:.6f}")
+    return f"""
+.include {ROOT}/build/rtl/refresh_sequencer_cells.spice
+Vsupply vdd 0 {{vdd}}
+{clock_source(delay)}
+Rrst rst_n vdd 1k
+{trim_pins(code)}
+Xseq {" ".join(SEQUENCER_PORTS.values())} refresh_sequencer_cells
+Xbuf_refresh refresh refresh_q vdd 0 sg13g2_buf_2
+Xbuf_bypass bypass bypass_q vdd 0 sg13g2_buf_2
+Cready ready 0 5f
+Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{outputs(vout)}
+.ic v(xdut.pgate_hold)={hold:.6f}
+{chr(10).join(initial)}
+.csparam half_vdd={{vdd/2}}
+* The cells' clock edges set the run time. KLU, reltol 3e-4 and a 20 ns longest step halve it,
+* and moved the mean supply current by 0.1%.
+.options klu reltol=3e-4
+.control
+set num_threads=1
+save i(Vsupply) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(ready) v(bypass)
+tran 5n {stop:g} 0 20n
+meas tran supply avg i(Vsupply) from={average_from:g} to={stop:g}
+meas tran o0 avg i(Vout0) from={average_from:g} to={stop:g}
+meas tran o1 avg i(Vout1) from={average_from:g} to={stop:g}
+meas tran o2 avg i(Vout2) from={average_from:g} to={stop:g}
+meas tran o3 avg i(Vout3) from={average_from:g} to={stop:g}
+meas tran ready_min min v(ready) from={average_from:g} to={stop:g}
+meas tran bypass_max max v(bypass) from={average_from:g} to={stop:g}
+meas tran duty avg v(refresh) from={average_from:g} to={stop:g}
+meas tran rise1 when v(refresh)=half_vdd rise=1 from={average_from:g}
+meas tran rise2 when v(refresh)=half_vdd rise=2 from={average_from:g}
+meas tran rise8 when v(refresh)=half_vdd rise=8 from={average_from:g}
+let delivered = -(o0 + o1 + o2 + o3)
+let pulse_period = rise2 - rise1
+let pulse_span = rise8 - rise1
+print supply delivered ready_min bypass_max duty pulse_period pulse_span
+.endc
+"""
+
+
 def closed_noise(code, vout, output, raw):
     """.noise of the whole circuit with the filter switches held closed, bypass open.
 
@@ -168,7 +232,7 @@ def reference_impedance(code):
 Vsupply vdd 0 {{vdd}}
 {trim_pins(code)}
 Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd 0 pgate ngate bias_ok startup
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Iprobe 0 pgate dc 0 ac 1
 .control

@@ -1,6 +1,6 @@
 """Settle bench: trim at 27 C, refresh steady state by shooting, then the whole circuit from a supply ramp."""
 
-import argparse
+import os
 import pathlib
 import sys
 
@@ -16,6 +16,7 @@ TARGET = 10e-6
 VOUT = 0.4
 FAST_RAMP = 10e-6
 AFTER_RAMP = 160e-6
+COLD_START = 20e-6  # settled_pct is taken one refresh period from here on, after the ramp
 SHOOT_PERIODS = 14
 SHOOT_STEP = 0.010
 
@@ -52,10 +53,21 @@ def drift_per_refresh(time, hold):
     return float(np.mean(np.diff(samples)))
 
 
+def steady_hold(env, code):
+    """Hold voltage of the refresh steady state, from two shooting runs that bracket it.
+
+    Returns (pgate with the switch held closed, hold voltage)."""
+    _, pgate = static_currents(env, code, name="closed")
+    starts = [pgate - SHOOT_STEP, pgate + SHOOT_STEP]
+    drifts = []
+    for index, start in enumerate(starts):
+        time, columns = shoot(env, code, start, f"shoot_{index}")
+        drifts.append(drift_per_refresh(time, columns[:, 0]))
+    return pgate, settle.fixed_point(starts[0], drifts[0], starts[1], drifts[1])
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--ramp", type=float, default=FAST_RAMP, help="supply ramp in seconds")
-    ramp = parser.parse_args().ramp
+    ramp = ngspice.spice_number(os.environ.get("SIGNOFF_RAMP", ""))
     if not 1e-6 <= ramp <= 10e-3:
         raise ValueError("ramp outside 1 us to 10 ms")
     stop = ramp + AFTER_RAMP
@@ -65,13 +77,7 @@ def main():
     print(f"trimmed_27c_ua = {trimmed * 1e6:.4f}")
 
     # REFRESH STEADY STATE BY SHOOTING
-    _, pgate = static_currents(env, code, name="closed")
-    starts = [pgate - SHOOT_STEP, pgate + SHOOT_STEP]
-    drifts = []
-    for index, start in enumerate(starts):
-        time, columns = shoot(env, code, start, f"shoot_{index}")
-        drifts.append(drift_per_refresh(time, columns[:, 0]))
-    hold_final = settle.fixed_point(starts[0], drifts[0], starts[1], drifts[1])
+    pgate, hold_final = steady_hold(env, code)
     time, columns = shoot(env, code, hold_final, "shoot_final")
     last = (SHOOT_PERIODS - 1) * circuit.PERIOD
     finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
@@ -123,6 +129,8 @@ def main():
         worst = max(worst, settle.settle_time(ends, means, finals[index], 0.01, ramp))
         print(f"iout_ua = {means[-1] * 1e6:.4f}")
         print(f"final_ua = {finals[index] * 1e6:.4f}")
+        early = settle.period_means(time, currents[:, index], circuit.PERIOD, ramp + COLD_START)[1][0]
+        print(f"settled_pct = {100 * early / finals[index]:.3f}")
     print(f"settle_us = {worst * 1e6:.3f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
 

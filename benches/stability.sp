@@ -21,7 +21,7 @@ Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 
 * BLOCKS, WIRED AS IN THE TOP LEVEL
 Xref vdd_ref 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd 0 pgate ngate bias_ok startup
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
 Xfilter vdd 0 refresh bypass pgate pgate_hold bias_filter
 Xcascode vdd 0 pgate pgate_hold vbn vcn cascode_bias
 Xmirrors 0 vbn vcn iout0 iout1 iout2 iout3 output_mirrors

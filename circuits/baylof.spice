@@ -2,7 +2,7 @@
 
 * BLOCKS
 Xref vdd vss trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd vss pgate ngate bias_ok startup
+Xstart vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
 Xfilter vdd vss refresh bypass pgate pgate_hold bias_filter
 Xcascode vdd vss pgate pgate_hold vbn vcn cascode_bias
 Xmirrors vss vbn vcn iout0 iout1 iout2 iout3 output_mirrors

@@ -1,12 +1,14 @@
 .subckt cascode_bias vdd vss pgate pgate_hold vbn vcn
 
 * MS SOURCE ON THE HOLD NODE
-* Four copies of the reference's mirror unit give four times its 2.5 uA. Their 48 um2 of gate is
-* all that the hold node drives, which keeps its leakage inside the filter's offset budget.
-XMS0 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMS1 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMS2 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMS3 vbn pgate_hold vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Four units at the W/L of the reference's mirror unit give four times its 2.5 uA. Their flicker noise
+* is the largest part of the refresh-mode floor and falls with gate area, while their gate leakage
+* into the hold node rises with it. 5u/3.75u (75 um2 in all) leaves 0.47 mV of hold offset at ff_hot
+* against the 0.6 mV budget.
+XMS0 vbn pgate_hold vdd vdd sg13_lv_pmos w=5u l=3.75u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMS1 vbn pgate_hold vdd vdd sg13_lv_pmos w=5u l=3.75u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMS2 vbn pgate_hold vdd vdd sg13_lv_pmos w=5u l=3.75u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMS3 vbn pgate_hold vdd vdd sg13_lv_pmos w=5u l=3.75u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * WIDE-SWING DIODE
 * XMD0-3 are the output unit, four of them as in each output, so vbn mirrors 1:1.

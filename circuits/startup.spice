@@ -1,16 +1,42 @@
-.subckt startup vdd vss pgate ngate bias_ok
+.subckt startup vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok
 
 * RUN DETECT
 * k compares a PMOS copy of the reference current with a degenerated NMOS replica on ngate. The
-* replica grows more slowly than the copy, so k rises once the reference carries about half of its
-* final current, and the point tracks over the corners because the replica follows XM2 and its
-* resistor. While kl is high, XMRH joins the replica and k rises only well above 80% of the final current.
-* In 16 seeded mismatch draws at ss_cold and at ff_hot the kick let go every time.
+* replica grows more slowly than the copy, so k rises once the reference carries most of its final
+* current. The replica's resistor is the reference's own source resistor scaled by 26 and trimmed by
+* the same code, so the threshold is the same share of the final current at every code. While kl is
+* high, XMRH joins the replica and raises the threshold, which gives the run latch its hysteresis.
 XMC2 k pgate vdd vdd sg13_lv_pmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1/16 of the mirror unit, long for matching
 XMR k ngate rr vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1/16 of XM2
-XRR rr vss vss rppd w=0.5u l=210u b=5 ; 650 kOhm
+
+* REPLICA RESISTOR, 26 TIMES THAT OF THE REFERENCE
+* The ratio sets when the kick hands over, and at ss_cold the cold start needs it late. At 27 and 28
+* times the outputs reached only 89% 20 us after the ramp at ss_cold. At 24 times the run latch
+* needed 15 us after the ramp at ss_cold and code 15. From 30 times up it latches on the kick's first
+* overshoot at ss_cold, and the sequencer opens the bypass with the outputs still 2% short.
+XRR rr rt0 vss rppd w=0.5u l=183.28u b=5 ; 567 kOhm, 26 times XR0
+XRS0 rt0 rt1 vss rppd w=0.5u l=30.70u b=0 ; scaled from XRT0
+XRS1 rt1 rt2 vss rppd w=0.5u l=64.92u b=0 ; scaled from XRT1
+XRS2 rt2 rt3 vss rppd w=0.5u l=66.67u b=1 ; scaled from XRT2
+XRS3 rt3 vss vss rppd w=0.5u l=67.55u b=3 ; scaled from XRT3
+XMS0 rt0 trim0_n rt1 vss sg13_lv_nmos w=2.46u l=0.13u ad=0.84p as=0.84p pd=5.6u ps=5.6u ; 1/26 of XMT0, so the on-resistance scales with the segment
+XMS1 rt1 trim1_n rt2 vss sg13_lv_nmos w=1.23u l=0.13u ad=0.42p as=0.42p pd=3.14u ps=3.14u ; 1/26 of XMT1
+XMS2 rt2 trim2_n rt3 vss sg13_lv_nmos w=0.62u l=0.13u ad=0.21p as=0.21p pd=1.92u ps=1.92u ; 1/26 of XMT2
+XMS3 rt3 trim3_n vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.105p as=0.105p pd=1.3u ps=1.3u ; 1/26 of XMT3
+
+* TRIM INVERTERS
+XMIN0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP0 trim0_n trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMIN1 trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP1 trim1_n trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMIN2 trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP2 trim2_n trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMIN3 trim3_n trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* HYSTERESIS AND HOLD-OFF
 XMRS k kl kh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMRH kh ngate rr vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; upper threshold, 6u rather than 5u took the 10 us ramp at ss_cold from 89% to 94%
+XMRH kh ngate rr vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; upper threshold, wide so that the kick hands over late
 XML k vss vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; off-state leak above that of XMC2, holds k low before ngate rises
 XCK vss k vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gate capacitor, holds k low on a fast ramp
 

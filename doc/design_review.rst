@@ -98,14 +98,77 @@ A second reading of the plan raised two cases. Both held for the plan.
        pulses for one clock in eight at the end of the run. The bias_ok trip is budgeted below
        1.08 V: block runs on 1 ms ramps put it at 0.77 to 0.97 V over the corners and their
        crossings. Its mismatch was estimated from the device areas (3 sigma near 16 mV), not run.
-     - settle and startup at every corner
+     - settle at every corner, on both ramps
    * - R2.2
      - On a 1 ms supply ramp the bypass opens while the supply is still rising, and the hold
        voltage then follows pgate only with 137 us. The reference's supply sensitivity decides
        whether the 1% settling limit still holds 100 us after the ramp.
      - Fixed. The current that pgate sets has a budget of 4%/V, and the reference alone moves
        by 1.0 to 2.3%/V over the corners (block runs). The settle bench also runs from a 1 ms
-       ramp, against the same 1% at 100 us, as a row of the project's own configuration
-       (settle_time_slow_ramp). In CI's sign-off run the outputs are within 1% of the refresh
-       steady state by the end of the ramp at every corner (settle_us of 0).
-     - settle_slow at every corner; startup at 1 ms
+       ramp, against the same 1% at 100 us. The outputs are within 1% of the refresh steady
+       state by the end of the ramp at every corner (settle_us of 0).
+     - settle_time on the 1 ms ramp at every corner
+
+Review of the first landing
+---------------------------
+
+The landed circuit, its benches and the plan for layout, model and logic were read once more by a
+reviewer who had no part in them, with reset-held transients of the landed circuit at its three
+corners. The cases below were found. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The hold capacitor was four cap_cmim of 100 by 100 um and the anti-alias capacitor one of
+       80 by 80 um. One MIM device may cover at most 5,625 um2 (MIM.g) and the PCell stops at
+       8 pF, so neither could be drawn.
+     - serious
+     - Eight equal units of 50 by 100 um (7.5 pF) for the hold capacitor and two of 40 by 80 um
+       for the anti-alias capacitor, each total within 0.1% of the old one.
+     - drc of the drawn bias_filter; tests/test_mim_units.py reads every cap_cmim in circuits/
+   * - DR11
+     - noise_reduction read 6.28 dB at ss_cold, 0.28 dB above the limit, before any layout
+       parasitics.
+     - serious
+     - @DR11@
+     - noise_reduction at every corner on the extracted core
+   * - DR12
+     - CI took 28 minutes on 8 cores before any layout. The 1 ms ramps ran twice a corner, the
+       supply run simulated 68 us of standard cells, and the configurations ran one after another.
+     - serious
+     - @DR12@
+     - the CPU seconds of every bench in CI's log, and the wall time in the README
+   * - DR13
+     - model_agreement cannot see a slip inside a block, because the model's block runs and the
+       whole-circuit run move together.
+     - serious
+     - The model bench will also print the model's own current at mid code and its refresh offset,
+       bounded by rows of the project's configuration. Not built yet, listed in signoff/pending.
+     - the fault that moves a model figure, with the model
+   * - DR14
+     - The planned model folded leakage into its per-refresh offset and showed no drift with a
+       stopped clock.
+     - moderate
+     - The model will integrate the hold-node leakage between events. Not built yet.
+     - a stopped-clock record of the model against a transistor run, with the model
+   * - DR15
+     - Layout-rule test cases kept as GDS files would be committed GDS.
+     - moderate
+     - The rule script's tests draw each case with klayout.db into a temporary folder: just inside
+       and just outside each limit, and an empty and a garbled layout.
+     - tests/test_layout_rules.py
+   * - DR16
+     - At ff_hot with trim code 14 or 15 bias_ok never rose, because the start-up's run detector
+       compared the reference with a replica on a fixed 650 kOhm rppd that did not follow the trim.
+       The filter then never left its settle phase.
+     - serious
+     - @DR16@
+     - bias_ok_rise at codes 0 and 15 at every corner; bias_ok_trip over 30 seeded samples at
+       ss_cold and ff_hot

@@ -115,3 +115,79 @@ the compiled sequencer. The sequencer then never left its reset state, and the s
 refused to print a figure because refresh was not running. The benches now link the compiled
 sequencer into each run folder and name it by a relative lower-case path, and a log line
 "Unable to open" voids a run.
+
+MIM devices too large to draw
+-----------------------------
+
+The first hold capacitor was four cap_cmim of 100 by 100 um, and the anti-alias capacitor one of
+80 by 80 um. The kit's deck allows one MIM device 5,625 um2 at most (MIM.g), and the PCell stops
+at 8 pF, so neither could be drawn. Both are now arrays of equal units, eight of 50 by 100 um and
+two of 40 by 80 um, and a test reads every cap_cmim of the circuits against both limits.
+
+The 10 kHz row with room for the layout
+---------------------------------------
+
+noise_reduction read 6.28 dB at ss_cold on the schematic, too little room for what extraction
+adds at the switch nodes. At ss_cold the refresh-mode density at 10 kHz was 3.8 pA/rtHz, of which
+Ms in cascode_bias gave 3.2 pA/rtHz, mostly flicker noise (.noise with every device's share,
+closed switch, trim code 4). At a fixed W/L the flicker current of Ms falls with its gate area,
+and its gate leakage into the hold node grows with it. Ms units of 5u/3.75u (1.56 times the area)
+gave 7.05 dB at ss_cold, 7.56 dB at tt and 7.93 dB at ff_hot (noise bench, schematic), with
+226 pA of net leakage into the hold node and 0.47 mV of leakage offset at ff_hot against the
+budgets of 260 pA and 0.6 mV. One attempt was needed. A larger Ms was not tried, because its
+leakage would come within a few percent of the budget.
+
+The kit's LU.b misses a tie left off one side
+---------------------------------------------
+
+With the tie along the top of the upper unit row of output_mirrors left out, parts of that row lay
+29 um from any tie, yet the kit's DRC passed. Its LU.b flags only N+ areas that lie wholly beyond
+the grown ties, and part of every unit was still within reach of the tie between the rows. The
+project's own rule script measures every part of each N+ area, and the layout fault is caught
+there.
+
+vss joined only through the substrate
+-------------------------------------
+
+The first output_mirrors joined its three tie rows only through the substrate, and LVS refused
+the vss net. Metal1 spines at both ends of the array now join them.
+
+Via PCell refused string parameters
+-----------------------------------
+
+The kit's via_stack PCell compares its column count with an integer, and fails when the count
+is given as a string, as every other PCell takes it. The drawn blocks place plain via boxes.
+
+Rule script read a diagonal gap high
+------------------------------------
+
+The first LU.b measurement grew the ties by a 64-sided polygon, which read a diagonal distance of
+19.90 um slightly high. A 256-sided polygon with vertices on the axes is within 0.002 um, and
+exact across a Manhattan gap.
+
+Filter bench too slow
+---------------------
+
+The first filter bench settled the hold node for eight tone periods at reltol 1e-5 and took
+210 CPU s a corner. Three periods at the header's 1e-4 take about 60 s, and the refresh gain at
+ss_cold moved from 0.09612 to 0.09613.
+
+Supply run too slow for CI
+--------------------------
+
+The supply deck ramped the supply and ran the sequencer's standard cells at transistor level
+through their 256-clock settle phase, 68 us in all, and took 20 CPU minutes at tt. Taking the
+sequencer's refresh state from a transistor run of its cells alone cost 92 to 148 CPU s for 8 of
+the 34 us needed, and at reltol 1e-3 it stopped with "timestep too small" on clk_pad. The bench
+now runs the mapped netlist in Icarus with the kit's cell models, sets every flop's nodes with
+.ic, starts the hold node at its shooting value and averages eight refresh periods. It takes
+about 3 CPU minutes and gives 20.99 uA at tt, where the old deck, rerun on the same circuit, gave
+20.95 uA.
+
+Refresh pulses not measured in the supply run
+---------------------------------------------
+
+The first supply run in the refresh state compared its refresh edges with {vdd/2} inside
+.control, where the braces became a vector expression of a vector that was never saved, so every
+edge measurement failed and the bench printed nothing. The deck now sets .csparam half_vdd and
+compares with that.

@@ -15,12 +15,13 @@ LOGIC_WRAPPER := rtl/refresh_sequencer_cosim.sv
 LOGIC_VVP := build/rtl/refresh_sequencer_cosim.vvp
 LOGIC_BLIF := build/rtl/refresh_sequencer_cells.blif
 LOGIC_CELLS := build/rtl/refresh_sequencer_cells.spice
+LOGIC_CELLS_VERILOG := build/rtl/refresh_sequencer_cells.v
 
 .PHONY: rtl cells logic-test
 
 rtl: $(LOGIC_VVP)
 
-cells: $(LOGIC_CELLS)
+cells: $(LOGIC_CELLS) $(LOGIC_CELLS_VERILOG)
 
 logic-test: rtl cells
 	$(PYTHON) -m pytest -q tests/test_sequencer.py
@@ -35,6 +36,7 @@ $(LOGIC_VVP): $(LOGIC_RTL) $(LOGIC_WRAPPER) $(LOGIC_MK) | build/rtl
 # SYNTHESIS
 # The kit has no set flop, so dfrbp_1 is forced and its Q_N drives the outputs that reset high.
 # Internal nets are renamed and split so that the BLIF has no aliases left to translate.
+# The same run writes the mapped netlist as Verilog, so both netlists carry the same net names.
 LOGIC_SYNTH := read_liberty -lib $(LOGIC_LIBERTY); read_slang $(LOGIC_RTL); \
 	synth -top refresh_sequencer -flatten; \
 	dfflibmap -liberty $(LOGIC_LIBERTY) -dont_use sg13g2_dfrbpq_*; \
@@ -43,9 +45,10 @@ LOGIC_SYNTH := read_liberty -lib $(LOGIC_LIBERTY); read_slang $(LOGIC_RTL); \
 	splitnets; rename -hide w:*; opt_clean -purge; rename -enumerate; \
 	check -assert; \
 	tee -q -o build/rtl/refresh_sequencer_cells.stat stat -liberty $(LOGIC_LIBERTY); \
-	write_blif -gates -impltf $(LOGIC_BLIF)
+	write_blif -gates -impltf $(LOGIC_BLIF); \
+	write_verilog -noattr $(LOGIC_CELLS_VERILOG)
 
-$(LOGIC_BLIF): $(LOGIC_RTL) $(LOGIC_MK) | build/rtl
+$(LOGIC_BLIF) $(LOGIC_CELLS_VERILOG) &: $(LOGIC_RTL) $(LOGIC_MK) | build/rtl
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/refresh_sequencer_synth.log -p '$(LOGIC_SYNTH)'
 
 # CELL NETLIST

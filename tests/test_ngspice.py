@@ -1,6 +1,6 @@
 import pytest
 
-from measure.ngspice import SimulationError, failures, header, trim_pins, value
+from measure.ngspice import SimulationError, failures, header, spice_number, trim_pins, value
 
 CLEAN = "Circuit: x\nInitial Transient Solution\niout_ua = 1.0e+01\n"
 
@@ -60,3 +60,15 @@ def test_header_must_load_the_ihp_kit():
         check_kit(".lib /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n")
     with pytest.raises(SimulationError):
         check_kit("* a header without model libraries\n")
+
+
+@pytest.mark.parametrize("text, number", [("10u", 10e-6), ("1m", 1e-3), ("2.5meg", 2.5e6), ("1e-3", 1e-3), ("-4n", -4e-9),
+                                          ("100", 100.0), ("1M", 1e-3)])
+def test_spice_number(text, number):
+    assert spice_number(text) == pytest.approx(number, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "10x", "1 m", "ten", None])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        spice_number(text)

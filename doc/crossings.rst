@@ -1,0 +1,77 @@
+Corner crossings
+================
+
+The sign-off corners hold process, supply and temperature together: slow, 1.08 V and -20 C, and
+fast, 1.32 V and 105 C. Before the corners were counted as closed, we ran each block's shortest
+bench once at the crossings that the specification's ranges allow, where one of them turns
+against the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Supply, V
+     - Temperature, C
+     - rppd, cap_cmim
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 105
+     - typical
+   * - ss_hot_low
+     - ss
+     - 1.08
+     - 105
+     - typical
+   * - ss_cold_high
+     - ss
+     - 1.32
+     - -20
+     - typical
+   * - ff_cold_high
+     - ff
+     - 1.32
+     - -20
+     - typical
+   * - sf_cold_low, sf_hot_low
+     - sf
+     - 1.08
+     - -20, 105
+     - typical
+   * - fs_cold_low, fs_hot_low
+     - fs
+     - 1.08
+     - -20, 105
+     - typical
+   * - ff_hot_passives_wcs
+     - ff
+     - 1.08
+     - 105
+     - wcs
+   * - ss_cold_passives_bcs
+     - ss
+     - 1.08
+     - -20
+     - bcs
+
+The benches are the shortest that exercise each block:
+
+- beta_multiplier: stability, the reference's loop gain.
+- startup: bias_ok, the rise of bias_ok after a 10 us ramp at trim codes 0 and 15.
+- cascode_bias and output_mirrors: trim, the trim search at 27 C and the outputs at 0.4 and 1.0 V.
+- bias_filter: filter, the 10 kHz reduction of the drawn filter alone.
+
+``make crossings`` runs them through ``signoff sim`` with the corners of crossings/corners.toml,
+which CI never runs, and crossings/record.py writes the record crossings.csv from the runs' logs,
+one line a row and crossing. The rows are judged by signoff against the same limits as at the
+sign-off corners, including rows that the specification holds at typical alone.
+
+Results
+-------
+
+@RESULTS@
+
+.. csv-table:: Record of make crossings
+   :file: crossings.csv
+   :header-rows: 1
