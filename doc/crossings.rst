@@ -64,13 +64,23 @@ The benches are the shortest that exercise each block:
 
 ``make crossings`` runs them through ``signoff sim`` with the corners of crossings/corners.toml,
 which CI never runs, and crossings/record.py writes the record crossings.csv from the runs' logs,
-one line a row and crossing. The rows are judged by signoff against the same limits as at the
-sign-off corners, including rows that the specification holds at typical alone.
+one line a row and crossing. signoff judges each row against the same limits as at the sign-off
+corners. bias_filter and output_mirrors are simulated as extracted.
 
 Results
 -------
 
-@RESULTS@
+The record below comes from ``make crossings`` on revision a5a5c0c. Every block works at every
+crossing, and all 40 rows are met, so no case had to be mended or kept as a row of its own:
+
+- The trimmed current stays within 8.26 to 13.03 uA, at fs_cold_low (0.4 V) and
+  ff_hot_passives_wcs (1.0 V), against 6.5 to 16 uA.
+- The reference's loop gain peaks at -7.38 dB at ss_hot_low, against at most -3 dB.
+- bias_ok rises at most 8.09 us after the ramp at codes 0 and 15, at ff_hot_passives_wcs.
+- The drawn filter keeps at least 14.38 dB at 10 kHz, at ss_cold_passives_bcs, against 6 dB.
+
+The settle, noise and mismatch benches were not run at the crossings. They run at the three
+sign-off corners in CI.
 
 .. csv-table:: Record of make crossings
    :file: crossings.csv

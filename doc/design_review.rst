@@ -137,13 +137,20 @@ corners. The cases below were found. No limit of the specification was eased.
      - noise_reduction read 6.28 dB at ss_cold, 0.28 dB above the limit, before any layout
        parasitics.
      - serious
-     - @DR11@
+     - Ms, the largest part of the refresh-mode floor, has units of 5u/3.75u in place of 4u/3u,
+       1.56 times the gate area at the same W/L, so less flicker noise. Its leakage into the hold
+       node stays within the 260 pA budget (226 pA net at ff_hot). The closed-switch comparison
+       is unchanged. On the schematic the row reads 7.05 dB at ss_cold, 7.56 dB at tt and 7.93 dB
+       at ff_hot.
      - noise_reduction at every corner on the extracted core
    * - DR12
      - CI took 28 minutes on 8 cores before any layout. The 1 ms ramps ran twice a corner, the
        supply run simulated 68 us of standard cells, and the configurations ran one after another.
      - serious
-     - @DR12@
+     - The settle bench runs each corner once a ramp (10 us and 1 ms) and gives the start-up
+       figure too. The supply bench starts in the refresh state, with the flops set from a
+       gate-level run and the hold node at its shooting value, and takes about 3 CPU minutes in
+       place of 20. The configurations run side by side, and CI prints the benches' CPU time.
      - the CPU seconds of every bench in CI's log, and the wall time in the README
    * - DR13
      - model_agreement cannot see a slip inside a block, because the model's block runs and the
@@ -169,6 +176,9 @@ corners. The cases below were found. No limit of the specification was eased.
        compared the reference with a replica on a fixed 650 kOhm rppd that did not follow the trim.
        The filter then never left its settle phase.
      - serious
-     - @DR16@
+     - The replica's resistor is 26 times the reference's source resistor, trimmed by the same
+       code, so the run threshold is the same share of the current at every code. bias_ok rises
+       3.2 to 9.2 us after the ramp at codes 0 and 15. At ss_cold, codes 6 to 13 take up to
+       12.1 us, past the 10 us budget, and are listed.
      - bias_ok_rise at codes 0 and 15 at every corner; bias_ok_trip over 30 seeded samples at
        ss_cold and ff_hot

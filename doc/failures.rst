@@ -191,3 +191,35 @@ The first supply run in the refresh state compared its refresh edges with {vdd/2
 .control, where the braces became a vector expression of a vector that was never saved, so every
 edge measurement failed and the bench printed nothing. The deck now sets .csparam half_vdd and
 compares with that.
+
+bias_ok held low at the slowest trim codes
+------------------------------------------
+
+At ff_hot with trim code 14 or 15 bias_ok never rose, and at code 13 it rose 40.5 us after the
+ramp. The start-up's replica sat on a fixed 650 kOhm rppd, 30 times the reference's source
+resistor at code 0 but only 20 times at code 15, so the run threshold climbed with the code until
+k settled at 0.67 V. The replica's resistor is now 26 times the reference's, with the same binary
+segments switched by the same code. bias_ok rises 3.2 to 9.2 us after a 10 us ramp at codes 0
+and 15 at every corner (bias_ok bench), and the trip lies at 0.94 to 0.96 V at ss_cold and 0.78
+to 0.80 V at ff_hot over 30 seeded samples (bias_ok_trip bench).
+
+Replica ratio against the cold start at ss_cold
+-----------------------------------------------
+
+The ratio of the replica's resistor also sets when the kick hands over. At 32 times the run latch
+fired on the kick's first overshoot at ss_cold, 1.9 us after the ramp at code 4, the bypass then
+opened with the outputs 2.1% short, and the settle bench printed no figure. At 27 and 28 times the
+outputs reached only 89.0% and 88.8% of their final value 20 us after the ramp. At 26 times they
+reach 91.6%. The old start-up with the larger Ms gave 90.7% there. At 26 times, bias_ok at
+ss_cold takes 10.0 to 12.1 us after the ramp for codes 6 to 13, past the 10 us start-up budget,
+which is listed in signoff/pending. Closing that gap and the cold-start margin together needs a
+longer settle phase in the sequencer (about 512 clocks), which was not done.
+
+Slow ramp started from the operating point at half supply
+---------------------------------------------------------
+
+To save CPU time the 1 ms ramp was started from the operating point at half the supply, where
+every node follows the ramp closely. At tt it matched the full run (bypass opening at 751.5 against
+751.4 us, 99.82 against 99.78% 20 us after the ramp) but saved only 16% of the run, because the
+refresh phase after the ramp costs most. At ss_cold with the trimmed start-up the operating point
+did not converge (gmin and source stepping failed). The bench simulates the whole ramp again.

@@ -24,3 +24,13 @@ crossings-baylof: all
 
 crossings-bias_filter: all
 	$(call crossing_runs,bias_filter,filter)
+
+# BIAS_OK AT EVERY TRIM CODE
+# The sign-off row holds codes 0 and 15; this sweep shows the codes between, outside CI.
+.PHONY: bias-ok-codes
+
+bias-ok-codes: all
+	mkdir -p build
+	signoff sim signoff/baylof.toml bias_ok --corner tt,ss_cold,ff_hot --at code=$(shell seq -s, 0 15) \
+	  -j $(CROSSING_JOBS) --out build/bias_ok_codes > build/bias_ok_codes.log 2>&1; \
+	  status=$$?; cat build/bias_ok_codes.log; exit $$status
