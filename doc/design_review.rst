@@ -178,7 +178,8 @@ corners. The cases below were found. No limit of the specification was eased.
      - serious
      - The replica's resistor is 26 times the reference's source resistor, trimmed by the same
        code, so the run threshold is the same share of the current at every code. bias_ok rises
-       3.2 to 9.2 us after the ramp at codes 0 and 15. At ss_cold, codes 6 to 13 take up to
-       12.1 us, past the 10 us budget, and are listed.
+       3.2 to 9.2 us after the ramp at codes 0 and 15. At ss_cold, codes 6 to 13 take 10.2 to
+       12.0 us (12.0 us at the mid code 8), past the 10 us budget, and are listed
+       (make bias-ok-codes on revision eadd074).
      - bias_ok_rise at codes 0 and 15 at every corner; bias_ok_trip over 30 seeded samples at
        ss_cold and ff_hot

@@ -211,8 +211,9 @@ fired on the kick's first overshoot at ss_cold, 1.9 us after the ramp at code 4,
 opened with the outputs 2.1% short, and the settle bench printed no figure. At 27 and 28 times the
 outputs reached only 89.0% and 88.8% of their final value 20 us after the ramp. At 26 times they
 reach 91.6%. The old start-up with the larger Ms gave 90.7% there. At 26 times, bias_ok at
-ss_cold takes 10.0 to 12.1 us after the ramp for codes 6 to 13, past the 10 us start-up budget,
-which is listed in signoff/pending. Closing that gap and the cold-start margin together needs a
+ss_cold takes 10.2 to 12.0 us after the ramp for codes 6 to 13 (12.0 us at the mid code 8; make
+bias-ok-codes on revision eadd074, 48 runs at tt, ss_cold and ff_hot, 8 of them past the budget),
+past the 10 us start-up budget, which is listed in signoff/pending. Closing that gap and the cold-start margin together needs a
 longer settle phase in the sequencer (about 512 clocks), which was not done.
 
 Slow ramp started from the operating point at half supply
