@@ -23,30 +23,62 @@ noise above a corner near 1.1 kHz. The filter closes for one 8 MHz clock in eigh
 
 ## Results
 
-The figures come from CI's `signoff run` of revision d8f8d03 on a clean clone (`.ci/run`,
-28 minutes). Every analog block is simulated as its schematic with junction areas and estimated
-wire loads. Noise figures are estimates that combine .noise with the filter's measured transfer.
-The verdict of that run is SIGNOFF OPEN: every failing item is on the pending list.
+The figures come from CI's sign-off run of revision 9eda892 on a clean clone (`.ci/run`, 38
+minutes on 8 cores). bias_filter and output_mirrors are drawn, and every bench of the whole
+circuit simulates them as extracted from their layouts (Magic, capacitance only). The other blocks
+are simulated as schematics with junction areas and estimated wire loads, and so are the nets of
+the top level. Noise figures are estimates that combine .noise with the filter's transfer measured
+in transient. The verdicts of that run are SIGNOFF PASS for bias_filter and output_mirrors, and
+SIGNOFF OPEN for baylof, where every failing item is on the pending list.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| iout_mid_code | 9.5 to 10.5 uA | 10.06 uA | tt | schematic | met |
-| iout_trimmed | 6.5 to 16 uA | 8.36 uA (13.0 uA at the other end) | ss_cold, 0.4 V | schematic | met |
-| noise_integrated | at most 5 nA rms | 2.22 nA rms | ff_hot | schematic, estimate | met |
-| noise_integrated_stretch | at most 3 nA rms | 2.22 nA rms | ff_hot | schematic, estimate | met |
-| noise_reduction | at least 6 dB | 6.28 dB | ss_cold | schematic, estimate | met |
-| output_mismatch | sigma at most 1% | 0.13% | tt, 50 samples | schematic | met |
-| refresh_spur | at most 0.2% | 0.11% | tt | schematic | met |
-| settle_time | at most 100 us | 38 us | ss_cold | schematic | met |
-| settle_time_slow_ramp (own row, 1 ms ramp) | at most 100 us | 0 us | every corner | schematic | met |
-| function_typical | 9.5 to 10.5 uA | 10.06 uA | tt | schematic | met |
-| function_corners | 6.5 to 16 uA | 8.35 uA (12.9 uA at the other end) | ss_cold | schematic | met |
-| supply_current | at most 60 uA | 21.0 uA | tt | schematic | met |
-| startup | at least 90% | 94.0% | ss_cold, 10 us ramp | schematic | met |
-| reference_loop_gain | at most -3 dB | -7.4 dB | ff_hot | schematic | met |
+| iout_mid_code | 9.5 to 10.5 uA | 9.98 uA | tt | extracted core | met |
+| iout_trimmed | 6.5 to 16 uA | 8.31 uA (13.18 uA at the other end) | ss_cold, 0.4 V | extracted core | met |
+| noise_integrated | at most 5 nA rms | 2.17 nA rms | ff_hot | extracted core, estimate | met |
+| noise_integrated_stretch | at most 3 nA rms | 2.17 nA rms | ff_hot | extracted core, estimate | met |
+| noise_reduction | at least 6 dB | 7.01 dB | ss_cold | extracted core, estimate | met |
+| output_mismatch | sigma at most 1% | 0.148% | ss_cold, 50 samples a corner | extracted core | met |
+| refresh_spur | at most 0.2% | 0.140% | tt, 10 us ramp | extracted core | met |
+| settle_time | at most 100 us | 39 us | ss_cold, 10 us ramp | extracted core | met |
+| function_typical | 9.5 to 10.5 uA | 9.97 uA | tt, 1 ms ramp | extracted core | met |
+| function_corners | 6.5 to 16 uA | 8.30 uA (13.03 uA at the other end) | ss_cold, 10 us ramp | extracted core | met |
+| supply_current | at most 60 uA | 21.0 uA | tt | extracted core | met |
+| startup | at least 90% | 91.6% | ss_cold, 10 us ramp | extracted core | met |
+| reference_loop_gain | at most -3 dB | -7.41 dB | ff_hot | extracted core | met |
+| bias_ok_rise (own row) | at most 10 us | 9.21 us | ss_cold, code 15 | extracted core | met |
+| bias_ok_trip (own row) | at most 1.08 V | 0.956 V | ss_cold, 30 samples | schematic | met |
+| bias_filter: filter_reduction | at least 6 dB | 14.43 dB | ff_hot | extracted | met |
+| output_mirrors: mirror_mismatch | sigma at most 1% | 0.153% | ss_cold, 50 samples | extracted | met |
 | model_agreement | at most 2% | not built | | | pending |
 | logic_bench, logic_reset | 0 | not built as sign-off benches | | | pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | pending |
+
+bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the trim codes 6 to 13, past
+the architecture's 10 us start-up budget (`make bias-ok-codes`, outside CI), so that budget is
+listed in signoff/pending. Every settle and start-up row holds at every corner.
+
+The corner crossings (doc/crossings.rst) ran each block's shortest bench at ten crossings of
+process, supply, temperature and passives, outside CI. Every row held there.
+
+### Layout
+
+| block | size | area | plot |
+|---|---|---|---|
+| bias_filter | 204.8 by 218.3 um | 44,714 um2 | doc/bias_filter.png |
+| output_mirrors | 83.2 by 135.8 um | 11,295 um2 | doc/output_mirrors.png |
+
+Both are clean in the kit's DRC deck and match their schematics in LVS in that run. The project's
+own rule script (layout/rules.py) also measures LU.b and the wide-metal spacing rules of the
+Baylof specification on each GDS, because the kit's LU.b check does not cover every N+ point.
+
+### CI time
+
+The three configurations run side by side. In the run above, the benches used 167 CPU minutes in
+all (one thread a run). The longest are the settle runs on the 1 ms ramp, about 28 CPU minutes a
+corner, then the settle runs on the 10 us ramp and the noise bench, about 9 minutes a corner, and
+the supply run, 3.3 minutes. Every other run takes under 1.5 minutes. A run pinned to two cores
+has not been made yet.
 
 ## Ports
 
@@ -58,7 +90,7 @@ The verdict of that run is SIGNOFF OPEN: every failing item is on the pending li
 | rst_n | in | asynchronous reset of the sequencer, active low |
 | iout0..iout3 | out | 10 uA sinks, 0.4 to 1.0 V |
 | ready | out | high once the filter has settled and refresh is running |
-| bias_ok | out | reference running and supply above its trip point (0.77 to 0.97 V over the corners) |
+| bias_ok | out | reference running and supply above its trip point (0.78 to 0.96 V over the corners and 30 samples) |
 
 ## Using the project
 
@@ -75,8 +107,19 @@ Run the sign-off, every configuration in `signoff/`:
 
     make signoff
 
-`.ci/run` does both from a clean tree, as CI does. The kits, ngspice 45, Icarus Verilog and
-Yosys are expected where the development machine has them (`PDK_ROOT=/opt/pdk`).
+`.ci/run` does both from a clean tree, as CI does. The kits, ngspice 45, Icarus Verilog, Yosys,
+KLayout (its Python module), Magic and netgen are expected where the development machine has them
+(`PDK_ROOT=/opt/pdk`).
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | writes build/layout/CELL.gds for each drawn block |
+| `make check-layout` | the project's LU.b and wide-metal spacing checks on each GDS (CI runs it) |
+| `make layout-plots` | redraws doc/CELL.png from each GDS |
+| `make crossings` | each block's shortest bench at every corner crossing, recorded in doc/crossings.csv |
+| `make bias-ok-codes` | bias_ok after a 10 us ramp at every trim code, at tt, ss_cold and ff_hot |
 
 ## Layout of the repository
 
@@ -86,8 +129,10 @@ Yosys are expected where the development machine has them (`PDK_ROOT=/opt/pdk`).
 | rtl/ | the refresh sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and Python command benches, one per bench of the configuration |
 | measure/ | measurements in Python |
-| tests/ | pytest, with planted circuit faults in tests/faults/ |
+| tests/ | pytest, with planted circuit and layout faults in tests/faults/ |
+| layout/ | klayout.db scripts of the drawn blocks, the rule script and the plot script |
+| crossings/ | the corner crossings and their record script |
 | tb/ | the sequencer's Icarus testbench and its d_cosim check |
-| mk/ | make rules of the logic: Icarus build, Yosys synthesis, the cells' transistor netlist |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, noise budget and design failures |
+| mk/ | make rules of the logic (Icarus build, Yosys synthesis, the cells' transistor netlist), the layout and the crossings |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | design review, noise budget, crossings, design failures and layout plots |
