@@ -1,0 +1,162 @@
+"""Parameters of the Baylof real-number model, from block runs, and its parameter file."""
+
+import math
+import pathlib
+import re
+
+import numpy as np
+
+CODES = 16
+TEMPERATURES = {"m20": -20.0, "27": 27.0, "105": 105.0}
+SCALARS = ["didv_m20", "didv_27", "didv_105", "tau_bypass", "tau_refresh", "step", "charge_step", "drift",
+           "trip", "startup_delay"]
+
+
+class ModelError(ValueError):
+    pass
+
+
+# PARAMETER FILE
+
+def parameter_names():
+    """Every name that the model needs from its file, in the order the file is written."""
+    names = []
+    for label in TEMPERATURES:
+        names += [f"current_{label}_{code}" for code in range(CODES)]
+        names += [f"pgate_{label}_{code}" for code in range(CODES)]
+    return names + SCALARS
+
+
+def write_parameters(path, values, temp):
+    """Write the file that the model reads with +baylof_params. Every name must have a finite value."""
+    names = parameter_names()
+    missing = [name for name in names if name not in values]
+    extra = sorted(set(values) - set(names))
+    if missing or extra:
+        raise ModelError(f"parameters missing {missing[:3]} or unknown {extra[:3]}")
+    lines = [f"temp {temp:.6g}"]
+    for name in names:
+        value = float(values[name])
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+        lines.append(f"{name} {value:.9g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """{name: value} from a parameter file, which must hold every name once and nothing else."""
+    values = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise ModelError(f"line {number} is not 'name value': {line!r}")
+        name, text = fields
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ModelError(f"line {number}: {text!r} is not a number") from error
+        if name in values:
+            raise ModelError(f"line {number}: {name} given twice")
+        if name not in parameter_names() and name != "temp":
+            raise ModelError(f"line {number}: unknown name {name}")
+        values[name] = value
+    missing = [name for name in parameter_names() if name not in values]
+    if missing:
+        raise ModelError(f"no line for {', '.join(missing[:3])}")
+    return values
+
+
+# MEASUREMENTS
+
+def _finite(*arrays):
+    result = [np.asarray(array, dtype=float) for array in arrays]
+    for array in result:
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise ModelError("empty or non-finite samples")
+    return result
+
+
+def time_constant(time, error, start, stop):
+    """Time constant of an exponential decay of error, from its values at start and stop."""
+    time, error = _finite(time, error)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ModelError("the fit window lies outside the record")
+    first, last = np.interp([start, stop], time, error)
+    if first == 0 or last / first <= 0 or abs(last) >= abs(first):
+        raise ModelError(f"no decay between {start:g} and {stop:g} s: {first:g} to {last:g}")
+    return (stop - start) / math.log(first / last)
+
+
+def drift_rate(time, value, start, stop):
+    """Slope in units a second of a least-squares line through value from start to stop."""
+    time, value = _finite(time, value)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10 or time[-1] < stop:
+        raise ModelError("too few samples in the drift window")
+    return float(np.polyfit(time[window], value[window], 1)[0])
+
+
+def before_pulses(time, value, period, before, first, count):
+    """Samples of value a time before before each refresh pulse, for count periods from period first."""
+    time, value = _finite(time, value)
+    moments = (np.arange(first, first + count) + 1) * period - before
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise ModelError("the pulses lie outside the record")
+    return np.interp(moments, time, value)
+
+
+def refresh_step(errors_a, errors_b):
+    """Step a and offset d of the update e[n+1] = e[n] - a e[n] + d, from two runs of errors per refresh.
+
+    Each argument holds the hold node's error (hold minus pgate) once a period. The runs must start
+    on either side of the fixed point, so that the line is fitted and never extrapolated far."""
+    errors = [np.asarray(run, dtype=float) for run in (errors_a, errors_b)]
+    if any(run.size < 3 or not np.all(np.isfinite(run)) for run in errors):
+        raise ModelError("each run needs three or more finite samples")
+    level = np.concatenate([run[:-1] for run in errors])
+    change = np.concatenate([np.diff(run) for run in errors])
+    if np.sign(errors[0][0]) == np.sign(errors[1][0]):
+        raise ModelError("the two runs do not start on either side of the fixed point")
+    slope, offset = np.polyfit(level, change, 1)
+    if not 0 < -slope < 1:
+        raise ModelError(f"the refresh step {-slope:g} lies outside 0 to 1")
+    return float(-slope), float(offset)
+
+
+def rise_time(time, value, threshold):
+    """Time of the last rise of value through threshold, which must stay above it to the end."""
+    time, value = _finite(time, value)
+    above = value > threshold
+    if not above[-1]:
+        raise ModelError("the signal is not high at the end of the record")
+    low = np.nonzero(~above)[0]
+    if low.size == 0:
+        raise ModelError("the signal is high from the start")
+    index = low[-1]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def worst_error_percent(model, circuit):
+    """Largest error of the model's current against each of the circuit's outputs, in percent, with its sign."""
+    if model <= 0 or not circuit or min(circuit) <= 0:
+        raise ModelError("currents must be positive")
+    errors = [100.0 * (model - value) / value for value in circuit]
+    return max(errors, key=abs)
+
+
+# ICARUS OUTPUT
+
+def model_figures(log):
+    """{name: value} of the 'model name = value' lines that the model's testbench prints."""
+    figures = {}
+    for name, text in re.findall(r"(?m)^model (\w+) = (\S+)\s*$", log):
+        if name in figures:
+            raise ModelError(f"{name} printed twice")
+        try:
+            figures[name] = float(text)
+        except ValueError as error:
+            raise ModelError(f"{name} = {text!r} is not a number") from error
+    return figures
