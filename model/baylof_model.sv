@@ -23,7 +23,8 @@ module baylof_model (
     localparam int Count = 2 * Temperatures * Codes + Scalars;
 
     // PARAMETERS
-    // Defaults are estimates from the architecture until the model bench has run at tt.
+    // Defaults are from the model bench at tt on the circuits of 9d8c889 (signoff sim signoff/baylof.toml
+    // model --corner tt), currents at 0.4 V with refresh and bypass closed.
     string names [Count];
     real   values [Count];
     bit    seen [Count];
@@ -47,21 +48,32 @@ module baylof_model (
 
     function automatic void set_defaults();
         int index;
-        real mid [Temperatures] = '{10.30e-6, 10.00e-6, 9.60e-6};
-        real gate [Temperatures] = '{0.620, 0.650, 0.690};
-        real scalar_values [Scalars] = '{-90.0e-6, -75.0e-6, -55.0e-6, 4.0e-6, 18.0e-6, 6.9e-3,
-                                         0.0, 1.1, 0.866, 8.0e-6, TEMP};
+        real current_ua [Temperatures][Codes] = '{
+            '{10.8035, 10.4164, 10.0573, 9.7201, 9.4072, 9.1110, 8.8327, 8.5706,
+              8.3257, 8.0923, 7.8703, 7.6614, 7.4616, 7.2736, 7.0926, 6.9226},
+            '{12.9875, 12.5202, 12.0841, 11.6769, 11.2946, 10.9371, 10.5991, 10.2830,
+              9.9819, 9.7006, 9.4313, 9.1796, 8.9358, 8.7094, 8.4900, 8.2856},
+            '{16.6492, 16.0745, 15.5289, 15.0217, 14.5329, 14.0835, 13.6523, 13.2520,
+              12.8570, 12.4994, 12.1523, 11.8310, 11.5121, 11.2225, 10.9379, 10.6757}};
+        real pgate_v [Temperatures][Codes] = '{
+            '{0.63520, 0.63910, 0.64278, 0.64631, 0.64965, 0.65286, 0.65594, 0.65888,
+              0.66168, 0.66439, 0.66701, 0.66951, 0.67194, 0.67426, 0.67653, 0.67869},
+            '{0.61840, 0.62310, 0.62757, 0.63183, 0.63590, 0.63977, 0.64350, 0.64704,
+              0.65047, 0.65373, 0.65690, 0.65991, 0.66286, 0.66565, 0.66839, 0.67098},
+            '{0.59518, 0.60138, 0.60734, 0.61295, 0.61841, 0.62351, 0.62846, 0.63311,
+              0.63776, 0.64203, 0.64622, 0.65016, 0.65411, 0.65775, 0.66137, 0.66475}};
         string scalar_names [Scalars] = '{"didv_m20", "didv_27", "didv_105", "tau_bypass", "tau_refresh",
-                                          "step", "charge_step", "drift", "trip", "startup_delay",
-                                          "temp"};
+                                          "step", "charge_step", "drift", "trip", "startup_delay", "temp"};
+        real scalar_values [Scalars] = '{-8.681e-05, -8.704e-05, -8.445e-05, 6.19e-06, 2.347e-05,
+                                         0.007042, -1.873e-06, 1.768, 0.866, 9.196e-06, TEMP};
         index = 0;
         for (int t = 0; t < Temperatures; t++)
             for (int code = 0; code < Codes; code++) begin
                 names[index] = $sformatf("current_%s_%0d", temp_label(t), code);
-                values[index] = mid[t] * (1.0 - 0.03 * (code - 8));
+                values[index] = current_ua[t][code] * 1.0e-6;
                 index++;
                 names[index] = $sformatf("pgate_%s_%0d", temp_label(t), code);
-                values[index] = gate[t] - 0.004 * (code - 8);
+                values[index] = pgate_v[t][code];
                 index++;
             end
         for (int s = 0; s < Scalars; s++) begin
@@ -198,9 +210,9 @@ module baylof_model (
         last_time = now;
         if (elapsed <= 0.0) return;
         if (!bias_ok) begin
-            // reference off, so pgate and the hold capacitor sit at the supply
-            vpgate = vdd;
-            vhold = vdd;
+            // The switches are closed in reset, so the reference starts with the hold capacitor
+            // on pgate, and the start-up delay already holds that time.
+            vhold = vpgate;
         end else if (bypass === 1'b1) begin
             vhold = vpgate + (vhold - vpgate) * $exp(-elapsed / tau_bypass);
         end else if (refresh === 1'b1 && now - refresh_rise > PULSE_LONGEST * 1.0e-9) begin
@@ -233,7 +245,7 @@ module baylof_model (
     always @(vdd or trim or clk or rst_n or bias_ok or refresh or bypass) begin
         advance();
         code = trim;
-        if (bias_ok && ^code !== 1'bx) vpgate = pgate_voltage(code);
+        if (^code !== 1'bx) vpgate = pgate_voltage(code);
         if (refresh === 1'b1 && !refresh_seen) begin
             refresh_rise = last_time;
             hold_at_rise = vhold;
