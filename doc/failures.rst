@@ -224,3 +224,12 @@ every node follows the ramp closely. At tt it matched the full run (bypass openi
 751.4 us, 99.82 against 99.78% 20 us after the ramp) but saved only 16% of the run, because the
 refresh phase after the ramp costs most. At ss_cold with the trimmed start-up the operating point
 did not converge (gmin and source stepping failed). The bench simulates the whole ramp again.
+
+Hold-node leakage at ff_hot above its current budget
+----------------------------------------------------
+
+The model bench's stopped-clock run at ff_hot drifts at 7.22 mV/ms (signoff sim model, ff_hot,
+revision f28a953), which is about 390 pA on the 54 pF of the bcs hold capacitor against the
+260 pA budget. The hold offset in refresh is 0.48 mV against its 0.6 mV budget, because the
+measured refresh step (a = 0.0085) is larger than m/8. No change was made, and the offset is now
+bounded by the model_refresh_offset row at every corner.

@@ -1,0 +1,272 @@
+Real-number model
+=================
+
+The model (model/baylof_model.sv) is one SystemVerilog module with the chip's pins, for the
+chip's own simulations in Icarus. It contains the refresh sequencer's RTL as the instance
+``sequencer``, so refresh, bypass and ready come from the real logic, and only the analog part
+is written as equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - in, real
+     - supply, V
+   * - trim[3:0]
+     - in
+     - trim code, mid code 1000b
+   * - clk, rst_n
+     - in
+     - 8 MHz clock and asynchronous reset of the sequencer
+   * - iout0..iout3
+     - out, real
+     - sunk currents, A
+   * - bias_ok, ready
+     - out
+     - as on the chip
+
+Equations
+---------
+
+The output current follows the hold voltage around the settled current of the code:
+
+    iout = I(code, T) + dI/dV (vhold - vpgate(code, T))
+
+I and vpgate are tables over the 16 codes at -20, 27 and 105 C, interpolated linearly in
+temperature. dI/dV is given at the same three temperatures. The four outputs carry the same
+current, and every output is zero while bias_ok is low.
+
+The hold voltage is advanced exactly over the time since the last event, at every clock edge,
+input change and every 1 us without other events, so a stopped clock still drifts:
+
+- bypass closed: vhold relaxes to vpgate with tau_bypass.
+- refresh held high for longer than 1.5 clocks: vhold relaxes with tau_refresh (the closed RC).
+- otherwise: vhold drifts by Ig/C (``drift``).
+- at the fall of each refresh pulse: vhold = v0 + a (vpgate - v0) + q/C + drift w, where v0 is
+  the hold voltage at the pulse's rise and w its width.
+
+In steady refresh the hold voltage before a pulse settles at vpgate + (q/C + drift T)/a, with T
+the 1 us refresh period. That offset is the model's ``refresh_offset_mv``.
+
+bias_ok is low while vdd is below ``trip`` and rises ``startup_delay`` after vdd passes it. The
+switches are closed in reset, so the reference starts with the hold capacitor on pgate, and the
+model keeps vhold at vpgate until bias_ok rises.
+
+Parameters
+----------
+
+The defaults in the source are the model bench's values at tt. A file given with
+``+baylof_params=PATH`` replaces them. It holds one ``name value`` line for every parameter
+below, and ``temp`` optionally (else the parameter TEMP, 27 C). A missing, repeated, unknown or
+unreadable line stops the simulation with $fatal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Block run in the model bench
+   * - current_T_code, pgate_T_code
+     - A, V
+     - whole circuit with refresh and bypass held closed, operating point at each code, at -20,
+       27 and 105 C and the corner's process and supply, outputs at 0.4 V
+   * - didv_T
+     - A/V
+     - cascode_bias and output_mirrors with pgate and the hold input on sources through 1 kOhm,
+       hold at pgate +-5 mV, same decks
+   * - tau_bypass
+     - s
+     - both switches closed, hold started 20 mV above pgate, decay fitted from 2 to 6 us
+   * - tau_refresh
+     - s
+     - refresh held closed, bypass open, hold 10 mV above pgate, fitted from 1 to 4 us
+   * - drift
+     - V/s
+     - both switches open, hold at pgate, slope from 2 to 12 us
+   * - step, charge_step
+     - 1, V
+     - refresh pulsing one clock in eight, hold started 10 mV either side of pgate, 8 periods each.
+       A line through the hold error before each pulse gives a and the offset d, and
+       q/C = d - drift T
+   * - trip
+     - V
+     - beta_multiplier and startup on a 100 us ramp to 1.2 V, supply at the rise of bias_ok
+   * - startup_delay
+     - s
+     - whole circuit in reset on a 10 us ramp, rise of bias_ok less the time the ramp passes the trip
+
+Every filter run is the whole circuit at mid code with the corner's supply, refresh and bypass
+driven through the kit's buffers. Each bench run simulates all of them again in its own folder.
+
+Model bench
+-----------
+
+The bench (benches/model.py) writes the parameter file, runs the model in Icarus to 2 ms at mid
+code and prints its settled current (``iout_ua``, mean over one refresh period) and its refresh
+offset. For ``error_pct`` it then starts the whole circuit in refresh with the hold node at the
+steady state that the step runs give, runs 4 periods, and compares the mean of each output over
+the last period with the model's current. It prints the largest difference. The whole circuit's
+own drift per refresh at that start (``circuit_drift_uv``) shows how close the start is to its
+steady state.
+
+Results of ``signoff sim signoff/baylof.toml model --corner CORNER`` on revision f28a953, with the
+schematic of beta_multiplier, startup and cascode_bias and the extracted bias_filter and
+output_mirrors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_pct
+     - iout_ua
+     - refresh_offset_mv
+     - circuit_drift_uv
+     - cpu_seconds
+   * - tt
+     - 0.0456
+     - 9.9832
+     - -0.0148
+     - 0.236
+     - 76.0
+   * - ss_cold
+     - 0.0174
+     - 7.3898
+     - -0.0956
+     - -0.155
+     - 74.8
+   * - ff_hot
+     - 0.0120
+     - 14.530
+     - 0.4836
+     - 0.196
+     - 95.5
+
+.. list-table:: Parameters from the same runs
+   :header-rows: 1
+
+   * - Corner
+     - tau_bypass, us
+     - tau_refresh, us
+     - a
+     - q/C, uV
+     - Ig/C, mV/ms
+     - dI/dV at 27 C, uA/V
+     - trip, V
+     - startup_delay, us
+   * - tt
+     - 6.19
+     - 23.5
+     - 0.00704
+     - -1.87
+     - 1.77
+     - -87.0
+     - 0.866
+     - 9.20
+   * - ss_cold
+     - 9.11
+     - 28.6
+     - 0.00580
+     - -1.11
+     - 0.56
+     - -80.6
+     - 0.949
+     - 13.2
+   * - ff_hot
+     - 4.99
+     - 19.5
+     - 0.00852
+     - -3.10
+     - 7.22
+     - -94.2
+     - 0.788
+     - 8.79
+
+Note that Ig/C at ff_hot, 7.22 mV/ms, is 390 pA on the 54 pF hold capacitor of the bcs corner,
+above the architecture's 260 pA leakage budget. The offset that the budget protects stays at
+0.48 mV against 0.6 mV, because the measured step a is 23% above m/8 and so G is larger.
+
+The fault source_resistor_length_slip shortens the fixed source resistor of beta_multiplier
+from 84.167 to 74.167 um. At tt in a patched copy the model reads 11.244 uA (model_iout missed),
+while error_pct stays at 0.03%, because the block runs and the whole circuit move together.
+
+Records
+-------
+
+``make model-records`` runs the model bench once at tt (folder build/model_records) and the model
+in Icarus with its parameter file. The figures below come from that target on revision f28a953
+with the working tree of this note, at tt and 1.2 V, mid code unless stated.
+
+.. list-table:: Trim transfer, uA, model, 1 ms settle a code
+   :header-rows: 1
+
+   * - Code
+     - -20 C
+     - 27 C
+     - 105 C
+   * - 0
+     - 10.805
+     - 12.989
+     - 16.651
+   * - 4
+     - 9.409
+     - 11.296
+     - 14.535
+   * - 8
+     - 8.327
+     - 9.984
+     - 12.859
+   * - 12
+     - 7.463
+     - 8.937
+     - 11.514
+   * - 15
+     - 6.924
+     - 8.287
+     - 10.677
+
+Every code in between is printed in build/model_records/records.txt, and the current falls
+monotonically with the code at each temperature.
+
+.. list-table:: Start-up on supply ramps, model, times after the ramp's end
+   :header-rows: 1
+
+   * - Ramp
+     - bias_ok, us
+     - ready, us
+     - within 1% of final, us
+   * - 10 us
+     - 6.42
+     - 38.56
+     - 6.40
+   * - 100 us
+     - -18.6
+     - 13.56
+     - 0
+   * - 1 ms
+     - -268.8
+     - -236.6
+     - 0
+   * - 10 ms
+     - -2770.8
+     - -2738.6
+     - 0
+
+A negative time means before the ramp's end. The model settles as bias_ok rises, because the
+hold voltage is on pgate when it does, and the transistor settle bench gives 24 to 39 us there,
+because its reference still settles after bias_ok. The model's settle time therefore must not be
+read as the chip's.
+
+For a supply drop, vdd fell to 0.7 V for 20 us in steady refresh. bias_ok and the outputs fell at
+once, bias_ok rose again 9.20 us after the supply returned to 1.2 V, ready 41.37 us after it, and
+the current was within 1% of its old value 9.10 us after it.
+
+For a stopped clock, the clock was stopped in steady refresh after a pulse for 1 ms. The hold
+voltage rose by 1.767 mV and the current fell by 1.54%. The bench's own stopped-clock transistor
+run at tt, 12 us from the steady hold voltage, gives the 1.768 mV/ms the model uses. The longer
+40 us transistor run of the records target failed, because benches/model_records.py runs ngspice
+outside ``signoff sim`` and that ngspice did not load the kit's device models ("incomplete or
+empty netlist"). So make model-records exits with an error after the model records, and that
+comparison is open.
