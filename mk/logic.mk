@@ -102,3 +102,11 @@ export LOGIC_BLIF_TO_SPICE
 $(LOGIC_CELLS): $(LOGIC_BLIF) $(LOGIC_MK)
 	awk -v kit=$(LOGIC_CELL_SPICE) "$$LOGIC_BLIF_TO_SPICE" $(LOGIC_BLIF) > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
+
+# OPENROAD FLOW
+# The stock flow in $(FLOW_HOME) places and routes the sequencer into build/flow. The flow bench
+# of the sign-off runs the same script.
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/flow.py
