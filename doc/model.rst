@@ -264,9 +264,7 @@ once, bias_ok rose again 9.20 us after the supply returned to 1.2 V, ready 41.37
 the current was within 1% of its old value 9.10 us after it.
 
 For a stopped clock, the clock was stopped in steady refresh after a pulse for 1 ms. The hold
-voltage rose by 1.767 mV and the current fell by 1.54%. The bench's own stopped-clock transistor
-run at tt, 12 us from the steady hold voltage, gives the 1.768 mV/ms the model uses. The longer
-40 us transistor run of the records target failed, because benches/model_records.py runs ngspice
-outside ``signoff sim`` and that ngspice did not load the kit's device models ("incomplete or
-empty netlist"). So make model-records exits with an error after the model records, and that
-comparison is open.
+voltage rose by 1.767 mV and the current fell by 1.54%. The records target's own transistor run
+of the whole circuit at tt, 40 us from the steady hold voltage with both switches open, drifts
+at 1.768 mV/ms (fitted from 5 to 40 us), so the model's 1.767 mV/ms holds against it within 0.1%
+(make model-records on revision 99e605a, 37 CPU seconds for the records after the bench run).
