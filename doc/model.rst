@@ -267,4 +267,4 @@ For a stopped clock, the clock was stopped in steady refresh after a pulse for 1
 voltage rose by 1.767 mV and the current fell by 1.54%. The records target's own transistor run
 of the whole circuit at tt, 40 us from the steady hold voltage with both switches open, drifts
 at 1.768 mV/ms (fitted from 5 to 40 us), so the model's 1.767 mV/ms holds against it within 0.1%
-(make model-records on revision 99e605a, 37 CPU seconds for the records after the bench run).
+(make model-records on the tree of revision 1a29cc7, 37 CPU seconds for the records after the bench run).
