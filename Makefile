@@ -8,6 +8,7 @@ all: rtl cells layout
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

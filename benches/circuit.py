@@ -99,13 +99,19 @@ def sequencer_model():
     return f'.model sequencer_model d_cosim(simulation="ivlng" sim_args=["./{SEQUENCER_VVP}"] delay=330p)'
 
 
-def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None):
+SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", "i(Vout2)", "i(Vout3)", "v(refresh)",
+                 "v(bypass)", "v(ready)"]
+
+
+def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
     the currents of the four output sources, negative when sunk, refresh, bypass, ready) from start
-    on to the file named record. reltol, where given, replaces the header's."""
+    on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
+    replaces the record's list."""
     options = f".options reltol={reltol:g}" if reltol else ""
+    saved = " ".join(vectors or SETTLE_RECORD)
     return f"""
 {options}
 .include {ROOT}/benches/sequencer_cosim.inc
@@ -122,9 +128,9 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout
 {outputs(vout)}
 .control
 set num_threads=1
-save v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
+save {saved}
 tran 5n {stop:g} {start:g}
-wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(bypass) v(ready)
+wrdata {record} {saved}
 .endc
 """
 

@@ -79,6 +79,11 @@ def main():
         frequency, floor, parts["reference"], at_hold["reference"], at_gate["reference"], fit["fold"],
         fit["corner_hz"], fit["dc_gain"], fit["filter_resistance"], env["temp"], REFRESH_HZ)
 
+    # DENSITIES FOR THE DATASHEET
+    np.savetxt(pathlib.Path(env["dir"]) / "density.txt",
+               np.column_stack([frequency, np.sqrt(closed_total), np.sqrt(refresh_total)]),
+               fmt="%.6e", header="frequency_hz closed_a_rthz refresh_a_rthz")
+
     # FIGURES
     integrated = noise_budget.integrated_rms(frequency, refresh_total, *BAND)
     print(f"integrated_na = {integrated * 1e9:.4f}")
