@@ -274,7 +274,7 @@ def generate(run, revision):
         for row, spec in specs.items():
             definitions += [row, f"   {spec.get('about', '')}", ""]
     text += areas(run)
-    text += ["Rows of the table", "^^^^^^^^^^^^^^^^^", ""] + definitions
+    text += [".. rubric:: Rows of the table", ""] + definitions
     return "\n".join(text).rstrip() + "\n"
 
 

@@ -10,7 +10,7 @@ DATASHEET_NOISE := $(CI_RUN)/signoff/baylof/spec/noise/tt/density.txt
 .PHONY: datasheet datasheet-curves datasheet-sweeps
 
 datasheet:
-	$(PYTHON) doc/electrical_table.py $(CI_RUN) $(CI_REVISION) doc/electrical_table.rst
+	$(PYTHON) doc/electrical_table.py "$(CI_RUN)" "$(CI_REVISION)" doc/electrical_table.rst
 
 # CURVES
 # The sweeps run from this checkout, and their revision is recorded beside them. The noise density
@@ -32,4 +32,4 @@ datasheet-sweeps: all
 	fi
 
 datasheet-curves: datasheet-sweeps
-	$(PYTHON) doc/curves.py --ci-run $(CI_RUN) --ci-revision $(CI_REVISION) --sweeps build/datasheet --output doc
+	$(PYTHON) doc/curves.py --ci-run "$(CI_RUN)" --ci-revision "$(CI_REVISION)" --sweeps build/datasheet --output doc

@@ -1,0 +1,228 @@
+Baylof datasheet
+================
+
+Baylof is a low-noise current reference and bias distribution IP for IHP SG13G2. It sinks four
+matched 10 uA currents for the comparators and clock buffers of on-die converters, from one 1.08
+to 1.32 V supply between -20 and 105 C, on sg13_lv devices. Its main figure is an integrated output
+noise of at most 5 nA rms from 1 kHz to 1 MHz.
+
+A constant-gm reference (beta_multiplier) sets the current, and a trim code of four static pins
+adjusts its rppd source resistor. A duty-cycled switched-RC filter (bias_filter) sits on the
+reference's PMOS gate line. Its switch joins a 300 kOhm rppd to a 60 pF cap_cmim hold capacitor
+for one 8 MHz clock in eight, so the network acts as a resistor of about 2.3 MOhm and the corner
+falls near 1.1 kHz. The cascode bias generator (cascode_bias) turns the held gate voltage into
+the gate and cascode voltages of four cascoded NMOS sinks (output_mirrors). A SystemVerilog
+sequencer (refresh_sequencer) times the switches from the chip's clock.
+
+Block diagram
+-------------
+
+::
+
+    trim[3:0]
+        |
+   +----v------------+ pgate  +-------------+ pgate_hold +--------------+ vbn, vcn +----------------+
+   | beta_multiplier |------->| bias_filter |----------->| cascode_bias |--------->| output_mirrors |--> iout0..iout3
+   +----^------------+   |    +--^------^---+            +------^-------+          +----------------+
+        | ngate, pgate   |       |      |                       |
+   +----+------+         +-------|------|-----------------------+  (unfiltered pgate for the vcn branch)
+   |  startup  |--> bias_ok      |      |
+   +-----------+     |        refresh  bypass
+                     v           ^      ^
+         clk, rst_n --> refresh_sequencer (RTL) --> ready
+
+The hold node drives only the gate of the source device Ms in cascode_bias. Gate leakage into it
+is budgeted at 260 pA at ff_hot, because every picoampere there becomes an offset across the
+switched resistor.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - trim3 to trim0
+     - input, static
+     - current trim code, mid code 1000b
+   * - clk
+     - input
+     - 8 MHz clock of the sequencer
+   * - rst_n
+     - input
+     - asynchronous reset of the sequencer, active low
+   * - iout0 to iout3
+     - output
+     - 10 uA sinks
+   * - bias_ok
+     - output
+     - high while the reference runs and the supply is above its trip point
+   * - ready
+     - output
+     - high once the filter has settled and refresh is running
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply, vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -20
+     - 27
+     - 105
+     - C
+   * - output voltage, each iout
+     - 0.4
+     -
+     - 1.0
+     - V
+   * - clock frequency, clk
+     -
+     - 8
+     -
+     - MHz
+   * - supply ramp time
+     - 0.01
+     -
+     - 1
+     - ms
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss MOS, 1.08 V, -20 C, worst-case passives)
+and ff_hot (ff MOS, 1.32 V, 105 C, best-case passives). Trim is set at 27 C, and the trimmed
+current then follows the corner's supply and temperature.
+
+Electrical characteristics
+--------------------------
+
+Every row of the sign-off configurations is listed with the least, typical and greatest value
+that the run holds for it. Typical is tt. Where a bench prints one value for each output, typical
+is the mean of those at tt, and the least and greatest cover every output, corner and sample.
+A row held at particular conditions (a ramp, an output voltage or a trim code) has a line for
+each.
+
+The source column says what was simulated:
+
+- extracted core: the whole circuit, with bias_filter and output_mirrors extracted from their
+  layouts (Magic, capacitance only) and beta_multiplier, startup and cascode_bias as schematics
+  with junction areas and estimated wire loads. The nets of the top level stay estimated.
+- schematic: every block as a schematic (the bias_ok_trip bench holds only the reference and its
+  start-up).
+- extracted: the drawn block alone, in its own configuration.
+- model: the real-number model of the IP.
+
+Noise rows are estimates. ngspice's .noise cannot see the switched filter, so the noise bench
+combines .noise with the switch held closed and the filter's transfer measured in transient.
+Rows marked pending are not built yet. Their lines fill in from the run once it holds them.
+
+Note that signoff writes "schematic" in values.csv, and "met on the schematic" in its own table,
+for every row of the baylof configuration, which is of kind models. The cells of each run name
+the blocks that it simulated as extracted, and the source column is taken from them.
+
+.. include:: electrical_table.rst
+
+Curves
+------
+
+The curves below come from ``make datasheet-curves``, which runs three small benches of
+datasheet/curves.toml through ``signoff sim`` (iv, code_sweep, powerup) and takes the noise
+densities from the noise bench. Every run holds the extracted core.
+
+.. include:: curves.rst
+
+The layouts of the drawn blocks are plotted from the GDS that the layout scripts write
+(``make layout-plots``).
+
+.. figure:: bias_filter.png
+   :width: 500px
+
+   bias_filter, drawn by layout/bias_filter.py.
+
+.. figure:: output_mirrors.png
+   :width: 400px
+
+   output_mirrors, drawn by layout/output_mirrors.py.
+
+Using the IP
+------------
+
+Trim
+~~~~
+
+The trim pins are static. The mid code 1000b gives 10 uA at typical, and a higher code adds
+resistance in the reference and lowers the current. The code is chosen at 27 C for the code
+nearest 10 uA, and the same code serves all four outputs. The step and the span of each corner
+are in the trim table above.
+
+Clock and reset
+~~~~~~~~~~~~~~~
+
+clk is the chip's 8 MHz clock. rst_n is asserted asynchronously and released through a two-stage
+synchroniser, and bias_ok passes through a synchroniser of its own. While either is low the
+sequencer holds both filter switches closed (refresh and bypass high) and ready low, so the hold
+capacitor follows the reference directly. Once both are high it counts 256 clocks (32 us), opens
+the bypass, raises ready, and from then on closes the refresh switch for the first clock of every
+eight.
+
+The outputs carry current from the moment bias_ok rises, but they meet the noise figures only
+after ready is high. A fall of bias_ok returns the sequencer to its reset state.
+
+bias_ok and ready
+~~~~~~~~~~~~~~~~~
+
+bias_ok rises once the reference's loop carries current and the supply is above the trip point,
+which lies below 1.08 V at every corner (bias_ok_trip). The time from the end of the supply ramp
+to bias_ok is listed as bias_ok_rise for trim codes 0 and 15. ready follows bias_ok by the 256
+clocks of the settle phase and the synchronisers.
+
+Stopped clock
+~~~~~~~~~~~~~
+
+The refresh must keep running. If clk stops, the sequencer stops with it, and the hold node is
+left to its leakage. By the leakage budget of the Baylof architecture (Filter numbers, Noise) the
+hold node then drifts by about 1.1 mV/ms at tt and up to 4.3 mV/ms at ff_hot, near 3.6% of the
+output current a millisecond at ff_hot. The current returns to its refresh value with the filter's
+time constant of about 137 us once the clock runs again. A clock that stops during a refresh
+pulse leaves the switch closed instead, and the outputs then keep their value without the filter.
+Holding rst_n low has the same effect, because reset closes both switches.
+
+Area
+----
+
+bias_filter and output_mirrors are drawn, and their areas from the layouts are in the area table
+above. beta_multiplier, startup and cascode_bias are not drawn and stay schematic, and the
+sequencer has not been through the place-and-route flow, so the area of the whole IP is not known
+yet. Both drawn blocks are clean in the kit's DRC deck and match their schematics in LVS in the
+sign-off run.
+
+What was not run
+----------------
+
+- The settle, noise and mismatch benches were not run at the corner crossings. They run at the
+  three sign-off corners only.
+- beta_multiplier, startup and cascode_bias are not drawn, so every whole-circuit figure holds
+  their schematics with estimated wire loads.
+- The real-number model, the sequencer's self-checking bench around it and the OpenROAD flow are
+  not built in the run of the table, so their rows are pending.
+- The stopped-clock drift above is the architecture's budget. It was not simulated.
+- The power-up record and the noise density were run at tt alone.
+- Noise is an estimate throughout. No periodic noise analysis was run.
+- The trim transfer and the output curves hold the sequencer in reset (refresh and bypass high).
+  They show the static current, not the refresh steady state.
+- bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the middle trim codes 6 to 13,
+  past the 10 us start-up budget, which stays on the pending list (``make bias-ok-codes``).

@@ -109,7 +109,8 @@ Run the sign-off, every configuration in `signoff/`:
 
 `.ci/run` does both from a clean tree, as CI does. The kits, ngspice 45, Icarus Verilog, Yosys,
 KLayout (its Python module), Magic and netgen are expected where the development machine has them
-(`PDK_ROOT=/opt/pdk`).
+(`PDK_ROOT=/opt/pdk`). The datasheet's curves also need the Python package matplotlib (pip),
+which CI does not use.
 
 Other targets:
 
@@ -120,6 +121,8 @@ Other targets:
 | `make layout-plots` | redraws doc/CELL.png from each GDS |
 | `make crossings` | each block's shortest bench at every corner crossing, recorded in doc/crossings.csv |
 | `make bias-ok-codes` | bias_ok after a 10 us ramp at every trim code, at tt, ss_cold and ff_hot |
+| `make datasheet` | regenerates doc/electrical_table.rst from the sign-off run in `$(CI_RUN)` (default build) |
+| `make datasheet-curves` | runs the datasheet's sweeps under build/datasheet and redraws its curves (matplotlib) |
 
 ## Layout of the repository
 
@@ -132,7 +135,8 @@ Other targets:
 | tests/ | pytest, with planted circuit and layout faults in tests/faults/ |
 | layout/ | klayout.db scripts of the drawn blocks, the rule script and the plot script |
 | crossings/ | the corner crossings and their record script |
+| datasheet/ | the configuration of the datasheet's sweeps |
 | tb/ | the sequencer's Icarus testbench and its d_cosim check |
 | mk/ | make rules of the logic (Icarus build, Yosys synthesis, the cells' transistor netlist), the layout and the crossings |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, noise budget, crossings, design failures and layout plots |
+| doc/ | datasheet, design review, noise budget, crossings, design failures and plots |
