@@ -204,11 +204,10 @@ Holding rst_n low has the same effect, because reset closes both switches.
 Area
 ----
 
-bias_filter and output_mirrors are drawn, and their areas from the layouts are in the area table
-above. beta_multiplier, startup and cascode_bias are not drawn and stay schematic, and the
-sequencer has not been through the place-and-route flow, so the area of the whole IP is not known
-yet. Both drawn blocks are clean in the kit's DRC deck and match their schematics in LVS in the
-sign-off run.
+bias_filter and output_mirrors are drawn. The table of drawn blocks above gives the area of each
+layout and its DRC (the kit's deck) and LVS result in the sign-off run. beta_multiplier, startup
+and cascode_bias are not drawn and stay schematic, and the sequencer has not been through the
+place-and-route flow, so the area of the whole IP is not known yet.
 
 What was not run
 ----------------
@@ -225,4 +224,5 @@ What was not run
 - The trim transfer and the output curves hold the sequencer in reset (refresh and bypass high).
   They show the static current, not the refresh steady state.
 - bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the middle trim codes 6 to 13,
-  past the 10 us start-up budget, which stays on the pending list (``make bias-ok-codes``).
+  past the 10 us start-up budget, which stays on the pending list (``make bias-ok-codes`` on
+  revision eadd074). The sign-off row holds codes 0 and 15 alone.

@@ -251,14 +251,17 @@ def lines_of(name, run, revision):
 
 
 def areas(run):
-    lines = [".. list-table:: Area of the drawn blocks", "   :header-rows: 1", "", "   * - Block", "     - Area, um2"]
+    lines = [".. list-table:: Drawn blocks", "   :header-rows: 1", "", "   * - Block", "     - Area, um2",
+             "     - DRC", "     - LVS"]
     for block in sorted(DRAWN):
         path = pathlib.Path(run) / "signoff" / block / "report.json"
         try:
-            area = json.loads(path.read_text())["figures"][f"{block}.area_um2"]
-        except (OSError, ValueError, KeyError) as error:
-            raise TableError(f"cannot read the area of {block} from {path}: {error}") from error
-        lines += [f"   * - {block}", f"     - {area:,.0f}"]
+            report = json.loads(path.read_text())
+            area = report["figures"][f"{block}.area_um2"]
+            checks = [report["checks"][check]["status"] for check in ("drc", "lvs")]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise TableError(f"cannot read the layout checks of {block} from {path}: {error}") from error
+        lines += [f"   * - {block}", f"     - {area:,.0f}"] + [f"     - {status}" for status in checks]
     return lines + [""]
 
 
