@@ -124,7 +124,13 @@ The source column says what was simulated:
 - schematic: every block as a schematic (the bias_ok_trip bench holds only the reference and its
   start-up).
 - extracted: the drawn block alone, in its own configuration.
-- model: the real-number model of the IP.
+- model: the real-number model of the IP, alone or with the sequencer's RTL in Icarus (the
+  model and logic rows).
+- routed layout: the sequencer after the OpenROAD flow (the flow rows).
+
+The specification states iout_mid_code on schematic transistors. Its bench, like every
+whole-circuit bench, holds the extracted core, so the line carries the extracted filter and
+mirrors as well.
 
 Noise rows are estimates. ngspice's .noise cannot see the switched filter, so the noise bench
 combines .noise with the switch held closed and the filter's transfer measured in transient.
