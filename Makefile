@@ -9,6 +9,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
