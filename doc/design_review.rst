@@ -156,15 +156,26 @@ corners. The cases below were found. No limit of the specification was eased.
      - model_agreement cannot see a slip inside a block, because the model's block runs and the
        whole-circuit run move together.
      - serious
-     - The model bench will also print the model's own current at mid code and its refresh offset,
-       bounded by rows of the project's configuration. Not built yet, listed in signoff/pending.
-     - the fault that moves a model figure, with the model
+     - The model bench also prints the model's settled current at mid code (iout_ua) and its
+       refresh offset (refresh_offset_mv). The rows model_iout (9.5 to 10.5 uA at tt, the
+       specification's bound at typical) and model_refresh_offset (-0.9 to 0.9 mV at every corner,
+       the 0.6 mV leakage and 0.3 mV charge budgets) bound them. The fault
+       source_resistor_length_slip shortens the fixed source resistor of beta_multiplier from
+       84.167 to 74.167 um. At tt the model then reads 11.24 uA while error_pct stays at 0.03%.
+     - the [[fault]] source_resistor_length_slip (fails spec:model_iout), rows model_iout and
+       model_refresh_offset
    * - DR14
      - The planned model folded leakage into its per-refresh offset and showed no drift with a
        stopped clock.
      - moderate
-     - The model will integrate the hold-node leakage between events. Not built yet.
-     - a stopped-clock record of the model against a transistor run, with the model
+     - The model advances the hold voltage exactly at every event and every 1 us. It drifts at Ig/C
+       between events, applies the measured step a and q/C at each refresh pulse, relaxes with the
+       closed RC while refresh is held high, and follows pgate with the bypass time constant.
+       I(code) and pgate come from block runs at -20, 27 and 105 C. Ig/C comes from a
+       stopped-clock run of the whole circuit in the model bench: 1.77 mV/ms at tt, 0.56 at
+       ss_cold and 7.22 at ff_hot. The last is about 390 pA, past the 260 pA budget, and is listed.
+     - make model-records (doc/model.rst): over a 1 ms stopped clock the model drifts 1.767 mV,
+       against 1.768 mV/ms in a 40 us transistor run at tt; pytest test_model.py
    * - DR15
      - Layout-rule test cases kept as GDS files would be committed GDS.
      - moderate
