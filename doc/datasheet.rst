@@ -200,20 +200,23 @@ Stopped clock
 ~~~~~~~~~~~~~
 
 The refresh must keep running. If clk stops, the sequencer stops with it, and the hold node is
-left to its leakage. By the leakage budget of the Baylof architecture (Filter numbers, Noise) the
-hold node then drifts by about 1.1 mV/ms at tt and up to 4.3 mV/ms at ff_hot, near 3.6% of the
-output current a millisecond at ff_hot. The current returns to its refresh value with the filter's
-time constant of about 137 us once the clock runs again. A clock that stops during a refresh
-pulse leaves the switch closed instead, and the outputs then keep their value without the filter.
-Holding rst_n low has the same effect, because reset closes both switches.
+left to its leakage. The model bench measures that drift in a stopped-clock run of the whole
+circuit at each corner: 1.77 mV/ms at tt, 0.56 mV/ms at ss_cold and 7.22 mV/ms at ff_hot (about
+390 pA, above the architecture's 260 pA budget). At tt the output current falls by about 1.5% in
+the first millisecond (``make model-records``, doc/model.rst). The current returns to its refresh
+value with the filter's time constant of about 137 us once the clock runs again. A clock that
+stops during a refresh pulse leaves the switch closed instead, and the outputs then keep their
+value without the filter. Holding rst_n low has the same effect, because reset closes both
+switches.
 
 Area
 ----
 
 bias_filter and output_mirrors are drawn. The table of drawn blocks above gives the area of each
-layout and its DRC (the kit's deck) and LVS result in the sign-off run. beta_multiplier, startup
-and cascode_bias are not drawn and stay schematic, and the sequencer has not been through the
-place-and-route flow, so the area of the whole IP is not known yet.
+layout and its DRC (the kit's deck) and LVS result in the sign-off run. The sequencer goes through
+the kit's stock OpenROAD flow on sg13g2_stdcell as a block of its own: 72 cells and 1,392 um2 of
+cells on a 120 by 120 um die (flow bench). beta_multiplier, startup and cascode_bias are not drawn
+and stay schematic, so the area of the whole IP is not known yet.
 
 What was not run
 ----------------
@@ -222,9 +225,11 @@ What was not run
   three sign-off corners only.
 - beta_multiplier, startup and cascode_bias are not drawn, so every whole-circuit figure holds
   their schematics with estimated wire loads.
-- The real-number model, the sequencer's self-checking bench around it and the OpenROAD flow are
-  not built in the run of the table, so their rows are pending.
-- The stopped-clock drift above is the architecture's budget. It was not simulated.
+- The stopped-clock drift was simulated for tens of microseconds on transistors and for 1 ms
+  in the model alone.
+- The leakage into the hold node at ff_hot (about 390 pA) is past the architecture's 260 pA
+  budget and stays on the pending list. The hold offset that the budget protects holds
+  (model_refresh_offset).
 - The power-up record and the noise density were run at tt alone.
 - Noise is an estimate throughout. No periodic noise analysis was run.
 - The trim transfer and the output curves hold the sequencer in reset (refresh and bypass high).
