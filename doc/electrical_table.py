@@ -110,7 +110,7 @@ def read_values(path, specs, corners):
             raise TableError(f"{path}:{number_of_line}: value {text!r} is not finite")
         if unit != specs[row].get("unit", ""):
             raise TableError(f"{path}:{number_of_line}: unit {unit!r} where the row has {specs[row].get('unit', '')!r}")
-        if netlist not in ("schematic", "layout"):
+        if netlist not in ("schematic", "layout", "configured"):
             raise TableError(f"{path}:{number_of_line}: netlist {netlist!r}")
         corner, condition, statistic, sample = parse_where(where, corners)
         values.append({"row": row, "corner": corner, "condition": condition, "statistic": statistic,
@@ -167,6 +167,8 @@ def drawn_as_extracted(bench_folder):
 def source(bench, netlists, run_spec_folder):
     if bench in OWN_SOURCE:
         label = OWN_SOURCE[bench]
+    elif "configured" in netlists:
+        raise TableError(f"bench {bench} simulates no corner's netlist, and only {sorted(OWN_SOURCE)} may")
     elif netlists == {"layout"}:
         label = "extracted"
     elif netlists == {"schematic"}:

@@ -70,6 +70,10 @@ def test_source_from_the_cells_of_each_run():
     assert table.source("reference", {"schematic"}, benches) == "schematic"
     assert table.source("noise", {"layout"}, benches) == "extracted, estimate"
     assert table.source("model", {"schematic"}, benches) == "model"
+    assert table.source("logic", {"configured"}, benches) == "model"
+    assert table.source("flow", {"configured"}, benches) == "routed layout"
+    with pytest.raises(table.TableError):
+        table.source("whole", {"configured"}, benches)
     with pytest.raises(table.TableError):
         table.source("missing", {"schematic"}, benches)
 
