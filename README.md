@@ -23,13 +23,13 @@ noise above a corner near 1.1 kHz. The filter closes for one 8 MHz clock in eigh
 
 ## Results
 
-The figures come from CI's sign-off run of revision 9eda892 on a clean clone (`.ci/run`, 38
-minutes on 8 cores). bias_filter and output_mirrors are drawn, and every bench of the whole
-circuit simulates them as extracted from their layouts (Magic, capacitance only). The other blocks
-are simulated as schematics with junction areas and estimated wire loads, and so are the nets of
-the top level. Noise figures are estimates that combine .noise with the filter's transfer measured
-in transient. The verdicts of that run are SIGNOFF PASS for bias_filter and output_mirrors, and
-SIGNOFF OPEN for baylof, where every failing item is on the pending list.
+The figures come from CI's sign-off run of revision 1982e2a on a clean clone (`.ci/run`, 38
+minutes on 8 cores). Its verdicts are SIGNOFF PASS for baylof, bias_filter and output_mirrors.
+bias_filter and output_mirrors are drawn, and every bench of the whole circuit simulates them as
+extracted from their layouts (Magic, capacitance only). The other blocks are simulated as
+schematics with junction areas and estimated wire loads, and so are the nets of the top level.
+Noise figures are estimates that combine .noise with the filter's transfer measured in transient.
+The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of every row.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -46,20 +46,39 @@ SIGNOFF OPEN for baylof, where every failing item is on the pending list.
 | supply_current | at most 60 uA | 21.0 uA | tt | extracted core | met |
 | startup | at least 90% | 91.6% | ss_cold, 10 us ramp | extracted core | met |
 | reference_loop_gain | at most -3 dB | -7.41 dB | ff_hot | extracted core | met |
+| model_agreement | at most 2% | 0.046% | tt | model against the extracted core | met |
+| logic_bench | 0 failures | 0 of 15,596 checks | | model with the sequencer's RTL | met |
+| logic_reset | 0 unknown outputs | 0 | | model with the sequencer's RTL | met |
+| flow_setup_slack | at least 0 ns | 98.88 ns | slow and fast, 5% derate | routed sequencer | met |
+| flow_hold_slack | at least 0 ns | 0.094 ns | slow and fast, 5% derate | routed sequencer | met |
+| flow_violations | 0 | 0 | | routed sequencer | met |
 | bias_ok_rise (own row) | at most 10 us | 9.21 us | ss_cold, code 15 | extracted core | met |
 | bias_ok_trip (own row) | at most 1.08 V | 0.956 V | ss_cold, 30 samples | schematic | met |
+| model_iout (own row) | 9.5 to 10.5 uA | 9.98 uA | tt | model | met |
+| model_refresh_offset (own row) | -0.9 to 0.9 mV | 0.484 mV | ff_hot | model | met |
 | bias_filter: filter_reduction | at least 6 dB | 14.43 dB | ff_hot | extracted | met |
 | output_mirrors: mirror_mismatch | sigma at most 1% | 0.153% | ss_cold, 50 samples | extracted | met |
-| model_agreement | at most 2% | not built | | | pending |
-| logic_bench, logic_reset | 0 | not built as sign-off benches | | | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | pending |
 
-bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the trim codes 6 to 13, past
-the architecture's 10 us start-up budget (`make bias-ok-codes`, outside CI), so that budget is
-listed in signoff/pending. Every settle and start-up row holds at every corner.
+Two budgets of the architecture are missed and stay on the pending list, although every row
+holds:
+
+- bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the trim codes 6 to 13, past
+  the 10 us start-up budget (`make bias-ok-codes`, outside CI).
+- The leakage into the hold node is about 390 pA at ff_hot (7.22 mV/ms in the model bench's
+  stopped-clock run), past the 260 pA budget. The hold offset that the budget protects is
+  0.48 mV against 0.6 mV (model_refresh_offset).
 
 The corner crossings (doc/crossings.rst) ran each block's shortest bench at ten crossings of
 process, supply, temperature and passives, outside CI. Every row held there.
+
+### Model, logic and flow
+
+model/baylof_model.sv is the real-number model of the IP for the chip's own simulations, with
+the sequencer's RTL inside it. The model bench takes its parameters from block runs at each
+corner and compares it with a short whole-circuit run (doc/model.rst). The sequencer goes
+through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/, `make flow`), timed at the slow
+and fast corners with a 5% derate. In the flow bench of the run above it has 72 cells and
+1,392 um2 of cells on a 120 by 120 um die.
 
 ### Layout
 
@@ -74,11 +93,11 @@ Baylof specification on each GDS, because the kit's LU.b check does not cover ev
 
 ### CI time
 
-The three configurations run side by side. In the run above, the benches used 167 CPU minutes in
+The three configurations run side by side. In the run above, the benches used 165 CPU minutes in
 all (one thread a run). The longest are the settle runs on the 1 ms ramp, about 28 CPU minutes a
 corner, then the settle runs on the 10 us ramp and the noise bench, about 9 minutes a corner, and
-the supply run, 3.3 minutes. Every other run takes under 1.5 minutes. A run pinned to two cores
-has not been made yet.
+the supply run, 3.3 minutes. The model bench takes 1.4 to 1.7 minutes a corner and the flow about
+one minute. Every other run takes under 1.5 minutes.
 
 ## Ports
 
@@ -108,7 +127,7 @@ Run the sign-off, every configuration in `signoff/`:
     make signoff
 
 `.ci/run` does both from a clean tree, as CI does. The kits, ngspice 45, Icarus Verilog, Yosys,
-KLayout (its Python module), Magic and netgen are expected where the development machine has them
+KLayout (its Python module), Magic, netgen and the OpenROAD flow scripts (`$FLOW_HOME`) are expected where the development machine has them
 (`PDK_ROOT=/opt/pdk`). The datasheet's curves also need the Python package matplotlib (pip),
 which CI does not use.
 
@@ -121,6 +140,8 @@ Other targets:
 | `make layout-plots` | redraws doc/CELL.png from each GDS |
 | `make crossings` | each block's shortest bench at every corner crossing, recorded in doc/crossings.csv |
 | `make bias-ok-codes` | bias_ok after a 10 us ramp at every trim code, at tt, ss_cold and ff_hot |
+| `make model-records` | the model's records too long for CI: trim transfer, ramps, a supply drop and a stopped clock (doc/model.rst) |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow |
 | `make datasheet` | regenerates doc/electrical_table.rst from the sign-off run in `$(CI_RUN)` (default build) |
 | `make datasheet-curves` | runs the datasheet's sweeps under build/datasheet and redraws its curves (matplotlib) |
 
@@ -132,11 +153,13 @@ Other targets:
 | rtl/ | the refresh sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and Python command benches, one per bench of the configuration |
 | measure/ | measurements in Python |
-| tests/ | pytest, with planted circuit and layout faults in tests/faults/ |
+| tests/ | pytest, with planted circuit, layout and logic faults in tests/faults/ |
 | layout/ | klayout.db scripts of the drawn blocks, the rule script and the plot script |
 | crossings/ | the corner crossings and their record script |
 | datasheet/ | the configuration of the datasheet's sweeps |
-| tb/ | the sequencer's Icarus testbench and its d_cosim check |
-| mk/ | make rules of the logic (Icarus build, Yosys synthesis, the cells' transistor netlist), the layout and the crossings |
+| model/ | the real-number model |
+| flow/ | the OpenROAD flow's configuration, constraints and scripts for the sequencer |
+| tb/ | the sequencer's testbenches: alone, around the model, the reset test, and its d_cosim check |
+| mk/ | make rules of the logic (Icarus build, Yosys synthesis, the cells' transistor netlist, the flow), the layout, the model's records, the crossings and the datasheet |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, noise budget, crossings, design failures and plots |
