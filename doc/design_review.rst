@@ -150,8 +150,10 @@ corners. The cases below were found. No limit of the specification was eased.
      - The settle bench runs each corner once a ramp (10 us and 1 ms) and gives the start-up
        figure too. The supply bench starts in the refresh state, with the flops set from a
        gate-level run and the hold node at its shooting value, and takes about 3 CPU minutes in
-       place of 20. The configurations run side by side, and CI prints the benches' CPU time.
-     - the CPU seconds of every bench in CI's log, and the wall time in the README
+       place of 20. The configurations run side by side, CI prints the benches' CPU time, and the
+       flow runs with NUM_CORES = 1. CI of revision 1982e2a on a clean clone took 38 minutes on
+       8 cores with 165 CPU minutes of benches, and 82 minutes pinned to two cores.
+     - the CPU seconds of every bench in CI's log, and the wall times in the README
    * - DR13
      - model_agreement cannot see a slip inside a block, because the model's block runs and the
        whole-circuit run move together.

@@ -97,7 +97,9 @@ The three configurations run side by side. In the run above, the benches used 16
 all (one thread a run). The longest are the settle runs on the 1 ms ramp, about 28 CPU minutes a
 corner, then the settle runs on the 10 us ramp and the noise bench, about 9 minutes a corner, and
 the supply run, 3.3 minutes. The model bench takes 1.4 to 1.7 minutes a corner and the flow about
-one minute. Every other run takes under 1.5 minutes.
+one minute. Every other run takes under 1.5 minutes. The same revision pinned to two cores
+(`taskset -c 6,7 .ci/run` on a clean clone) passed in 82 minutes, with 151 CPU minutes of benches,
+within CI's 120 minutes.
 
 ## Ports
 
