@@ -8,7 +8,6 @@ circuit's own drift per refresh there, which is near zero only if that start is 
 """
 
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -16,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import circuit  # noqa: E402
-from measure import model, ngspice  # noqa: E402
+from measure import icarus, model, ngspice  # noqa: E402
 from measure.raw import read_columns  # noqa: E402
 
 MID_CODE = 8
@@ -245,16 +244,12 @@ def supply_parameters(env):
 
 def run_model(folder, parameters, vdd):
     executable = pathlib.Path(folder) / "model_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(executable)]
-                              + [str(path) for path in MODEL_FILES], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise model.ModelError(f"iverilog: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(executable), f"+baylof_params={parameters}", f"+vdd={vdd:g}",
-                          f"+code={MID_CODE}"], cwd=folder, capture_output=True, text=True)
-    (pathlib.Path(folder) / "model_tb.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise model.ModelError(f"vvp exit {run.returncode}: {(run.stdout + run.stderr).strip()[-300:]}")
-    figures = model.model_figures(run.stdout)
+    icarus.compile_bench("model_tb", MODEL_FILES, executable)
+    output, errors = icarus.run_bench(executable, [f"+baylof_params={parameters}", f"+vdd={vdd:g}", f"+code={MID_CODE}"],
+                                      folder, log=pathlib.Path(folder) / "model_tb.log")
+    if "FATAL" in output + errors:
+        raise model.ModelError(f"vvp: {(output + errors).strip()[-300:]}")
+    figures = model.model_figures(output)
     for name in ("iout_ua", "refresh_offset_mv", "all_equal"):
         if name not in figures:
             raise model.ModelError(f"the model printed no {name}")
@@ -304,6 +299,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, model.ModelError, ValueError, OSError) as error:
+    except (ngspice.SimulationError, model.ModelError, icarus.IcarusError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,13 +4,12 @@ The stopped clock is held against one transistor run of the whole circuit, start
 steady hold voltage with both switches open for 40 us, in the same run folder and corner."""
 
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches.model import MID_CODE, switch_run  # noqa: E402
-from measure import model, ngspice  # noqa: E402
+from measure import icarus, model, ngspice  # noqa: E402
 
 STOPPED_RUN = 40e-6
 STOPPED_FIT = (5e-6, 40e-6)
@@ -19,12 +18,11 @@ SOURCES = [ngspice.ROOT / "benches" / "model_records_tb.sv", ngspice.ROOT / "mod
            ngspice.ROOT / "rtl" / "refresh_sequencer.sv"]
 
 
-def icarus(folder, parameters, *arguments):
-    run = subprocess.run(["vvp", "-n", str(folder / "model_records_tb.vvp"), f"+baylof_params={parameters}",
-                          *arguments], capture_output=True, text=True)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise model.ModelError(f"vvp {' '.join(arguments)}: {(run.stdout + run.stderr).strip()[-300:]}")
-    return [line[len("record "):] for line in run.stdout.splitlines() if line.startswith("record ")]
+def records(folder, parameters, *arguments):
+    output, errors = icarus.run_bench(folder / "model_records_tb.vvp", [f"+baylof_params={parameters}", *arguments])
+    if "FATAL" in output + errors:
+        raise model.ModelError(f"vvp {' '.join(arguments)}: {(output + errors).strip()[-300:]}")
+    return [line[len("record "):] for line in output.splitlines() if line.startswith("record ")]
 
 
 def main():
@@ -32,29 +30,25 @@ def main():
     parameters = folder / "baylof_model.params"
     values = model.read_parameters(parameters)
     vdd = float(sys.argv[2])
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_records_tb", "-o",
-                               str(folder / "model_records_tb.vvp")] + [str(path) for path in SOURCES],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise model.ModelError(f"iverilog: {compiled.stderr.strip()}")
+    icarus.compile_bench("model_records_tb", SOURCES, folder / "model_records_tb.vvp")
 
     # TRIM TRANSFER
     for label, temp in model.TEMPERATURES.items():
         warm = folder / f"records_{label}.params"
         text = "".join(line + "\n" for line in parameters.read_text().splitlines() if not line.startswith("temp "))
         warm.write_text(f"temp {temp:g}\n" + text)
-        for line in icarus(folder, warm, "+mode=transfer", f"+vdd={vdd:g}"):
+        for line in records(folder, warm, "+mode=transfer", f"+vdd={vdd:g}"):
             print(f"transfer {temp:g} C {line}")
 
     # SUPPLY RAMPS AND DROP
     for ramp in RAMPS_US:
-        for line in icarus(folder, parameters, "+mode=ramp", f"+ramp_us={ramp}", f"+vdd={vdd:g}"):
+        for line in records(folder, parameters, "+mode=ramp", f"+ramp_us={ramp}", f"+vdd={vdd:g}"):
             print(f"ramp {ramp} us {line}")
-    for line in icarus(folder, parameters, "+mode=drop", f"+vdd={vdd:g}"):
+    for line in records(folder, parameters, "+mode=drop", f"+vdd={vdd:g}"):
         print(f"drop {line}")
 
     # STOPPED CLOCK, MODEL AND TRANSISTORS
-    for line in icarus(folder, parameters, "+mode=stopped", f"+vdd={vdd:g}"):
+    for line in records(folder, parameters, "+mode=stopped", f"+vdd={vdd:g}"):
         print(f"stopped model {line}")
     env = {"dir": str(folder), "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice")}
     pgate = values[f"pgate_27_{MID_CODE}"]
@@ -69,6 +63,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, model.ModelError, ValueError, OSError, IndexError) as error:
+    except (ngspice.SimulationError, model.ModelError, icarus.IcarusError, ValueError, OSError, IndexError) as error:
         print(f"model records failed: {error}", file=sys.stderr)
         sys.exit(1)
