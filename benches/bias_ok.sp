@@ -27,7 +27,14 @@ Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+* MODES: POWERED, RANGE 10B, CLOCK PIN LOW
+Rpd pd 0 1k
+Rrange1 range1 vdd 1k
+Rrange0 range0 0 1k
+Rclk clk 0 1k
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+
+Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof
 
 * OUTPUTS AT 0.4 V
 Vout0 iout0 0 0.4

@@ -18,8 +18,9 @@ Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
 
 * REFERENCE AND START-UP, SEQUENCER'S INPUT BUFFER AS LOAD
-Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
+Rpd pd 0 1k
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Cw_pgate pgate 0 15f
 

@@ -2,17 +2,18 @@
 
 import pathlib
 
-from measure.ngspice import ROOT, trim_pins
+from measure.ngspice import ROOT, mode_pins, trim_pins
 
 PERIOD = 1e-6  # one refresh, eight clocks of 8 MHz
 CLOCK = 125e-9
+DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof"
 
 
 def outputs(vout):
     return "\n".join(f"Vout{index} iout{index} 0 {vout:g}" for index in range(4))
 
 
-def reset_held(code, vout, stop=60e-6, ramp=10e-6):
+def reset_held(code, vout, stop=60e-6, ramp=10e-6, pd=False, range_code=2):
     """Whole circuit from a supply ramp with the sequencer's outputs in reset: refresh and bypass high.
 
     Prints i0..i3, the mean output currents over the last 5 us, in amperes (sunk currents are positive)."""
@@ -20,11 +21,14 @@ def reset_held(code, vout, stop=60e-6, ramp=10e-6):
 Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
 Rsupply vsrc vdd 1
 {trim_pins(code)}
+{mode_pins(pd, range_code)}
+Rclk clk 0 1k
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+{DUT}
 {outputs(vout)}
 .control
 set num_threads=1
@@ -49,7 +53,7 @@ print pgate
 """
 
 
-def refresh_running(code, vout, hold, stop, record):
+def refresh_running(code, vout, hold, stop, record, range_code=2):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
 
     refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. Writes the record
@@ -59,13 +63,16 @@ def refresh_running(code, vout, hold, stop, record):
 Vsupply vsrc 0 {{vdd}}
 Rsupply vsrc vdd 1
 {trim_pins(code)}
+{mode_pins(False, range_code)}
+{clock_source()}
 Vrefresh rsrc 0 pulse(0 {{vdd}} {PERIOD - CLOCK:g} 100p 100p {CLOCK - 100e-12:g} {PERIOD:g})
 Rrefresh rsrc rin 1k
 Xbuf_refresh refresh rin vdd 0 sg13g2_buf_2
 Rlow lo 0 1k
 Xbuf_bypass bypass lo vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+{DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
 .options reltol=1e-5
@@ -103,7 +110,7 @@ SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", 
                  "v(bypass)", "v(ready)"]
 
 
-def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None):
+def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
@@ -119,12 +126,13 @@ def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=N
 Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
 Rsupply vsrc vdd 1
 {trim_pins(code)}
+{mode_pins(False, range_code)}
 Vclock csrc 0 pulse(0 {{vdd}} 0 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})
 Rclock csrc clk 1k
 Rrst rst_n vdd 1k
-Xseq vdd 0 clk rst_n bias_ok refresh bypass ready sequencer_cosim
+Xseq vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
 Cready ready 0 5f
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{DUT}
 {outputs(vout)}
 .control
 set num_threads=1
@@ -143,8 +151,8 @@ Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1"""
 
 
 # Port nets of the sequencer's cell netlist and the nets that they meet in refresh_with_cells
-SEQUENCER_PORTS = {"vdd": "vdd", "vss": "0", "clk": "clk", "rst_n": "rst_n", "bias_ok": "bias_ok",
-                   "refresh": "refresh_q", "bypass": "bypass_q", "ready": "ready"}
+SEQUENCER_PORTS = {"vdd": "vdd", "vss": "0", "clk": "clk", "rst_n": "rst_n", "pd": "pd", "bias_ok": "bias_ok",
+                   "clk_lost": "clk_lost", "refresh": "refresh_q", "bypass": "bypass_q", "ready": "ready"}
 
 
 def refresh_with_cells(code, vout, hold, sequencer_nodes, delay, stop, average_from):
@@ -164,11 +172,12 @@ Vsupply vdd 0 {{vdd}}
 {clock_source(delay)}
 Rrst rst_n vdd 1k
 {trim_pins(code)}
+{mode_pins()}
 Xseq {" ".join(SEQUENCER_PORTS.values())} refresh_sequencer_cells
 Xbuf_refresh refresh refresh_q vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass bypass_q vdd 0 sg13g2_buf_2
 Cready ready 0 5f
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
 {chr(10).join(initial)}
@@ -207,12 +216,15 @@ def closed_noise(code, vout, output, raw):
     return f"""
 Vsupply vdd 0 {{vdd}} ac 0
 {trim_pins(code)}
+{mode_pins()}
+Rclk clk 0 1k
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Rlow lo 0 1k
 Xbuf_bypass bypass lo vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+{DUT}
 Vmeas iout0 x0 0
 Vout0 x0 0 {vout:g}
 Hsense sense 0 Vmeas 1
@@ -237,8 +249,9 @@ def reference_impedance(code):
     return f"""
 Vsupply vdd 0 {{vdd}}
 {trim_pins(code)}
-Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
+Rpd pd 0 1k
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Iprobe 0 pgate dc 0 ac 1
 .control

@@ -9,7 +9,11 @@ Vsupply vdd 0 {vdd}
 Iref pgate 0 2.5u
 XMP pgate pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-Xbias vdd 0 pgate pgate vbn vcn cascode_bias
+* RANGE 10B
+Rrange1 range1 vdd 1k
+Rrange0 range0 0 1k
+
+Xbias vdd 0 pgate pgate vbn vcn range0 range1 cascode_bias
 Xdut 0 vbn vcn iout0 iout1 iout2 iout3 output_mirrors
 
 * OUTPUTS AT 0.4 V

@@ -77,7 +77,10 @@ Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{ngspice.mode_pins()}
+Rclk clk 0 1k
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+{circuit.DUT}
 {circuit.outputs(vout)}
 
 * SLOPE FIXTURE
@@ -85,7 +88,7 @@ Vslope_pgate slope_pgate_source 0 0.6
 Rslope_pgate slope_pgate_source slope_pgate 1k
 Vslope_hold slope_hold_source 0 0.6
 Rslope_hold slope_hold_source slope_hold 1k
-Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn cascode_bias
+Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn range0 range1 cascode_bias
 Xslope_mirrors 0 slope_vbn slope_vcn slope0 slope1 slope2 slope3 output_mirrors
 {chr(10).join(f"Vslope{index} slope{index} 0 {vout:g}" for index in range(4))}
 
@@ -127,7 +130,10 @@ Rlow lo 0 1k
 Xbuf_refresh refresh {levels[refresh]} vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass {levels[bypass]} vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{ngspice.mode_pins()}
+Rclk clk 0 1k
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+{circuit.DUT}
 {circuit.outputs(VOUT)}
 .ic v(xdut.pgate_hold)={hold:.6f}
 .options reltol=1e-5
@@ -191,8 +197,9 @@ def trip_body():
 Vsupply vsrc 0 pwl(0 0 {TRIP_RAMP:g} {TRIP_TO:g})
 Rsupply vsrc vdd 1
 {ngspice.trim_pins(MID_CODE)}
-Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
+Rpd pd 0 1k
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Cw_pgate pgate 0 15f
 .control
@@ -213,7 +220,10 @@ Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Xdut vdd 0 trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3 baylof
+{ngspice.mode_pins()}
+Rclk clk 0 1k
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+{circuit.DUT}
 {circuit.outputs(VOUT)}
 .control
 set num_threads=1

@@ -1,9 +1,11 @@
-.subckt sequencer_cosim vdd vss clk rst_n bias_ok refresh bypass ready
+.subckt sequencer_cosim vdd vss clk rst_n pd bias_ok clk_lost refresh bypass ready
 
 * INPUT BUFFERS
-Xclk_buffer     clk_buffered     clk     vdd vss sg13g2_buf_1
-Xrst_n_buffer   rst_n_buffered   rst_n   vdd vss sg13g2_buf_1
-Xbias_ok_buffer bias_ok_buffered bias_ok vdd vss sg13g2_buf_1
+Xclk_buffer      clk_buffered      clk      vdd vss sg13g2_buf_1
+Xrst_n_buffer    rst_n_buffered    rst_n    vdd vss sg13g2_buf_1
+Xpd_buffer       pd_buffered       pd       vdd vss sg13g2_buf_1
+Xbias_ok_buffer  bias_ok_buffered  bias_ok  vdd vss sg13g2_buf_1
+Xclk_lost_buffer clk_lost_buffered clk_lost vdd vss sg13g2_buf_1
 
 * BRIDGES AND RTL
 * sequencer_model is defined by the including deck, which holds the path to the compiled wrapper.
@@ -11,9 +13,9 @@ Xbias_ok_buffer bias_ok_buffered bias_ok vdd vss sg13g2_buf_1
 * With 330p the pins follow the clock pin by 0.5 ns, as in the synthesised cells at tt, where the
 * clock buffer drives all 15 flops.
 * Node lists run from the highest bit of the wrapper's vectors down.
-Ainputs [clk_buffered rst_n_buffered bias_ok_buffered]
-+ [clk_digital rst_n_digital bias_ok_digital] input_bridge
-Asequencer [clk_digital rst_n_digital bias_ok_digital]
+Ainputs [clk_buffered rst_n_buffered pd_buffered bias_ok_buffered clk_lost_buffered]
++ [clk_digital rst_n_digital pd_digital bias_ok_digital clk_lost_digital] input_bridge
+Asequencer [clk_digital rst_n_digital pd_digital bias_ok_digital clk_lost_digital]
 + [refresh_digital bypass_digital ready_digital] sequencer_model
 Aoutputs [refresh_digital bypass_digital ready_digital]
 + [refresh_driver bypass_driver ready_driver] output_bridge

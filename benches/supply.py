@@ -119,7 +119,7 @@ module supply_state_tb;
     reg bias_ok = 1'b0;
     wire refresh, bypass, ready;
 
-    refresh_sequencer dut (.clk(clk), .rst_n(rst_n), .bias_ok(bias_ok),
+    refresh_sequencer dut (.clk(clk), .rst_n(rst_n), .pd(1'b0), .bias_ok(bias_ok), .clk_lost(1'b0),
                            .refresh(refresh), .bypass(bypass), .ready(ready));
 
     always #{half_period_ns:g} clk = ~clk;

@@ -1,11 +1,12 @@
-.subckt baylof vdd vss trim0 trim1 trim2 trim3 refresh bypass bias_ok iout0 iout1 iout2 iout3
+.subckt baylof vdd vss pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3
 
 * BLOCKS
-Xref vdd vss trim0 trim1 trim2 trim3 pgate ngate beta_multiplier
-Xstart vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok startup
+Xref vdd vss trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xfilter vdd vss refresh bypass pgate pgate_hold bias_filter
-Xcascode vdd vss pgate pgate_hold vbn vcn cascode_bias
+Xcascode vdd vss pgate pgate_hold vbn vcn range0 range1 cascode_bias
 Xmirrors vss vbn vcn iout0 iout1 iout2 iout3 output_mirrors
+Xwatch vdd vss clk pgate clk_lost clock_watch
 
 * ESTIMATED WIRE LOADS
 * Metal2 at about 0.1 fF/um over the routes of a first floorplan. They go once a block is drawn.
@@ -15,5 +16,7 @@ Cw_vbn vbn vss 20f
 Cw_vcn vcn vss 20f
 Cw_refresh refresh vss 10f
 Cw_bypass bypass vss 10f
+Cw_clk clk vss 10f
+Cw_clk_lost clk_lost vss 10f
 
 .ends baylof

@@ -1,4 +1,4 @@
-.subckt beta_multiplier vdd vss trim0 trim1 trim2 trim3 pgate ngate
+.subckt beta_multiplier vdd vss trim0 trim1 trim2 trim3 pgate ngate pd
 
 * PMOS MIRROR
 * XMP2 is the mirror unit shared with Ms in cascode_bias, so the two must stay the same device.

@@ -1,4 +1,4 @@
-.subckt cascode_bias vdd vss pgate pgate_hold vbn vcn
+.subckt cascode_bias vdd vss pgate pgate_hold vbn vcn range0 range1
 
 * MS SOURCE ON THE HOLD NODE
 * Four units at the W/L of the reference's mirror unit give four times its 2.5 uA. Their flicker noise

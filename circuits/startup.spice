@@ -1,4 +1,4 @@
-.subckt startup vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok
+.subckt startup vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok pd
 
 * RUN DETECT
 * k compares a PMOS copy of the reference current with a degenerated NMOS replica on ngate. The

@@ -119,3 +119,14 @@ def trim_pins(code):
         rail = "vdd" if (code >> bit) & 1 else "0"
         lines.append(f"Rtrim{bit} trim{bit} {rail} 1k")
     return "\n".join(lines)
+
+
+def mode_pins(pd=False, range_code=2):
+    """Source lines that set pd, range1 and range0 through 1 kOhm from vdd or ground."""
+    if not 0 <= range_code <= 3:
+        raise ValueError("range code out of range")
+    lines = [f"Rpd pd {'vdd' if pd else '0'} 1k"]
+    for bit in (1, 0):
+        rail = "vdd" if (range_code >> bit) & 1 else "0"
+        lines.append(f"Rrange{bit} range{bit} {rail} 1k")
+    return "\n".join(lines)

@@ -64,13 +64,13 @@ BEGIN {
         for (i = 3; i <= count; i++) pins[field[2]] = pins[field[2]] " " field[i]
     }
     if (kit_cells == 0) fail("no subcircuits in " kit)
-    print ".subckt refresh_sequencer_cells vdd vss clk rst_n bias_ok refresh bypass ready"
+    print ".subckt refresh_sequencer_cells vdd vss clk rst_n pd bias_ok clk_lost refresh bypass ready"
 }
 function fail(message) { print "logic.mk: " message > "/dev/stderr"; failed = 1; exit 1 }
 function net(name) { gsub(/[^A-Za-z0-9_]/, "_", name); return name }
 /^#/ || /^$$/ { next }
 /^\.model/ { next }
-/^\.inputs/ { if ($$0 != ".inputs clk rst_n bias_ok") fail("inputs: " $$0); next }
+/^\.inputs/ { if ($$0 != ".inputs clk rst_n pd bias_ok clk_lost") fail("inputs: " $$0); next }
 /^\.outputs/ { if ($$0 != ".outputs refresh bypass ready") fail("outputs: " $$0); next }
 /^\.gate/ {
     cell = $$2

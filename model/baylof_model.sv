@@ -148,12 +148,14 @@ module baylof_model (
     logic refresh, bypass;
 
     refresh_sequencer sequencer (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .bias_ok (bias_ok),
-        .refresh (refresh),
-        .bypass  (bypass),
-        .ready   (ready)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .pd       (1'b0),
+        .bias_ok  (bias_ok),
+        .clk_lost (1'b0),
+        .refresh  (refresh),
+        .bypass   (bypass),
+        .ready    (ready)
     );
 
     // TEMPERATURE INTERPOLATION

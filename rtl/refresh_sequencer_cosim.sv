@@ -2,17 +2,19 @@
 `timescale 1ns / 1ps
 
 module refresh_sequencer_cosim (
-    input  logic [2:0] digital_in,   // clk, rst_n, bias_ok
+    input  logic [4:0] digital_in,   // clk, rst_n, pd, bias_ok, clk_lost
     output logic [2:0] digital_out   // refresh, bypass, ready
 );
 
     refresh_sequencer sequencer (
-        .clk     (digital_in[2]),
-        .rst_n   (digital_in[1]),
-        .bias_ok (digital_in[0]),
-        .refresh (digital_out[2]),
-        .bypass  (digital_out[1]),
-        .ready   (digital_out[0])
+        .clk      (digital_in[4]),
+        .rst_n    (digital_in[3]),
+        .pd       (digital_in[2]),
+        .bias_ok  (digital_in[1]),
+        .clk_lost (digital_in[0]),
+        .refresh  (digital_out[2]),
+        .bypass   (digital_out[1]),
+        .ready    (digital_out[0])
     );
 
 endmodule

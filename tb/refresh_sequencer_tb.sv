@@ -12,6 +12,8 @@ module refresh_sequencer_tb;
     logic clock_enable = 1'b0;
     logic rst_n = 1'b1;
     logic bias_ok = 1'b0;
+    logic pd = 1'b0;
+    logic clk_lost = 1'b0;
     logic refresh;
     logic bypass;
     logic ready;
@@ -23,12 +25,14 @@ module refresh_sequencer_tb;
     bit reset_seen = 1'b0;
 
     refresh_sequencer dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .bias_ok (bias_ok),
-        .refresh (refresh),
-        .bypass  (bypass),
-        .ready   (ready)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .pd       (pd),
+        .bias_ok  (bias_ok),
+        .clk_lost (clk_lost),
+        .refresh  (refresh),
+        .bypass   (bypass),
+        .ready    (ready)
     );
 
     // CLOCK

@@ -25,9 +25,11 @@ Vrst rst_source 0 PWL(0 0 39n 0 {39n+edge} {vdd})
 Rrst rst_source rst_n 1k
 Vbias bias_source 0 PWL(0 0 101n 0 {101n+edge} {vdd} 4.4u {vdd} {4.4u+edge} 0)
 Rbias bias_source bias_ok 1k
+Rpd pd 0 1k
+Rclk_lost clk_lost 0 1k
 
 * SEQUENCER
-Xsequencer vdd 0 clk rst_n bias_ok refresh bypass ready sequencer_cosim
+Xsequencer vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
 
 * LOADS
 * Input inverters and wiring of bias_filter, and a MIM cap on ready.

@@ -68,9 +68,9 @@ BROKEN = {
     "refresh one clock in four": ("RefreshPeriod = 8", "RefreshPeriod = 4"),
     "bias_ok fall ignored once ready": ("end else if (!bias_ok_local) begin",
                                         "end else if (!bias_ok_local && !ready) begin"),
-    "refresh left out of reset": ("        if (!reset_n_local) begin\n            count   <= '0;\n"
-                                  "            refresh <= 1'b1;\n",
-                                  "        if (!reset_n_local) begin\n            count   <= '0;\n"),
+    "refresh left out of reset": ("        if (!reset_n_local) begin\n            count     <= '0;\n"
+                                  "            refresh_q <= 1'b1;\n",
+                                  "        if (!reset_n_local) begin\n            count     <= '0;\n"),
 }
 
 
@@ -145,9 +145,24 @@ def output_pins(netlist):
     return drivers
 
 
+def refresh_gate(netlist):
+    """Cell and input nets of the gate that drives refresh."""
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and fields[1] == "refresh":
+            return fields[-1], fields[2:-3]
+    return None, []
+
+
 def test_outputs_that_reset_high_come_from_q_n():
-    drivers = output_pins(CELLS.read_text())
-    assert drivers == {"refresh": ["Q_N"], "bypass": ["Q_N"], "ready": ["Q"]}
+    netlist = CELLS.read_text()
+    assert output_pins(netlist) == {"bypass": ["Q_N"], "ready": ["Q"]}
+    # refresh is the flop's Q_N or clk_lost, through one gate
+    cell, inputs = refresh_gate(netlist)
+    assert cell == "sg13g2_or2_1" and "clk_lost" in inputs
+    flop_net = [net for net in inputs if net != "clk_lost"][0]
+    flops = [line.split() for line in netlist.splitlines() if line.endswith("sg13g2_dfrbp_1")]
+    assert [fields[2] for fields in flops].count(flop_net) == 1
 
 
 def test_output_pins_of_a_swapped_netlist():

@@ -123,4 +123,9 @@ def test_built_sequencer_reaches_refresh(tmp_path):
     # leave a phase of 5. Only count[7:3] and phase bit 1 are low.
     low = [instance for instance in flops if nodes[f"{instance}.net5"] == 0.0]
     assert len(low) == 6
-    assert nodes["refresh"] == 0.0
+    # refresh comes from an OR of the refresh flop and clk_lost, so the flop's output is read
+    gate = [line.split() for line in supply.CELLS_SPICE.read_text().splitlines() if line.startswith("X")
+            and line.split()[1] == "refresh"]
+    assert len(gate) == 1 and gate[0][-1] == "sg13g2_or2_1"
+    refresh_q = [net for net in gate[0][2:4] if net != "clk_lost"]
+    assert len(refresh_q) == 1 and nodes[refresh_q[0]] == 0.0
