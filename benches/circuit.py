@@ -110,13 +110,14 @@ SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", 
                  "v(bypass)", "v(ready)"]
 
 
-def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2):
+def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2, longest=None):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
     the currents of the four output sources, negative when sunk, refresh, bypass, ready) from start
     on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
-    replaces the record's list."""
+    replaces the record's list. longest, where given, is ngspice's largest time step, which is
+    otherwise the 5 ns print step."""
     options = f".options reltol={reltol:g}" if reltol else ""
     saved = " ".join(vectors or SETTLE_RECORD)
     return f"""
@@ -137,7 +138,7 @@ Cready ready 0 5f
 .control
 set num_threads=1
 save {saved}
-tran 5n {stop:g} {start:g}
+tran 5n {stop:g} {start:g}{f" {longest:g}" if longest else ""}
 wrdata {record} {saved}
 .endc
 """

@@ -17,7 +17,7 @@ module model_records_tb;
     realtime    bias_ok_rise = -1.0, ready_rise = -1.0;
 
     baylof_model dut (
-        .vdd(vdd), .trim(trim), .clk(clk), .rst_n(rst_n),
+        .vdd(vdd), .trim(trim), .range(2'b10), .pd(1'b0), .clk(clk), .rst_n(rst_n),
         .iout0(iout0), .iout1(iout1), .iout2(iout2), .iout3(iout3),
         .bias_ok(bias_ok), .ready(ready)
     );

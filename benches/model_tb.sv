@@ -16,7 +16,7 @@ module model_tb;
     logic       bias_ok, ready;
 
     baylof_model dut (
-        .vdd(vdd), .trim(trim), .clk(clk), .rst_n(rst_n),
+        .vdd(vdd), .trim(trim), .range(2'b10), .pd(1'b0), .clk(clk), .rst_n(rst_n),
         .iout0(iout0), .iout1(iout1), .iout2(iout2), .iout3(iout3),
         .bias_ok(bias_ok), .ready(ready)
     );

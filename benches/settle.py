@@ -19,6 +19,7 @@ AFTER_RAMP = 160e-6
 COLD_START = 20e-6  # settled_pct is taken one refresh period from here on, after the ramp
 SHOOT_PERIODS = 14
 SHOOT_STEP = 0.010
+SLOW_STEP = 25e-9
 
 
 def static_currents(env, code, temp=None, vdd=None, name="static"):
@@ -95,12 +96,13 @@ def main():
 
     # WHOLE CIRCUIT FROM THE SUPPLY RAMP
     record = "powered_up.dat"
-    # A slow ramp is recorded from its second half on. Its run takes a looser reltol, which still
-    # resolves the 1% band, because at 1e-4 it would take about half an hour.
+    # A slow ramp is recorded from its second half on. Its run takes a looser reltol and a longest
+    # step of 25 ns, because at 1e-4 and 5 ns it took about half an hour. The clock edges are
+    # breakpoints, so the step still shrinks at each of them.
     slow = ramp > FAST_RAMP
     circuit.link_sequencer(env["dir"])
     body = circuit.powered_up(code, VOUT, ramp, stop, record, start=ramp / 2 if slow else 0.0,
-                              reltol=1e-3 if slow else None)
+                              reltol=1e-3 if slow else None, longest=SLOW_STEP if slow else None)
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 18))
     time = data[:, 0]
@@ -122,6 +124,9 @@ def main():
     print(f"bypass_opens_us = {opened * 1e6:.3f}")
     error = np.interp(opened, time, hold) - np.interp(opened, time, pgate_wave)
     print(f"settle_phase_error_mv = {error * 1e3:.4f}")
+    # the bypass opens with refresh still closed, and refresh opens one clock later
+    after = opened + 2 * circuit.CLOCK
+    print(f"bypass_open_error_mv = {(np.interp(after, time, hold) - hold_final) * 1e3:.4f}")
 
     worst = 0.0
     for index in range(4):

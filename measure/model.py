@@ -9,7 +9,8 @@ import numpy as np
 CODES = 16
 TEMPERATURES = {"m20": -20.0, "27": 27.0, "105": 105.0}
 SCALARS = ["didv_m20", "didv_27", "didv_105", "tau_bypass", "tau_refresh", "step", "charge_step", "drift",
-           "trip", "startup_delay"]
+           "trip", "startup_delay", "reference_offset", "tau_reference", "range_ratio_0", "range_ratio_1",
+           "range_ratio_2", "range_ratio_3", "clock_detect", "clock_release"]
 
 
 class ModelError(ValueError):

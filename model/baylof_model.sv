@@ -3,6 +3,8 @@
 module baylof_model (
     input  real        vdd,      // supply, V
     input  logic [3:0] trim,
+    input  logic [1:0] range,    // output 2.5 uA x 2^range at mid code
+    input  logic       pd,
     input  logic       clk,
     input  logic       rst_n,
     output real        iout0,    // sunk current, A
@@ -19,13 +21,14 @@ module baylof_model (
 
     localparam int Codes = 16;
     localparam int Temperatures = 3;
-    localparam int Scalars = 11;
+    localparam int Scalars = 19;
     localparam int Count = 2 * Temperatures * Codes + Scalars;
 
     // PARAMETERS
     // Defaults are from the model bench at tt on the circuits of 9d8c889 (signoff sim signoff/baylof.toml
     // model --corner tt), currents at 0.4 V with refresh and bypass closed.
     string names [Count];
+    bit    parameters_read = 1'b0;
     real   values [Count];
     bit    seen [Count];
 
@@ -41,6 +44,11 @@ module baylof_model (
     real drift;                                // V/s, Ig/C with both switches open
     real trip;                                 // V, supply at which bias_ok can rise
     real startup_delay;                        // s, from the trip to bias_ok
+    real reference_offset;                     // V, pgate less its settled value as bias_ok rises
+    real tau_reference;                        // s, pgate's settling after bias_ok
+    real range_ratio [4];                      // output at each range over that at 10b
+    real clock_detect;                         // s, last clock edge to the rise of clk_lost
+    real clock_release;                        // s, first returning edge to the fall of clk_lost
 
     function automatic string temp_label(int index);
         return index == 0 ? "m20" : index == 1 ? "27" : "105";
@@ -63,9 +71,14 @@ module baylof_model (
             '{0.59518, 0.60138, 0.60734, 0.61295, 0.61841, 0.62351, 0.62846, 0.63311,
               0.63776, 0.64203, 0.64622, 0.65016, 0.65411, 0.65775, 0.66137, 0.66475}};
         string scalar_names [Scalars] = '{"didv_m20", "didv_27", "didv_105", "tau_bypass", "tau_refresh",
-                                          "step", "charge_step", "drift", "trip", "startup_delay", "temp"};
+                                          "step", "charge_step", "drift", "trip", "startup_delay",
+                                          "reference_offset", "tau_reference", "range_ratio_0",
+                                          "range_ratio_1", "range_ratio_2", "range_ratio_3", "clock_detect",
+                                          "clock_release", "temp"};
         real scalar_values [Scalars] = '{-8.681e-05, -8.704e-05, -8.445e-05, 6.19e-06, 2.347e-05,
-                                         0.007042, -1.873e-06, 1.768, 0.866, 9.196e-06, TEMP};
+                                         0.007042, -1.873e-06, 1.768, 0.866, 9.196e-06,
+                                         0.0, 5.0e-06, 0.25, 0.5, 1.0, 2.0, 2.0e-06,
+                                         0.5e-06, TEMP};
         index = 0;
         for (int t = 0; t < Temperatures; t++)
             for (int code = 0; code < Codes; code++) begin
@@ -140,8 +153,45 @@ module baylof_model (
         drift = lookup("drift");
         trip = lookup("trip");
         startup_delay = lookup("startup_delay");
-        if (tau_bypass <= 0.0 || tau_refresh <= 0.0 || step <= 0.0 || step >= 1.0 || startup_delay < 0.0)
+        reference_offset = lookup("reference_offset");
+        tau_reference = lookup("tau_reference");
+        for (int r = 0; r < 4; r++) range_ratio[r] = lookup($sformatf("range_ratio_%0d", r));
+        clock_detect = lookup("clock_detect");
+        clock_release = lookup("clock_release");
+        if (tau_bypass <= 0.0 || tau_refresh <= 0.0 || step <= 0.0 || step >= 1.0 || startup_delay < 0.0
+            || tau_reference <= 0.0 || clock_detect <= 0.0 || clock_release < 0.0)
             $fatal(1, "baylof_model: time constants and step out of range");
+        for (int r = 0; r < 4; r++)
+            if (range_ratio[r] <= 0.0) $fatal(1, "baylof_model: range ratio %0d is not positive", r);
+        parameters_read = 1'b1;
+    end
+
+    // CLOCK WATCH
+    // Its timers run on a copy of the reference current, so clk_lost can rise only while the
+    // reference runs. It falls a fixed time after the first returning edge.
+    logic    clk_lost = 1'b0;
+    realtime edge_returned = -1.0;
+
+    initial forever begin
+        wait (parameters_read);
+        fork : watch
+            @(clk);
+            #(clock_detect * 1.0e9) if (bias_ok === 1'b1 && pd !== 1'b1) clk_lost = 1'b1;
+        join_any
+        disable watch;
+    end
+
+    always @(clk) if (clk_lost) begin
+        if (edge_returned < 0.0) edge_returned = $realtime;
+        if ($realtime - edge_returned >= clock_release * 1.0e9) begin
+            clk_lost = 1'b0;
+            edge_returned = -1.0;
+        end
+    end
+
+    always @(posedge pd) begin
+        clk_lost = 1'b0;
+        edge_returned = -1.0;
     end
 
     // SEQUENCER
@@ -150,9 +200,9 @@ module baylof_model (
     refresh_sequencer sequencer (
         .clk      (clk),
         .rst_n    (rst_n),
-        .pd       (1'b0),
+        .pd       (pd),
         .bias_ok  (bias_ok),
-        .clk_lost (1'b0),
+        .clk_lost (clk_lost),
         .refresh  (refresh),
         .bypass   (bypass),
         .ready    (ready)
@@ -178,19 +228,27 @@ module baylof_model (
     endfunction
 
     // SUPPLY TRIP AND START-UP DELAY
+    // pd clears the start-up as a supply below the trip does, so every wake is a cold start.
     logic supply_above = 1'b0;
+    logic enabled;
+    real  bias_ok_rise = 0.0;   // s
 
     always @(vdd) supply_above = vdd >= trip;
 
+    assign enabled = supply_above && pd === 1'b0;
+
     initial bias_ok = 1'b0;
 
-    always @(negedge supply_above) bias_ok = 1'b0;
+    always @(negedge enabled) bias_ok = 1'b0;
 
     initial forever begin
-        @(posedge supply_above);
+        @(posedge enabled);
         fork : rising
-            #(startup_delay * 1.0e9) bias_ok = 1'b1;
-            @(negedge supply_above);
+            #(startup_delay * 1.0e9) begin
+                bias_ok_rise = $realtime * 1.0e-9;
+                bias_ok = 1'b1;
+            end
+            @(negedge enabled);
         join_any
         disable rising;
     end
@@ -204,21 +262,37 @@ module baylof_model (
     logic refresh_seen = 1'b0;
     logic [3:0] code;
 
+    // pgate less its settled value, which decays from bias_ok's rise with the reference's own time constant.
+    function automatic real pgate_excursion(real at);
+        return reference_offset * $exp(-(at - bias_ok_rise) / tau_reference);
+    endfunction
+
+    // The hold error follows a pgate error a that decays with tau_reference through a first-order
+    // lag tau, so both exponentials are kept. Returns the hold error after elapsed.
+    function automatic real follow(real error, real a, real tau, real elapsed);
+        real k;
+        if ($abs(tau_reference - tau) < 1.0e-3 * tau)
+            return (error + a * elapsed / tau) * $exp(-elapsed / tau);
+        k = tau_reference / (tau_reference - tau);
+        return a * k * $exp(-elapsed / tau_reference) + (error - a * k) * $exp(-elapsed / tau);
+    endfunction
+
     // Advance the hold voltage exactly from last_time to now in the present switch state.
     task automatic advance();
-        real now, elapsed;
+        real now, elapsed, a;
         now = $realtime * 1.0e-9;
         elapsed = now - last_time;
         last_time = now;
         if (elapsed <= 0.0) return;
+        a = pgate_excursion(now - elapsed);
         if (!bias_ok) begin
             // The switches are closed in reset, so the reference starts with the hold capacitor
             // on pgate, and the start-up delay already holds that time.
-            vhold = vpgate;
+            vhold = vpgate + reference_offset;
         end else if (bypass === 1'b1) begin
-            vhold = vpgate + (vhold - vpgate) * $exp(-elapsed / tau_bypass);
+            vhold = vpgate + follow(vhold - vpgate, a, tau_bypass, elapsed);
         end else if (refresh === 1'b1 && now - refresh_rise > PULSE_LONGEST * 1.0e-9) begin
-            vhold = vpgate + drift * tau_refresh + (vhold - vpgate - drift * tau_refresh) * $exp(-elapsed / tau_refresh);
+            vhold = vpgate + drift * tau_refresh + follow(vhold - vpgate - drift * tau_refresh, a, tau_refresh, elapsed);
         end else begin
             vhold = vhold + drift * elapsed;
         end
@@ -229,14 +303,15 @@ module baylof_model (
         real width;
         width = $realtime * 1.0e-9 - refresh_rise;
         if (bypass !== 1'b1 && width <= PULSE_LONGEST * 1.0e-9)
-            vhold = hold_at_rise + step * (vpgate - hold_at_rise) + charge_step + drift * width;
+            vhold = hold_at_rise + step * (vpgate + pgate_excursion(refresh_rise) - hold_at_rise) + charge_step
+                    + drift * width;
     endtask
 
     task automatic update_outputs();
         real current;
         current = 0.0;
-        if (bias_ok && ^code !== 1'bx)
-            current = settled_current(code) + didv() * (vhold - vpgate);
+        if (bias_ok && ^code !== 1'bx && ^range !== 1'bx)
+            current = range_ratio[range] * (settled_current(code) + didv() * (vhold - vpgate));
         if (current < 0.0) current = 0.0;
         iout0 = current;
         iout1 = current;
@@ -244,7 +319,7 @@ module baylof_model (
         iout3 = current;
     endtask
 
-    always @(vdd or trim or clk or rst_n or bias_ok or refresh or bypass) begin
+    always @(vdd or trim or range or pd or clk or rst_n or bias_ok or refresh or bypass) begin
         advance();
         code = trim;
         if (^code !== 1'bx) vpgate = pgate_voltage(code);

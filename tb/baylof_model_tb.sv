@@ -13,14 +13,19 @@ module baylof_model_tb;
     localparam realtime FirstRun = 1ms;
     localparam realtime WindowLength = 200us;
     localparam realtime ClockStop = 50us;
+    localparam realtime PowerDown = 20us;
+    localparam real ClockStopTolerance = 0.005;
+    localparam realtime ClockReturn = 1us;     // clk_lost falls within a few clocks
     localparam real Tolerance = 0.01;
     localparam real DriftLimit = 0.001;        // of final, over the last 100 us of the first run
-    localparam int Windows = 4;
+    localparam int Windows = 5;
     localparam int MinimumChecks = 10000;
     localparam int PrintedFailures = 40;
 
     real        vdd = 0.0;
     logic [3:0] trim = 4'b1000;
+    logic [1:0] range = 2'b10;
+    logic       pd = 1'b0;
     logic       clk = 1'b0;
     logic       clock_enable = 1'b1;
     logic       rst_n;
@@ -36,6 +41,8 @@ module baylof_model_tb;
     baylof_model DUT (
         .vdd     (vdd),
         .trim    (trim),
+        .range   (range),
+        .pd      (pd),
         .clk     (clk),
         .rst_n   (rst_n),
         .iout0   (iout0),
@@ -48,6 +55,7 @@ module baylof_model_tb;
 
     assign refresh = DUT.sequencer.refresh;
     assign bypass  = DUT.sequencer.bypass;
+    wire   clk_lost = DUT.clk_lost;
 
     // CLOCK
     // The first edge is put off the whole-nanosecond grid, where model events are likely to fall.
@@ -70,9 +78,10 @@ module baylof_model_tb;
     endfunction
 
     // EXPECTED SEQUENCE
-    // A cycle model of the sequencer as the architecture describes it: rst_n asserted at once and
-    // released through two stages, bias_ok through two more, 256 clocks of settle, then refresh on
-    // clock 0 of every 8. Each edge acts on the synchronised values from before it, as a flop would.
+    // A cycle model of the sequencer as the architecture describes it: rst_n or pd asserted at once
+    // and released through two stages, bias_ok through two more, 256 clocks of settle, then refresh on
+    // clock 0 of every 8, and refresh held high while clk_lost is high. Each edge acts on the
+    // synchronised values from before it, as a flop would.
     logic [1:0] reset_stages = 2'b00;
     logic [1:0] bias_stages = 2'b00;
     int         settle_count = 0;
@@ -87,7 +96,7 @@ module baylof_model_tb;
 
     always @(bias_ok) bias_ok_changed = $realtime;
 
-    always @(negedge rst_n) begin
+    always @(negedge rst_n or posedge pd) begin
         reset_stages   = 2'b00;
         bias_stages    = 2'b00;
         settle_count   = 0;
@@ -132,7 +141,7 @@ module baylof_model_tb;
             expect_refresh = run_clock % RefreshPeriod == 0;
         end
 
-        if (rst_n) begin
+        if (rst_n && !pd) begin
             bias_stages  = reset_local ? {bias_stages[0], bias_sample} : 2'b00;
             reset_stages = {reset_stages[0], 1'b1};
         end
@@ -147,9 +156,10 @@ module baylof_model_tb;
     int    settles_seen = 0;
 
     always @(negedge clk) begin
-        check(refresh === expect_refresh && bypass === expect_bypass && ready === expect_ready,
-              $sformatf("%s: refresh=%b bypass=%b ready=%b, expected %b %b %b", phase,
-                        refresh, bypass, ready, expect_refresh, expect_bypass, expect_ready));
+        check(refresh === (expect_refresh || clk_lost === 1'b1) && bypass === expect_bypass
+              && ready === expect_ready,
+              $sformatf("%s: refresh=%b bypass=%b ready=%b clk_lost=%b, expected %b %b %b", phase,
+                        refresh, bypass, ready, clk_lost, expect_refresh, expect_bypass, expect_ready));
 
         // settle length, counted from the first edge with both inputs through their stages
         if (ready === 1'b1 && !ready_before) begin
@@ -160,8 +170,8 @@ module baylof_model_tb;
             last_refresh_edge = -1;
         end
 
-        // refresh high for exactly one clock in eight
-        if (ready === 1'b1 && refresh === 1'b1) begin
+        // refresh high for exactly one clock in eight while the clock runs
+        if (ready === 1'b1 && refresh === 1'b1 && clk_lost !== 1'b1) begin
             if (last_refresh_edge >= 0)
                 check(edges - last_refresh_edge == RefreshPeriod,
                       $sformatf("%s: refresh pulses %0d clocks apart", phase, edges - last_refresh_edge));
@@ -170,6 +180,10 @@ module baylof_model_tb;
         end
         ready_before = ready === 1'b1;
     end
+
+    // REFRESH WHILE THE CLOCK IS LOST
+    always @(refresh or clk_lost) #0.001ns if (clk_lost === 1'b1)
+        check(refresh === 1'b1, $sformatf("%s: refresh=%b while clk_lost is high", phase, refresh));
 
     // OUTPUT CURRENT
     // Each window keeps the extremes of every output, judged against the final value at the end.
@@ -272,6 +286,7 @@ module baylof_model_tb;
         real earlier [4];
         logic [2:0] held;
         int edges_before;
+        realtime stop_end;
 
         // power-up, rst_n released at the start of the ramp
         #0.01ns rst_n = 1'b0;
@@ -340,18 +355,49 @@ module baylof_model_tb;
         clock_enable = 1'b0;
         #1ns held = {refresh, bypass, ready};
         #(ClockStop);
-        check({refresh, bypass, ready} === held && clk === 1'b0,
-              $sformatf("stopped clock: outputs moved from %b to %b", held, {refresh, bypass, ready}));
+        check(clk_lost === 1'b1 && {refresh, bypass, ready} === {1'b1, held[1:0]} && clk === 1'b0,
+              $sformatf("stopped clock: clk_lost=%b, outputs moved from %b to %b", clk_lost, held,
+                        {refresh, bypass, ready}));
+        for (int index = 0; index < 4; index++)
+            check(output_current(index) >= final_current[index] * (1.0 - ClockStopTolerance)
+                  && output_current(index) <= final_current[index] * (1.0 + ClockStopTolerance),
+                  $sformatf("stopped clock: iout%0d %g A against a final %g A", index, output_current(index),
+                            final_current[index]));
+        edges_before = edges;
         clock_enable = 1'b1;
+        stop_end = $realtime;
+        @(negedge clk_lost);
+        check(edges > edges_before && $realtime - stop_end <= ClockReturn,
+              $sformatf("clk_lost fell %0t after the clock returned", $realtime - stop_end));
         #(SettleBy);
         phase = "after the clock stop";
         open_window(3, "after the clock stop");
         #(WindowLength);
         window = -1;
 
+        // pd with the clock stopped, then a wake with the clock running
+        mid_cycle();
+        phase = "pd";
+        clock_enable = 1'b0;
+        #1us pd = 1'b1;
+        #1ns expect_reset_outputs("pd with the clock stopped");
+        check(bias_ok === 1'b0 && clk_lost === 1'b0 && iout0 == 0.0 && iout3 == 0.0,
+              $sformatf("pd: bias_ok=%b clk_lost=%b iout0=%g A", bias_ok, clk_lost, iout0));
+        #(PowerDown);
+        expect_reset_outputs("pd held");
+        clock_enable = 1'b1;
+        #(PowerDown);
+        mid_cycle();
+        pd = 1'b0;
+        #(SettleBy);
+        phase = "after pd";
+        open_window(4, "after pd");
+        #(WindowLength);
+        window = -1;
+
         // RESULTS
         for (int index = 0; index < Windows; index++) judge_window(index);
-        check(settles_seen == 3, $sformatf("%0d settle phases ended, expected 3", settles_seen));
+        check(settles_seen == 4, $sformatf("%0d settle phases ended, expected 4", settles_seen));
         check(refresh_pulses > 1000, $sformatf("only %0d refresh pulses", refresh_pulses));
         $display("ambiguous_samples = %0d", ambiguous_samples);
         $display("checks = %0d", checks);

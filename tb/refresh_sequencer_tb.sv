@@ -101,6 +101,13 @@ module refresh_sequencer_tb;
         end
     endtask
 
+    task automatic expect_lost(input int first_clock, input int count, input string where);
+        for (int clock = first_clock; clock < first_clock + count; clock++) begin
+            next_edge();
+            expect_outputs(1'b1, 1'b0, 1'b1, where);
+        end
+    endtask
+
     // SEQUENCE
     initial begin
         int edge_before;
@@ -152,6 +159,44 @@ module refresh_sequencer_tb;
         rst_n = 1'b1;
         expect_settle(4 + SettleClocks, "settle after rst_n");
         expect_run(1, 17, "third run");
+
+        // clock lost mid-period: refresh follows clk_lost at once and the count stands
+        mid_cycle();
+        clock_enable = 1'b0;
+        #1us clk_lost = 1'b1;
+        #1ns expect_outputs(1'b1, 1'b0, 1'b1, "clk_lost with the clock stopped");
+        #5us expect_outputs(1'b1, 1'b0, 1'b1, "clk_lost held, clock stopped");
+
+        // edges return before clk_lost falls
+        clock_enable = 1'b1;
+        expect_lost(18, 3, "edges back, clk_lost still high");
+        mid_cycle();
+        clk_lost = 1'b0;
+        #1ns expect_outputs(1'b0, 1'b0, 1'b1, "clk_lost falls in refresh clock 4");
+        expect_run(21, 20, "count resumes after the clock loss");
+
+        // pd with the clock stopped resets at once
+        mid_cycle();
+        clock_enable = 1'b0;
+        #1us pd = 1'b1;
+        #1ns expect_reset("pd with the clock stopped");
+        #10us expect_reset("pd held, clock stopped");
+        clock_enable = 1'b1;
+        hold_reset(20, "pd held, clock running");
+
+        // the release of pd is synchronised as that of rst_n
+        mid_cycle();
+        pd = 1'b0;
+        expect_settle(4 + SettleClocks, "settle after pd");
+        expect_run(1, 17, "run after pd");
+
+        // a pd pulse between two edges
+        mid_cycle();
+        pd = 1'b1;
+        #1ns expect_reset("short pd pulse in run");
+        #5ns pd = 1'b0;
+        expect_settle(4 + SettleClocks, "settle after a short pd pulse");
+        expect_run(1, 9, "run after the short pd pulse");
 
         $display("refresh_sequencer_tb: checks=%0d errors=%0d unknowns=%0d", checks, errors, unknowns);
         if (errors == 0 && checks >= MinimumChecks) $display("PASS");

@@ -235,3 +235,40 @@ def test_model_stops_on_a_bad_file(executable, tmp_path, change):
 def test_model_stops_on_a_missing_file(executable, tmp_path):
     code, log = run(executable, tmp_path / "none.params")
     assert code != 0 and "cannot open" in log
+
+
+def test_clock_loss_holds_refresh_and_relaxes_with_rc(known):
+    # after 150 us without an edge, refresh is held high and the hold node relaxes with the 20 us RC
+    # to pgate plus Ig/C x RC = 2 V/s x 20 us
+    assert known["lost"]["detect"] == pytest.approx(150000.0, abs=1.0)
+    assert known["lost"]["refresh"] == 1
+    assert known["held"]["error"] == pytest.approx(40e-6, rel=1e-3)
+    # the first edge comes half a period after the restart, and the fall 0.3 us later at an edge
+    assert 300.0 <= known["returned"]["release"] <= 300.0 + 2 * 62.5 + 62.5
+
+
+def test_range_scales_the_current(known):
+    assert known["range"]["after"] == pytest.approx(2 * known["range"]["before"], rel=1e-6)
+    assert known["range"]["before"] == pytest.approx(10e-6 - 1e-3 * 40e-6, rel=1e-3)
+
+
+def test_pd_resets_at_once_and_wakes_as_a_cold_start(known):
+    assert known["pd"] == {"bias_ok": 0, "refresh": 1, "bypass": 1, "ready": 0, "iout": 0.0}
+    # the supply is above the trip, so bias_ok follows the start-up delay of 5 us
+    assert known["woken"]["delay"] == pytest.approx(5000.0, abs=1.0)
+
+
+def test_reference_settling_reaches_the_hold_node(executable, tmp_path):
+    # pgate starts 50 mV high and decays with 4 us, and the bypass follows it with 5 us. One
+    # tau_reference after bias_ok the hold error is 50 mV (k e^-1 + (1 - k) e^-0.8) with k = 4 / (4 - 5).
+    params = tmp_path / "settling.params"
+    params.write_text(KNOWN.read_text().replace("reference_offset 0.0", "reference_offset 0.05"))
+    code, log = run(executable, params)
+    assert code == 0, log
+    expected = 0.05 * (-4 * math.exp(-1) + 5 * math.exp(-0.8))
+    assert cases(log)["early"]["error"] == pytest.approx(expected, rel=1e-3)
+    assert cases(log)["settled"]["iout"] == pytest.approx(9.7e-6, rel=1e-4)
+
+
+def test_settling_without_reference_offset(known):
+    assert known["early"]["error"] == pytest.approx(0.0, abs=1e-9)

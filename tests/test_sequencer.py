@@ -10,7 +10,7 @@ BENCH = ROOT / "tb" / "refresh_sequencer_tb.sv"
 CELLS = ROOT / "build" / "rtl" / "refresh_sequencer_cells.spice"
 
 # A change in this count means checks were added or lost, and must be deliberate.
-BENCH_CHECKS = 1208
+BENCH_CHECKS = 1803
 SUMMARY = re.compile(r"^refresh_sequencer_tb: checks=(\d+) errors=(\d+) unknowns=(\d+)$")
 
 
@@ -68,6 +68,10 @@ BROKEN = {
     "refresh one clock in four": ("RefreshPeriod = 8", "RefreshPeriod = 4"),
     "bias_ok fall ignored once ready": ("end else if (!bias_ok_local) begin",
                                         "end else if (!bias_ok_local && !ready) begin"),
+    "clk_lost ignored": ("assign refresh = refresh_q | clk_lost;", "assign refresh = refresh_q;"),
+    "reset released without the synchroniser": ("assign reset_n_local = reset_sync[1];",
+                                                "assign reset_n_local = reset_n_pin;"),
+    "pd left out of the reset": ("assign reset_n_pin = rst_n & ~pd;", "assign reset_n_pin = rst_n;"),
     "refresh left out of reset": ("        if (!reset_n_local) begin\n            count     <= '0;\n"
                                   "            refresh_q <= 1'b1;\n",
                                   "        if (!reset_n_local) begin\n            count     <= '0;\n"),

@@ -4,6 +4,8 @@ module known_tb;
 
     real        vdd = 0.0;
     logic [3:0] trim = 4'd8;
+    logic [1:0] range = 2'b10;
+    logic       pd = 1'b0;
     logic       clk = 1'b0;
     logic       clock_enable = 1'b1;
     logic       rst_n = 1'b0;
@@ -12,7 +14,7 @@ module known_tb;
     real        rise_time = -1.0;
 
     baylof_model dut (
-        .vdd(vdd), .trim(trim), .clk(clk), .rst_n(rst_n),
+        .vdd(vdd), .trim(trim), .range(range), .pd(pd), .clk(clk), .rst_n(rst_n),
         .iout0(iout0), .iout1(iout1), .iout2(iout2), .iout3(iout3),
         .bias_ok(bias_ok), .ready(ready)
     );
@@ -21,8 +23,14 @@ module known_tb;
 
     always @(posedge bias_ok) rise_time = $realtime;
 
+    // hold error one reference time constant after the first rise of bias_ok
     initial begin
-        real hold_before, time_before, width;
+        @(posedge bias_ok);
+        #4000 $display("case early error=%.9e", dut.vhold - dut.vpgate);
+    end
+
+    initial begin
+        real hold_before, time_before, width, current_before;
 
         // SUPPLY RAMP, 0.01 V EVERY 100 NS
         #1 rst_n = 1'b1;
@@ -65,6 +73,37 @@ module known_tb;
         time_before = $realtime;
         @(posedge bias_ok);
         $display("case recovered delay=%.3f", $realtime - time_before);
+
+        // CLOCK LOST, 150 US AFTER THE LAST EDGE
+        #1500000;
+        @(negedge clk);
+        clock_enable = 1'b0;
+        time_before = $realtime;
+        @(posedge dut.clk_lost);
+        #0.001 $display("case lost detect=%.3f refresh=%0d", $realtime - time_before, dut.refresh);
+        #200000 $display("case held error=%.9e", dut.vhold - dut.vpgate);
+        clock_enable = 1'b1;
+        time_before = $realtime;
+        @(negedge dut.clk_lost);
+        $display("case returned release=%.3f", $realtime - time_before);
+
+        // RANGE 11B
+        current_before = iout0;
+        range = 2'b11;
+        #0.001 $display("case range before=%.9e after=%.9e", current_before, iout0);
+        range = 2'b10;
+
+        // PD WITH THE CLOCK STOPPED, AND THE WAKE
+        @(negedge clk);
+        clock_enable = 1'b0;
+        #1000 pd = 1'b1;
+        #1 $display("case pd bias_ok=%0d refresh=%0d bypass=%0d ready=%0d iout=%.6e", bias_ok, dut.refresh,
+                    dut.bypass, ready, iout0);
+        #10000 clock_enable = 1'b1;
+        pd = 1'b0;
+        time_before = $realtime;
+        @(posedge bias_ok);
+        $display("case woken delay=%.3f", $realtime - time_before);
         $finish;
     end
 
