@@ -6,6 +6,7 @@ from measure.ngspice import ROOT, mode_pins, trim_pins
 
 PERIOD = 1e-6  # one refresh, eight clocks of 8 MHz
 CLOCK = 125e-9
+RESET_HOLD = 100e-9  # rst_n low at the start of a run from a mid-ramp operating point
 DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof"
 
 
@@ -56,7 +57,8 @@ print pgate
 def refresh_running(code, vout, hold, stop, record, range_code=2):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
 
-    refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. Writes the record
+    refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. The clock pin is
+    held low, so the clock watch's output goes high and only loads its buffer. Writes the record
     (time, hold, pgate, the currents of the four output sources, negative when sunk, vbn, vcn) to the
     file named record."""
     return f"""
@@ -64,7 +66,7 @@ Vsupply vsrc 0 {{vdd}}
 Rsupply vsrc vdd 1
 {trim_pins(code)}
 {mode_pins(False, range_code)}
-{clock_source()}
+Rclk clk 0 1k
 Vrefresh rsrc 0 pulse(0 {{vdd}} {PERIOD - CLOCK:g} 100p 100p {CLOCK - 100e-12:g} {PERIOD:g})
 Rrefresh rsrc rin 1k
 Xbuf_refresh refresh rin vdd 0 sg13g2_buf_2
@@ -110,27 +112,42 @@ SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", 
                  "v(bypass)", "v(ready)"]
 
 
-def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2, longest=None):
+def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2, longest=None,
+               skip=0.0):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
     the currents of the four output sources, negative when sunk, refresh, bypass, ready) from start
     on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
     replaces the record's list. longest, where given, is ngspice's largest time step, which is
-    otherwise the 5 ns print step."""
+    otherwise the 5 ns print step. skip, where given, starts the run from the operating point at
+    that time of the ramp, with rst_n low for its first 100 ns; the record's times then run from
+    the run's start, skip earlier than the ramp's own."""
     options = f".options reltol={reltol:g}" if reltol else ""
     saved = " ".join(vectors or SETTLE_RECORD)
+    if not 0.0 <= skip < ramp:
+        raise ValueError("skip must lie within the ramp")
+    share = skip / ramp
+    if skip:
+        held = RESET_HOLD
+        level = share + (1 - share) * held / (ramp - skip)
+        supply = f"pwl(0 {{vdd*{share:g}}} {ramp - skip:g} {{vdd}})"
+        reset = (f"Vrst rst_source 0 pwl(0 0 {held:g} 0 {held + 100e-12:g} {{vdd*{level:.6g}}} {ramp - skip:g} {{vdd}})\n"
+                 "Rrst rst_source rst_n 1k")
+    else:
+        supply = f"pwl(0 0 {ramp:g} {{vdd}})"
+        reset = "Rrst rst_n vdd 1k"
     return f"""
 {options}
 .include {ROOT}/benches/sequencer_cosim.inc
 {sequencer_model()}
-Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
+Vsupply vsrc 0 {supply}
 Rsupply vsrc vdd 1
 {trim_pins(code)}
 {mode_pins(False, range_code)}
 Vclock csrc 0 pulse(0 {{vdd}} 0 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})
 Rclock csrc clk 1k
-Rrst rst_n vdd 1k
+{reset}
 Xseq vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
 Cready ready 0 5f
 {DUT}
@@ -138,7 +155,7 @@ Cready ready 0 5f
 .control
 set num_threads=1
 save {saved}
-tran 5n {stop:g} {start:g}{f" {longest:g}" if longest else ""}
+tran 5n {stop - skip:g} {max(start - skip, 0.0):g}{f" {longest:g}" if longest else ""}
 wrdata {record} {saved}
 .endc
 """

@@ -34,6 +34,12 @@ HELD_RUN = 4e-6
 HELD_FIT = (1e-6, 4e-6)
 STOPPED_RUN = 12e-6
 STOPPED_FIT = (2e-6, 12e-6)
+WATCH_EDGE = 100e-12
+WATCH_STOP_HIGH = 30e-6  # the clock stops high here, after the reference has settled
+WATCH_STOP_LOW = 50e-6
+WATCH_STOP = 10e-6
+WATCH_RUN = 65e-6
+WATCH_QUIET = 20e-6      # no rise of clk_lost is allowed from here to the first stop
 
 MODEL_FILES = [ngspice.ROOT / "model" / "baylof_model.sv", ngspice.ROOT / "rtl" / "refresh_sequencer.sv",
                ngspice.ROOT / "benches" / "model_tb.sv"]
@@ -44,8 +50,9 @@ MODEL_FILES = [ngspice.ROOT / "model" / "baylof_model.sv", ngspice.ROOT / "rtl" 
 def table_body(vout):
     """Whole circuit with refresh and bypass held closed, an operating point at every code.
 
-    A second copy of cascode_bias and output_mirrors has its pgate and hold inputs on sources
-    through 1 kOhm, for the slope of the output current with the hold voltage alone."""
+    A second copy of cascode_bias and output_mirrors has its pgate, hold and range inputs on sources
+    through 1 kOhm, for the slope of the output current with the hold voltage alone and for the
+    ratio of each range to range 10b."""
     trims = "\n".join(f"Vtrim{bit} t{bit} 0 0\nRtrim{bit} t{bit} trim{bit} 1k" for bit in range(4))
     steps = []
     for code in range(16):
@@ -68,6 +75,15 @@ def table_body(vout):
                 steps.append("op")
                 steps.append(f"let slope_{name} = -i(vslope0)")
                 steps.append(f"print slope_{name}")
+            steps.append("alter vslope_hold dc = $pgate_value")
+            for range_code in range(4):
+                for bit in (1, 0):
+                    steps.append(f"alter vslope_range{bit} dc = {'vdd_value' if (range_code >> bit) & 1 else '0'}")
+                steps.append("op")
+                steps.append(f"let range_current_{range_code} = -i(vslope0)")
+                steps.append(f"print range_current_{range_code}")
+            steps.append("alter vslope_range1 dc = vdd_value")
+            steps.append("alter vslope_range0 dc = 0")
     control = "\n".join(steps)
     return f"""
 Vsupply vdd 0 {{vdd}}
@@ -88,7 +104,11 @@ Vslope_pgate slope_pgate_source 0 0.6
 Rslope_pgate slope_pgate_source slope_pgate 1k
 Vslope_hold slope_hold_source 0 0.6
 Rslope_hold slope_hold_source slope_hold 1k
-Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn range0 range1 cascode_bias
+Vslope_range1 slope_range1_source 0 {{vdd}}
+Rslope_range1 slope_range1_source slope_range1 1k
+Vslope_range0 slope_range0_source 0 0
+Rslope_range0 slope_range0_source slope_range0 1k
+Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn slope_range0 slope_range1 cascode_bias
 Xslope_mirrors 0 slope_vbn slope_vcn slope0 slope1 slope2 slope3 output_mirrors
 {chr(10).join(f"Vslope{index} slope{index} 0 {vout:g}" for index in range(4))}
 
@@ -100,6 +120,7 @@ set num_threads=1
 
 
 def current_table(env):
+    """The current table at every temperature, and the range ratios at the corner's own."""
     values = {}
     for label, temp in model.TEMPERATURES.items():
         text = ngspice.header(env["header"], temp=temp)
@@ -110,6 +131,10 @@ def current_table(env):
             values[f"pgate_{label}_{code}"] = ngspice.value(log, f"pgate_{code}")
         slope = ngspice.value(log, "slope_high") - ngspice.value(log, "slope_low")
         values[f"didv_{label}"] = slope / (2 * DIDV_STEP)
+        if temp == env["temp"]:
+            currents = [ngspice.value(log, f"range_current_{range_code}") for range_code in range(4)]
+            for range_code, current in enumerate(currents):
+                values[f"range_ratio_{range_code}"] = current / currents[2]
         if not 2e-6 < values[f"current_{label}_{MID_CODE}"] < 40e-6:
             raise model.ModelError(f"mid-code current {values[f'current_{label}_{MID_CODE}']:g} A at {temp:g} C")
     return values
@@ -227,14 +252,14 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.outputs(VOUT)}
 .control
 set num_threads=1
-save v(bias_ok) v(vdd)
+save v(bias_ok) v(vdd) v(xdut.pgate)
 tran 10n {stop:g}
-wrdata startup.dat v(bias_ok) v(vdd)
+wrdata startup.dat v(bias_ok) v(vdd) v(xdut.pgate)
 .endc
 """
 
 
-def supply_parameters(env):
+def supply_parameters(env, pgate):
     ngspice.run(env["dir"], "trip", "Baylof bias_ok trip, reference and start-up", ngspice.header(env["header"]),
                 env["netlist"], trip_body())
     data = read_columns(pathlib.Path(env["dir"]) / "trip.dat", 4)
@@ -244,10 +269,71 @@ def supply_parameters(env):
 
     ngspice.run(env["dir"], "startup", "Baylof start-up, reset held", ngspice.header(env["header"]),
                 env["netlist"], startup_body(RAMP + 30e-6))
-    data = read_columns(pathlib.Path(env["dir"]) / "startup.dat", 4)
+    data = read_columns(pathlib.Path(env["dir"]) / "startup.dat", 6)
     rise = model.rise_time(data[:, 0], data[:, 1], env["vdd"] / 2)
     crossing = RAMP * trip / env["vdd"]
-    return {"trip": trip, "startup_delay": max(rise - crossing, 0.0)}
+    offset, tau = model.settling(data[:, 0], data[:, 5], pgate, rise)
+    return {"trip": trip, "startup_delay": max(rise - crossing, 0.0), "reference_offset": offset,
+            "tau_reference": tau}
+
+
+# CLOCK WATCH
+
+def clock_edges(stops, stop):
+    """PWL points of the 8 MHz clock with 100 ps edges, stopped over each (start, end, level) of stops.
+
+    A stop begins at the first edge to its level at or after start, and the clock resumes at end
+    with the opposite edge."""
+    points = [(0.0, 0.0)]
+    level = 0
+    moment = circuit.CLOCK / 2
+    stops = list(stops)
+    while moment < stop:
+        if stops and moment >= stops[0][0] and level == stops[0][2]:
+            moment = max(moment, stops[0][1])
+            stops.pop(0)
+        points.append((moment, level))
+        level = 1 - level
+        points.append((moment + WATCH_EDGE, level))
+        moment += circuit.CLOCK / 2
+    return points
+
+
+def watch_body(stop, points):
+    clock = " ".join(f"{moment:.4e} {'{vdd}' if level else '0'}" for moment, level in points)
+    return f"""
+Vsupply vsrc 0 pwl(0 0 {RAMP:g} {{vdd}})
+Rsupply vsrc vdd 1
+{ngspice.trim_pins(MID_CODE)}
+Rpd pd 0 1k
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
+Cw_pgate pgate 0 15f
+Vclock csrc 0 pwl({clock})
+Rclock csrc clk 1k
+Cw_clk clk 0 10f
+Xwatch vdd 0 clk pgate clk_lost clock_watch
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+.control
+set num_threads=1
+save v(clk) v(clk_lost)
+tran 5n {stop:g} 0 20n
+wrdata watch.dat v(clk) v(clk_lost)
+.endc
+"""
+
+
+def watch_parameters(env):
+    """Detection and release times of the clock watch, the clock stopped high and then low."""
+    stops = [(WATCH_STOP_HIGH, WATCH_STOP_HIGH + WATCH_STOP, 1), (WATCH_STOP_LOW, WATCH_STOP_LOW + WATCH_STOP, 0)]
+    points = clock_edges(stops, WATCH_RUN)
+    ngspice.run(env["dir"], "watch", "Baylof clock watch with the reference", ngspice.header(env["header"]),
+                env["netlist"], watch_body(WATCH_RUN, points))
+    data = read_columns(pathlib.Path(env["dir"]) / "watch.dat", 4)
+    detect, release = model.clock_watch_times(data[:, 0], data[:, 1], data[:, 3], env["vdd"],
+                                              [(start, end) for start, end, _ in stops], WATCH_QUIET)
+    return {"clock_detect": max(detect), "clock_release": max(release)}
 
 
 # MODEL IN ICARUS
@@ -279,8 +365,11 @@ def main():
     pgate = values[f"pgate_{labels[0]}_{MID_CODE}"]
     filters, hold = filter_parameters(env, pgate)
     values.update(filters)
-    values.update(supply_parameters(env))
-    for name in ("tau_bypass", "tau_refresh", "step", "charge_step", "drift", "trip", "startup_delay"):
+    values.update(supply_parameters(env, pgate))
+    values.update(watch_parameters(env))
+    for name in ("tau_bypass", "tau_refresh", "step", "charge_step", "drift", "trip", "startup_delay",
+                 "reference_offset", "tau_reference", "range_ratio_0", "range_ratio_1", "range_ratio_3",
+                 "clock_detect", "clock_release"):
         print(f"{name} = {values[name]:.6g}")
 
     # MODEL

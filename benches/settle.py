@@ -96,16 +96,18 @@ def main():
 
     # WHOLE CIRCUIT FROM THE SUPPLY RAMP
     record = "powered_up.dat"
-    # A slow ramp is recorded from its second half on. Its run takes a looser reltol and a longest
-    # step of 25 ns, because at 1e-4 and 5 ns it took about half an hour. The clock edges are
-    # breakpoints, so the step still shrinks at each of them.
+    # A slow ramp starts from the operating point at its middle, where the supply lies below every
+    # trip and the circuit has followed the ramp quasi-statically. Its run takes a looser reltol and
+    # a longest step of 25 ns, because from 0 V at 1e-4 and 5 ns it took about half an hour, and
+    # the clock edges, which are breakpoints, set most of the steps.
     slow = ramp > FAST_RAMP
+    skip = ramp / 2 if slow else 0.0
     circuit.link_sequencer(env["dir"])
-    body = circuit.powered_up(code, VOUT, ramp, stop, record, start=ramp / 2 if slow else 0.0,
-                              reltol=1e-3 if slow else None, longest=SLOW_STEP if slow else None)
+    body = circuit.powered_up(code, VOUT, ramp, stop, record, reltol=1e-3 if slow else None,
+                              longest=SLOW_STEP if slow else None, skip=skip)
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 18))
-    time = data[:, 0]
+    time = data[:, 0] + skip
     hold, pgate_wave, currents = data[:, 1], data[:, 3], -data[:, 5:13:2]
     refresh, bypass, ready = data[:, 13], data[:, 15], data[:, 17]
 

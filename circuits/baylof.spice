@@ -16,7 +16,6 @@ Cw_vbn vbn vss 20f
 Cw_vcn vcn vss 20f
 Cw_refresh refresh vss 10f
 Cw_bypass bypass vss 10f
-Cw_clk clk vss 10f
 Cw_clk_lost clk_lost vss 10f
 
 .ends baylof

@@ -8,6 +8,7 @@ import numpy as np
 
 CODES = 16
 TEMPERATURES = {"m20": -20.0, "27": 27.0, "105": 105.0}
+CLOCK_HALF = 62.5e-9  # s, half the 8 MHz clock
 SCALARS = ["didv_m20", "didv_27", "didv_105", "tau_bypass", "tau_refresh", "step", "charge_step", "drift",
            "trip", "startup_delay", "reference_offset", "tau_reference", "range_ratio_0", "range_ratio_1",
            "range_ratio_2", "range_ratio_3", "clock_detect", "clock_release"]
@@ -161,3 +162,61 @@ def model_figures(log):
         except ValueError as error:
             raise ModelError(f"{name} = {text!r} is not a number") from error
     return figures
+
+
+def settling(time, value, final, start):
+    """Offset of value from final at start, and the time after start at which the offset last
+    exceeds 1/e of its size: the time constant of a first-order settling."""
+    time, value = _finite(time, value)
+    if not time[0] <= start < time[-1]:
+        raise ModelError("the start lies outside the record")
+    offset = float(np.interp(start, time, value)) - final
+    after = time >= start
+    excess = np.abs(value[after] - final) > abs(offset) / math.e
+    if abs(offset) == 0.0 or excess[-1]:
+        raise ModelError(f"no settling from {offset:g} V within the record")
+    last = np.nonzero(excess)[0]
+    tau = float(time[after][last[-1] + 1] - start) if last.size else float(time[after][1] - start)
+    return offset, tau
+
+
+def crossings(time, value, threshold, rising):
+    """Times at which value passes threshold upwards (rising) or downwards, by linear interpolation."""
+    time, value = _finite(time, value)
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_watch_times(time, clock, lost, vdd, stops, quiet):
+    """Detection and release time of clk_lost for each (start, end) of stops.
+
+    Detection runs from the last clock edge before end to the rise of clk_lost, release from the
+    first edge at end to its fall. clk_lost must stay low from quiet to the first stop, and must
+    rise once within each stop."""
+    threshold = vdd / 2
+    edges = np.sort(np.concatenate([crossings(time, clock, threshold, True),
+                                    crossings(time, clock, threshold, False)]))
+    rises = crossings(time, lost, threshold, True)
+    falls = crossings(time, lost, threshold, False)
+    if np.interp(quiet, time, lost) > threshold or np.any((rises > quiet) & (rises < stops[0][0])):
+        raise ModelError("clk_lost was high while the clock ran")
+    detect, release = [], []
+    for start, end in stops:
+        # the returning edge may cross a sample or two before end
+        last = edges[(edges >= start - CLOCK_HALF) & (edges < end - CLOCK_HALF / 4)]
+        back = edges[edges >= end - CLOCK_HALF / 4]
+        if last.size == 0 or back.size == 0:
+            raise ModelError(f"no clock edge around the stop at {start:g} s")
+        inside = rises[(rises > last[-1]) & (rises < end)]
+        if inside.size != 1:
+            raise ModelError(f"clk_lost rose {inside.size} times in the stop at {start:g} s")
+        fall = falls[falls > back[0]]
+        if fall.size == 0 or (fall[0] - back[0]) > end - start:
+            raise ModelError(f"clk_lost did not fall after the stop at {start:g} s")
+        detect.append(float(inside[0] - last[-1]))
+        release.append(float(fall[0] - back[0]))
+    return detect, release
+

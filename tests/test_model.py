@@ -272,3 +272,55 @@ def test_reference_settling_reaches_the_hold_node(executable, tmp_path):
 
 def test_settling_without_reference_offset(known):
     assert known["early"]["error"] == pytest.approx(0.0, abs=1e-9)
+
+
+# REFERENCE SETTLING AND CLOCK WATCH
+
+@pytest.mark.parametrize("offset", [0.04, -0.03])
+def test_settling_of_a_known_exponential(offset):
+    time = np.linspace(0, 40e-6, 40001)
+    value = 0.6 + np.where(time < 10e-6, 0.2, offset * np.exp(-(time - 10e-6) / 3e-6))
+    found, tau = model.settling(time, value, 0.6, 10e-6)
+    assert found == pytest.approx(offset, rel=1e-3)
+    assert tau == pytest.approx(3e-6, rel=1e-2)
+
+
+def test_settling_refuses_a_record_that_has_not_settled():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(model.ModelError):
+        model.settling(time, 0.6 + 0.05 * np.exp(-time / 20e-6), 0.6, 1e-6)
+    with pytest.raises(model.ModelError):
+        model.settling(time, np.full_like(time, np.nan), 0.6, 1e-6)
+
+
+def square(time, stops, vdd=1.2):
+    """An 8 MHz square wave that holds its level over each (start, end, level) of stops."""
+    phase = np.floor(np.round(time / 62.5e-9, 6)) % 2
+    for start, end, level in stops:
+        phase = np.where((time >= start) & (time < end), level, phase)
+    return vdd * phase
+
+
+def test_clock_watch_times_of_known_edges():
+    time = np.arange(40000) * 1e-9
+    stops = [(10e-6, 20e-6, 1), (25e-6, 30e-6, 0)]
+    clock = square(time, stops)
+    lost = np.zeros_like(time)
+    # the clock is already high from 9.9375 us and low from 25 us, and its first edges back are at
+    # 20 us and 30.0625 us
+    lost[(time > 13e-6) & (time < 20.5e-6)] = 1.2      # 3.0625 us after the last edge, 0.5 us after the return
+    lost[(time > 27e-6) & (time < 30.25e-6)] = 1.2     # 2 us and 0.1875 us
+    detect, release = model.clock_watch_times(time, clock, lost, 1.2, [(10e-6, 20e-6), (25e-6, 30e-6)], 2e-6)
+    assert detect == pytest.approx([3.0625e-6, 2e-6], abs=5e-9)
+    assert release == pytest.approx([0.5e-6, 0.1875e-6], abs=5e-9)
+
+
+def test_clock_watch_times_refuse_a_false_rise_and_a_missed_stop():
+    time = np.arange(40000) * 1e-9
+    stops = [(10e-6, 20e-6)]
+    clock = square(time, [(10e-6, 20e-6, 1)])
+    false_rise = np.where((time > 5e-6) & (time < 5.1e-6), 1.2, 0.0)
+    with pytest.raises(model.ModelError):
+        model.clock_watch_times(time, clock, false_rise, 1.2, stops, 2e-6)
+    with pytest.raises(model.ModelError):
+        model.clock_watch_times(time, clock, np.zeros_like(time), 1.2, stops, 2e-6)
