@@ -64,4 +64,14 @@ XMIP3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1
 XCF0 pgate vdd cap_cmim w=40u l=80u ; two units, each within MIM.g
 XCF1 pgate vdd cap_cmim w=40u l=80u
 
+* POWER-DOWN
+* In pd the sequencer closes the bypass gate, so XMPU pulls the hold capacitor up with pgate.
+XMPDN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPDP pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMPU pgate pd_n vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 70 pF to vdd in about 5 us, 0.4 nA off-state leak at ff_hot
+* The sg13_lv NMOS leaks 4 to 15 nA at ff_hot almost whatever its size, and one switch on ngate
+* moved the current by 0.3%. A stack of two long devices leaks about 1 nA.
+XMPD0 ngate pd npd vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPD1 npd pd vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 .ends beta_multiplier

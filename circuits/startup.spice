@@ -38,13 +38,17 @@ XMIP3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1
 XMRS k kl kh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMRH kh ngate rr vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; upper threshold, wide so that the kick hands over late
 XML k vss vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; off-state leak above that of XMC2, holds k low before ngate rises
+XMKC0 k pd kc vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clears the run latch in pd
+XMKC1 kc pd vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; a long stack adds a tenth to the leak of XML at ff_hot
 XCK vss k vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gate capacitor, holds k low on a fast ramp
 
 * KICK
 * The inverter trips low, so the kick pulls hard only while k sits near vss and fades as the copy
 * catches up. It also carries the hold capacitor's charge through the bypass gate.
 XMKIN kb k vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMKIP kb k vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMKIP kb k kbs vdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMKS kbs pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; cuts XMKIP in pd, far stronger than it so the trip stays put
+XMKO kb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the kick off in pd
 * A stack of two keeps the off-state leakage into pgate under 10 nA at ff_hot.
 XMK0 pgate kb km vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMK1 km kb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -61,7 +65,8 @@ XMRP run kl vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=
 * 0.15 uA. The trip is then Vsg plus an NMOS Vgs, 0.77 to 0.96 V over the corners, which follows
 * the reference's own headroom. XMW holds w2 high until run is high.
 XMC4 w2 pgate vdd vdd sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMQ w2 pgate vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMQ w2 pgate wq vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMQF wq pd_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; opens in pd, where pgate at vdd turns XMQ fully on against XMW
 XMW w2 run vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * OUTPUT LOGIC
@@ -74,6 +79,10 @@ XMA3 nand run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 XMA4 nand vok vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMI2N bias_ok nand vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMI2P bias_ok nand vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* POWER-DOWN
+XMPDN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPDP pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ESTIMATED WIRE LOADS
 * The run latch regenerates within a few ns, and without the wiring's own capacitance one mismatch
