@@ -1,0 +1,73 @@
+Baylof output current at mid trim code at one output range, reset held
+.include $ROOT/circuits/baylof.spice
+
+* SUPPLY, 10 US RAMP
+Vsupply vsrc 0 pwl(0 0 10u {vdd})
+Rsupply vsrc vdd 1
+
+* MID CODE 1000B
+Rtrim3 trim3 vdd 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+* SEQUENCER PINS IN RESET
+* The sequencer's output flops hold refresh and bypass high while it is in reset, so its two output buffers are
+* tied high here, and its bias_ok input buffer is the load on bias_ok.
+Rhigh hi vdd 1k
+Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
+Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
+
+* MODES: POWERED, RANGE FROM THE ROW, CLOCK PIN LOW
+* The range pins ramp with the supply, so that no input sits above vdd during the ramp.
+.param range_bit1={floor(range/2)}
+.param range_bit0={range-2*floor(range/2)}
+Rpd pd 0 1k
+Vrange1 range1_src 0 pwl(0 0 10u {vdd*range_bit1})
+Rrange1 range1 range1_src 1k
+Vrange0 range0_src 0 pwl(0 0 10u {vdd*range_bit0})
+Rrange0 range0 range0_src 1k
+Rclk clk 0 1k
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+
+Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof
+
+* OUTPUTS AT 0.4 V
+Vout0 iout0 0 0.4
+Vout1 iout1 0 0.4
+Vout2 iout2 0 0.4
+Vout3 iout3 0 0.4
+
+.csparam nominal={2.5u*pow(2, range)}
+.control
+set num_threads=1
+save i(Vout0) i(Vout1) i(Vout2) i(Vout3)
+tran 20n 60u
+meas tran i0 avg i(Vout0) from=55u to=60u
+meas tran i1 avg i(Vout1) from=55u to=60u
+meas tran i2 avg i(Vout2) from=55u to=60u
+meas tran i3 avg i(Vout3) from=55u to=60u
+if (i0 lt 0) & (i1 lt 0) & (i2 lt 0) & (i3 lt 0)
+  let iout_ua = -i0*1e6
+  print iout_ua
+  let iout_ua = -i1*1e6
+  print iout_ua
+  let iout_ua = -i2*1e6
+  print iout_ua
+  let iout_ua = -i3*1e6
+  print iout_ua
+  let range_ratio = -i0/nominal
+  print range_ratio
+  let range_ratio = -i1/nominal
+  print range_ratio
+  let range_ratio = -i2/nominal
+  print range_ratio
+  let range_ratio = -i3/nominal
+  print range_ratio
+else
+  echo "error: an output current is missing or of the wrong sign"
+end
+rusage time
+.endc
+.end
