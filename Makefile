@@ -10,6 +10,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/range.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -208,7 +208,7 @@ print supply delivered ready_min bypass_max duty pulse_period pulse_span
 """
 
 
-def closed_noise(code, vout, output, raw):
+def closed_noise(code, vout, output, raw, range_code=2):
     """.noise of the whole circuit with the filter switches held closed, bypass open.
 
     output is the node whose noise is taken. iout0 reaches it as 1 V/A through a current-controlled
@@ -216,7 +216,7 @@ def closed_noise(code, vout, output, raw):
     return f"""
 Vsupply vdd 0 {{vdd}} ac 0
 {trim_pins(code)}
-{mode_pins()}
+{mode_pins(False, range_code)}
 Rclk clk 0 1k
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2

@@ -233,3 +233,36 @@ revision f28a953), which is about 390 pA on the 54 pF of the bcs hold capacitor 
 260 pA budget. The hold offset in refresh is 0.48 mV against its 0.6 mV budget, because the
 measured refresh step (a = 0.0085) is larger than m/8. No change was made, and the offset is now
 bounded by the model_refresh_offset row at every corner.
+
+Unused diode units leaked at ff_hot
+-----------------------------------
+
+The first cut of the output range switched the vbn diode's units by their gates alone, with the
+units out of use held at vss and their drains left on y. At 10b the outputs were 1.2% low at
+ff_hot (14.40 against 14.57 uA) and 0.07% low at tt, in operating points of the whole circuit at
+mid code outside the benches, on the draft of cascode_bias that preceded revision dd6b6fb. A
+7u/36u unit at Vgs = 0 still sinks 14 nA at ff_hot, and twelve of them took that from Ms's 10 uA.
+Each group out of use is now also cut from y by a wide switch, and its drains are pulled to vdd
+so that the switch sees a negative Vgs and vdd feeds the units' leakage. At 10b the outputs then
+differ from the circuit without the range by under 0.01% at every corner.
+
+Floating switch nodes stopped the trim bench
+--------------------------------------------
+
+The same draft switched the vcn branch's extra units at their sources. Behind an open switch the
+source nodes floated, and the trim bench's corner run at ss_cold and 0.4 V stopped 18.3 us into
+the ramp with a time step too small (signoff sim trim, ss_cold, same draft). The extra PMOS of
+the branch is now cut at its drain, where it rests at vdd, and the extra diode units at their
+gates, which are held at vss when out of use. The run completes with 8.304 uA.
+
+Operating points of the range mismatch bench
+--------------------------------------------
+
+The range mismatch bench takes an operating point in place of the 40 us transient of the
+mismatch bench, to keep 100 samples a corner within budget. Without a first guess, 4 of 50
+samples at ss_cold and 10b found no operating point (gmin stepping, source stepping and the
+transient operating point all failed). A nodeset of vdd less 0.56 V on pgate and the hold node
+and 1,000 iterations for the operating point solve all 50 (signoff sim range_mismatch, ss_cold,
+range 10b, revision dd6b6fb). At 10b its sigma is 0.158% against 0.161% from the mismatch bench
+on the same 50 seeds. The 40 us transient is still 1.7% short of its operating point at ss_cold,
+and the per-sample difference is 0.0033% rms.
