@@ -346,7 +346,7 @@ def run_model(folder, parameters, vdd):
     if "FATAL" in output + errors:
         raise model.ModelError(f"vvp: {(output + errors).strip()[-300:]}")
     figures = model.model_figures(output)
-    for name in ("iout_ua", "refresh_offset_mv", "all_equal"):
+    for name in ("iout_ua", "refresh_offset_mv", "all_equal", "settle_us"):
         if name not in figures:
             raise model.ModelError(f"the model printed no {name}")
     if figures["all_equal"] != 1:
@@ -378,6 +378,7 @@ def main():
     figures = run_model(env["dir"], parameters, env["vdd"])
     print(f"iout_ua = {figures['iout_ua']:.4f}")
     print(f"refresh_offset_mv = {figures['refresh_offset_mv']:.4f}")
+    print(f"model_settle_us = {figures['settle_us']:.3f}")
 
     # WHOLE CIRCUIT FROM THE BLOCK RUNS' STEADY STATE
     time, hold_wave, currents = refresh_run(env, "check", hold, CHECK_PERIODS)

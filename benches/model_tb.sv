@@ -4,6 +4,8 @@ module model_tb;
 
     localparam realtime HalfPeriod = 62.5ns;  // 8 MHz
     localparam realtime Ramp = 10us;
+    localparam realtime Sample = 100ns;
+    localparam int      Samples = 20000;
 
     real        vdd = 0.0;
     real        supply = 1.2;
@@ -14,6 +16,7 @@ module model_tb;
     logic       rst_n = 1'b0;
     real        iout0, iout1, iout2, iout3;
     logic       bias_ok, ready;
+    real        trace[Samples];
 
     baylof_model dut (
         .vdd(vdd), .trim(trim), .range(2'b10), .pd(1'b0), .clk(clk), .rst_n(rst_n),
@@ -36,9 +39,19 @@ module model_tb;
         end
     end
 
+    // OUTPUT TRACE AFTER THE RAMP
+    initial begin
+        #(Ramp + 1ns);
+        for (int sample = 0; sample < Samples; sample++) begin
+            trace[sample] = iout0;
+            #(Sample);
+        end
+    end
+
     // SETTLED FIGURES
     initial begin
         real total, offset;
+        int  last_out;
         #(settle_us * 1us);
         if (ready !== 1'b1 || bias_ok !== 1'b1) $fatal(1, "model_tb: not in refresh after %g us", settle_us);
 
@@ -49,6 +62,12 @@ module model_tb;
             #1ns total += iout0;
         end
         $display("model iout_ua = %.6f", total / 1000.0 * 1e6);
+
+        // the settle bench's 1% band around the settled current
+        last_out = -1;
+        for (int sample = 0; sample < Samples && sample * Sample < (settle_us * 1us - Ramp); sample++)
+            if (trace[sample] < 0.99 * total / 1000.0 || trace[sample] > 1.01 * total / 1000.0) last_out = sample;
+        $display("model settle_us = %.3f", (last_out + 1) * Sample / 1us);
         $display("model refresh_offset_mv = %.6f", offset * 1e3);
         $display("model all_equal = %0d", iout0 == iout1 && iout1 == iout2 && iout2 == iout3);
         $finish;

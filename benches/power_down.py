@@ -113,7 +113,6 @@ Xbuf_bypass bypass bypass_q vdd_sequencer 0 sg13g2_buf_2
 Cready ready 0 5f
 {instance}
 {circuit.outputs(VOUT)}
-.options klu
 .control
 set num_threads=1
 save i(Vsupply) i(Vvdd_sequencer) i(Vvdd_pins) {" ".join(f"i(V{supply})" for supply in supplies.values())} {" ".join(f"i(Vout{index})" for index in range(4))} {" ".join(f"v(xdut.{node})" for node in levels)} {" ".join(f"v({node})" for node in state)}

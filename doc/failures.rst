@@ -266,3 +266,12 @@ and 1,000 iterations for the operating point solve all 50 (signoff sim range_mis
 range 10b, revision dd6b6fb). At 10b its sigma is 0.158% against 0.161% from the mismatch bench
 on the same 50 seeds. The 40 us transient is still 1.7% short of its operating point at ss_cold,
 and the per-sample difference is 0.0033% rms.
+
+KLU stalled the clocked power-down run
+--------------------------------------
+
+The power-down bench's run with the clock running, the sequencer as the kit's standard cells at
+transistor level and every block on an ammeter of its own, had not finished 3 us after 9 minutes
+(signoff sim power_down at tt). A 50 ns piece of it took 47 s with KLU, 291 time points and
+10,629 Newton iterations, and 4.7 s with ngspice's default solver, with the same supply current.
+The bench now uses the default solver.

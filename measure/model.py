@@ -164,6 +164,26 @@ def model_figures(log):
     return figures
 
 
+def logged_value(path, name, worst=False):
+    """The value of 'name = value' in a bench's log. A name printed more than once is an error,
+    unless worst is set, which takes the largest."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"no log {path}")
+    texts = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", path.read_text())
+    if not texts:
+        raise ModelError(f"{path} holds no {name}")
+    if len(texts) > 1 and not worst:
+        raise ModelError(f"{path} holds {name} {len(texts)} times")
+    try:
+        values = [float(text) for text in texts]
+    except ValueError as error:
+        raise ModelError(f"{path}: {name} is not a number") from error
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"{path}: {name} is not finite")
+    return max(values)
+
+
 def settling(time, value, final, start):
     """Offset of value from final at start, and the time after start at which the offset last
     exceeds 1/e of its size: the time constant of a first-order settling."""

@@ -324,3 +324,30 @@ def test_clock_watch_times_refuse_a_false_rise_and_a_missed_stop():
         model.clock_watch_times(time, clock, false_rise, 1.2, stops, 2e-6)
     with pytest.raises(model.ModelError):
         model.clock_watch_times(time, clock, np.zeros_like(time), 1.2, stops, 2e-6)
+
+
+# LOGGED VALUES
+
+def test_logged_value_reads_one_and_the_worst_of_many(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("settle_us = 12.5\nother = 3\nsettle_us = 39.25\nsettle_us = 20\nmodel_settle_us = 31.0\n")
+    assert model.logged_value(log, "model_settle_us") == pytest.approx(31.0)
+    assert model.logged_value(log, "settle_us", worst=True) == pytest.approx(39.25)
+    reversed_log = tmp_path / "reversed.log"
+    reversed_log.write_text("settle_us = 39.25\nsettle_us = 12.5\n")
+    assert model.logged_value(reversed_log, "settle_us", worst=True) == pytest.approx(39.25)
+
+
+def test_logged_value_refuses_missing_repeated_or_garbled(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("settle_us = 12.5\nsettle_us = 13\nbad_us = fast\nnan_us = nan\n")
+    with pytest.raises(model.ModelError):
+        model.logged_value(log, "settle_us")
+    with pytest.raises(model.ModelError):
+        model.logged_value(log, "model_settle_us")
+    with pytest.raises(model.ModelError):
+        model.logged_value(log, "bad_us")
+    with pytest.raises(model.ModelError):
+        model.logged_value(log, "nan_us")
+    with pytest.raises(model.ModelError):
+        model.logged_value(tmp_path / "absent.log", "settle_us")
