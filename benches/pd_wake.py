@@ -23,13 +23,14 @@ OFFSET = CLOCK / 4  # pd edges of the clocked cases fall between clock edges
 
 # Cases in the order of the run: name, pd width and the clock's state. A stopped clock stops low
 # one refresh period before pd rises ("before") or on a rising edge together with pd ("same edge",
-# held high), and returns at the fall of pd. The 1 ms pulse runs with the clock stopped, because a
-# clocked millisecond would take most of the bench's CPU budget and pd already holds the analog
-# blocks static.
+# held high), and returns at the fall of pd. In the 100 us pulse the clock runs for 1 us after each
+# edge of pd and stops low in between ("inside"). The long pulses run mostly without the clock,
+# because clock edges set most of the run's steps and pd already holds the analog blocks static.
+INSIDE = 1e-6
 CASES = [
     ("1us", 1e-6, "running"),
     ("10us", 10e-6, "running"),
-    ("100us", 100e-6, "running"),
+    ("100us", 100e-6, "inside"),
     ("1ms_stopped_before", 1e-3, "before"),
     ("10us_stopped_same_edge", 10e-6, "same edge"),
 ]
@@ -57,6 +58,10 @@ def schedule():
     for _, width, clock in CASES:
         if clock == "running":
             pd.append((rise + OFFSET, rise + OFFSET + width))
+        elif clock == "inside":
+            pd.append((rise + OFFSET, rise + OFFSET + width))
+            segments.append((clock_from, round((rise + INSIDE - clock_from) / CLOCK)))
+            clock_from = rise + width - INSIDE
         elif clock == "before":
             last_fall = rise - circuit.PERIOD
             segments.append((clock_from, round((last_fall - CLOCK / 2 - clock_from) / CLOCK) + 1))

@@ -126,9 +126,12 @@ def main():
     print(f"bypass_opens_us = {opened * 1e6:.3f}")
     error = np.interp(opened, time, hold) - np.interp(opened, time, pgate_wave)
     print(f"settle_phase_error_mv = {error * 1e3:.4f}")
-    # the bypass opens with refresh still closed, and refresh opens one clock later
+    # The bypass opens with refresh still closed, and refresh opens one clock later. On the slow
+    # ramp it opens while pgate still follows the supply, so the error is taken against pgate
+    # there, less the refresh fixed point's own offset.
     after = opened + 2 * circuit.CLOCK
-    print(f"bypass_open_error_mv = {(np.interp(after, time, hold) - hold_final) * 1e3:.4f}")
+    offset = np.interp(after, time, hold) - np.interp(after, time, pgate_wave)
+    print(f"bypass_open_error_mv = {(offset - (hold_final - pgate)) * 1e3:.4f}")
 
     worst = 0.0
     for index in range(4):
