@@ -275,3 +275,41 @@ transistor level and every block on an ammeter of its own, had not finished 3 us
 (signoff sim power_down at tt). A 50 ns piece of it took 47 s with KLU, 291 time points and
 10,629 Newton iterations, and 4.7 s with ngspice's default solver, with the same supply current.
 The bench now uses the default solver.
+
+The 1 ms ramp run set CI's time
+-------------------------------
+
+The settle bench's run on the 1 ms ramp took about 28 CPU minutes a corner, the longest single
+run of CI, which then took 38 minutes on 8 cores (CI run of revision 1982e2a). Its ``tran 5n``
+held ngspice's step at 5 ns over 1.16 ms. A longest step of 25 ns with reltol 1e-3 alone gave
+almost nothing (1,684 CPU seconds at tt), because the 8 MHz clock's edges are breakpoints and
+set most of the steps, about 27 time points an edge. The run now also starts from the operating
+point at the middle of the ramp, where the supply (0.54 to 0.66 V) lies below every trip and
+the circuit has followed the ramp quasi-statically, with rst_n low for its first 100 ns.
+
+The figures at tt, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tran 5n from 0 V (CI run of 1982e2a)
+     - 25 ns step from the ramp's middle (signoff sim settle, ramp 1m, revision e592b40)
+   * - settle_time
+     - 0 us
+     - 0 us
+   * - function_typical
+     - 9.974 uA
+     - 9.974 uA
+   * - startup
+     - 99.82%
+     - 99.826%
+   * - refresh_spur
+     - 0.1396%
+     - 0.1458 to 0.1476%
+   * - CPU time
+     - about 28 minutes
+     - 1,218 s
+
+The spur comes from the shooting runs, which this change does not touch. The later revision also
+carries the modes' circuit changes, and which of them moved the spur was not isolated.
