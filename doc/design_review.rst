@@ -6,6 +6,10 @@ specification and the plan, worked concrete cases through them at the worst corn
 only faults that they could show. Nothing was simulated in the review itself. The table keeps what
 was found and how the plan was changed. No limit of the specification was eased.
 
+DR17 to DR23 come from a second review, held once the specification was signed off. It read the
+landed circuit and the plan of the modes, and it ran transients of the signed-off circuit outside
+the project. The failing cases of DR17 are figures from those runs.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 28 22
@@ -196,3 +200,62 @@ corners. The cases below were found. No limit of the specification was eased.
        (make bias-ok-codes on revision eadd074).
      - bias_ok_rise at codes 0 and 15 at every corner; bias_ok_trip over 30 seeded samples at
        ss_cold and ff_hot
+   * - DR17
+     - With the clock stopped in refresh, both switches stayed open and nothing held the hold node.
+       Over 1 ms its leakage moved the outputs by -1.5% at tt and -4.3% at ff_hot, still falling,
+       and 200 us after the clock returned they were still -0.51% at ff_hot.
+     - serious
+     - clock_watch raises clk_lost when either of its two timers, charged from a pgate copy and
+       emptied by each clock phase, passes its threshold. The sequencer drives refresh high while
+       clk_lost is high (refresh = refresh_q or clk_lost), so the filter becomes a continuous RC,
+       and the count resumes where it stood when edges return.
+     - rows clock_stop (clock stopped high and low), clock_loss_detect and clock_loss_false (every
+       settle run) at every corner; the logic bench's clock-loss cases; the mutant "clk_lost
+       ignored"; the planted clock watch fault
+   * - DR18
+     - The 1 ms ramp run's ``tran 5n`` held ngspice's step at 5 ns over 1.16 ms, and it was CI's
+       longest run.
+     - moderate
+     - The run starts from the operating point at the middle of the ramp and takes a longest step
+       of 25 ns with reltol 1e-3. The figures before and after are in the failure notes.
+     - doc/failures.rst ("The 1 ms ramp run set CI's time"); CI's wall time and CPU minutes in the
+       README
+   * - DR19
+     - The model settled as bias_ok rose, while the transistors take 24 to 39 us more after the
+       ramp.
+     - moderate
+     - The model's pgate follows the reference's own settling after bias_ok rises, with its offset
+       and time constant from a start-up block run at the corner, and the hold node follows pgate
+       through the settle phase with the bypass time constant.
+     - row model_settle (the model's settle time after a 10 us ramp, every corner); make
+       model-records holds it against the settle bench at tt, ss_cold and ff_hot (doc/model.rst);
+       pytest test_model.py
+   * - DR20
+     - At ss_cold the bypass opening left the hold node 0.2 to 0.5 mV from its refresh fixed point,
+       decaying with 137 us.
+     - moderate
+     - The settle bench prints the hold error two clocks after the bypass opens, against pgate at
+       that moment less the fixed point's own offset (bypass_open_error_mv).
+     - settle bench at every corner and both ramps
+   * - DR21
+     - In pd, pgate at vdd turns the supply comparator's NMOS fully on against the PMOS on run,
+       2 to 6 uA against pd_supply's 100 nA.
+     - serious
+     - The comparator's foot (XMQF in startup) opens in pd.
+     - row pd_supply, with each block's current printed; the planted fault comparator_foot_on_pd
+   * - DR22
+     - With the clock stopped at pd, bias_ok reached the sequencer only through its clocked
+       synchroniser, so nothing reset it and the outputs kept sinking current.
+     - serious
+     - pd is an asynchronous reset of the sequencer beside rst_n, and its release passes the
+       two-stage synchroniser. The flow constrains pd as an asynchronous input.
+     - the logic bench's power-down cases and its mutants "reset released without the
+       synchroniser" and "pd left out of the reset"; pd_supply and pd_output with the clock
+       stopped; pd_wake with the clock stopped before pd and on the edge where pd rises
+   * - DR23
+     - A short pd left the run latch set, so no kick followed and ready rose with the outputs at
+       zero.
+     - serious
+     - The run latch's node k is cleared in pd (XMKC0 and XMKC1 in startup) and the kick is held
+       off (XMKO, XMKS), so every wake is a cold start.
+     - row pd_wake after pd pulses of 1, 10 and 100 us and 1 ms, at every corner
