@@ -70,7 +70,9 @@ def fixture(source_resistance, refresh, bypass="low", tones=(), load=True):
         "Xfilter vdd 0 refresh bypass vin hold bias_filter",
     ]
     if load:
-        lines.append("Xload vdd 0 vin hold vbn vcn cascode_bias")
+        # range 10b, the setting of every specification row
+        lines += ["Rrange1 range1 vdd 1k", "Rrange0 range0 0 1k",
+                  "Xload vdd 0 vin hold vbn vcn range0 range1 cascode_bias"]
     return "\n".join(lines) + "\n"
 
 

@@ -50,15 +50,24 @@ Pins
    * - trim3 to trim0
      - input, static
      - current trim code, mid code 1000b
+   * - range1, range0
+     - input, static
+     - output range, each output 2.5 uA x 2^range, 10b for 10 uA
+   * - pd
+     - input
+     - power-down, active high, asynchronous
    * - clk
      - input
-     - 8 MHz clock of the sequencer
+     - 8 MHz clock of the sequencer and of the clock watch
    * - rst_n
      - input
      - asynchronous reset of the sequencer, active low
    * - iout0 to iout3
      - output
-     - 10 uA sinks
+     - sinks of 2.5 uA x 2^range, 10 uA at range 10b
+   * - clk_lost
+     - output
+     - high while the clock watch sees no clock edge
    * - bias_ok
      - output
      - high while the reference runs and the supply is above its trip point

@@ -107,9 +107,12 @@ within CI's 120 minutes.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | trim3..trim0 | in, static | current trim, mid code 1000b, a higher code lowers the current by 2.4 to 3.6% a step |
-| clk | in | 8 MHz clock for the sequencer |
+| range1..range0 | in, static | output range, each output 2.5 uA x 2^range (2.5, 5, 10 or 20 uA), 10b is the specification's 10 uA |
+| pd | in | power-down, active high, asynchronous; every wake is a cold start |
+| clk | in | 8 MHz clock for the sequencer and the clock watch |
 | rst_n | in | asynchronous reset of the sequencer, active low |
-| iout0..iout3 | out | 10 uA sinks, 0.4 to 1.0 V |
+| iout0..iout3 | out | sinks of 2.5 uA x 2^range, 0.4 to 1.0 V |
+| clk_lost | out | high while the clock watch sees no clock edge; refresh is then held closed |
 | ready | out | high once the filter has settled and refresh is running |
 | bias_ok | out | reference running and supply above its trip point (0.78 to 0.96 V over the corners and 30 samples) |
 
