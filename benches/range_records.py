@@ -132,8 +132,9 @@ def main():
             print(f"range {range_code:02b} vout {vout_each:.2f} V iout {sunk_each * 1e6:.4f} uA")
 
     with target.open("w", newline="") as handle:
-        handle.write(f"# {corner}, mid code 1000b, sequencer pins in reset, revision {made_by}; "
-                     "noise is an estimate from .noise and the filter's transfer measured in transient\n")
+        handle.write(f"# written by make range-records (benches/range_records.py) at {corner}, revision {made_by}; "
+                     "mid code 1000b; currents and supply with the sequencer's pins in reset; noise in refresh, "
+                     "an estimate from .noise and the filter's transfer measured in transient\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)

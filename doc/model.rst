@@ -18,6 +18,12 @@ is written as equations.
    * - trim[3:0]
      - in
      - trim code, mid code 1000b
+   * - range[1:0]
+     - in
+     - output range, 2.5 uA x 2^range at mid code
+   * - pd
+     - in
+     - power-down, active high
    * - clk, rst_n
      - in
      - 8 MHz clock and asynchronous reset of the sequencer
@@ -31,9 +37,10 @@ is written as equations.
 Equations
 ---------
 
-The output current follows the hold voltage around the settled current of the code:
+The output current follows the hold voltage around the settled current of the code, scaled by
+the range:
 
-    iout = I(code, T) + dI/dV (vhold - vpgate(code, T))
+    iout = r(range) (I(code, T) + dI/dV (vhold - vpgate(code, T)))
 
 I and vpgate are tables over the 16 codes at -20, 27 and 105 C, interpolated linearly in
 temperature. dI/dV is given at the same three temperatures. The four outputs carry the same
@@ -51,9 +58,19 @@ input change and every 1 us without other events, so a stopped clock still drift
 In steady refresh the hold voltage before a pulse settles at vpgate + (q/C + drift T)/a, with T
 the 1 us refresh period. That offset is the model's ``refresh_offset_mv``.
 
-bias_ok is low while vdd is below ``trip`` and rises ``startup_delay`` after vdd passes it. The
-switches are closed in reset, so the reference starts with the hold capacitor on pgate, and the
-model keeps vhold at vpgate until bias_ok rises.
+bias_ok is low while vdd is below ``trip`` or pd is high, and rises ``startup_delay`` after
+both allow it, so every wake from pd is a cold start. The switches are closed in reset, so the
+reference starts with the hold capacitor on pgate. When bias_ok rises, pgate still lies
+``reference_offset`` from its settled value and settles with ``tau_reference``. The hold node
+follows that decaying error through the bypass (tau_bypass) in the settle phase and through the
+refresh pulses after it, and both exponentials are kept in the exact update.
+
+pd resets the sequencer at once, as on the chip. The outputs are zero while bias_ok is low.
+
+The clock watch is modelled by its times. While bias_ok is high and pd low, clk_lost rises
+``clock_detect`` after the last clock edge, and the sequencer then holds refresh high, so the
+hold node relaxes with tau_refresh. clk_lost falls ``clock_release`` after the first returning
+edge. clk_lost is internal to the model.
 
 Parameters
 ----------
@@ -97,6 +114,19 @@ unreadable line stops the simulation with $fatal.
    * - startup_delay
      - s
      - whole circuit in reset on a 10 us ramp, rise of bias_ok less the time the ramp passes the trip
+   * - reference_offset, tau_reference
+     - V, s
+     - the same run, pgate recorded: its offset from the settled value as bias_ok rises, and the
+       time after which the offset stays below 1/e of that
+   * - range_ratio_R
+     - 1
+     - a second copy of cascode_bias and output_mirrors with pgate and the hold input on sources,
+       operating point at each range over that at 10b
+   * - clock_detect, clock_release
+     - s
+     - beta_multiplier, startup and clock_watch from a 10 us ramp with the clock stopped high and
+       then low, 10 us each: last edge to the rise of clk_lost, first returning edge to its fall,
+       the larger of the two stops
 
 Every filter run is the whole circuit at mid code with the corner's supply, refresh and bypass
 driven through the kit's buffers. Each bench run simulates all of them again in its own folder.
