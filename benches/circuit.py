@@ -107,15 +107,15 @@ def sequencer_model():
 
 
 SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", "i(Vout2)", "i(Vout3)", "v(refresh)",
-                 "v(bypass)", "v(ready)"]
+                 "v(bypass)", "v(ready)", "v(clk_lost)"]
 
 
 def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2, longest=None):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
-    the currents of the four output sources, negative when sunk, refresh, bypass, ready) from start
-    on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
+    the currents of the four output sources, negative when sunk, refresh, bypass, ready, clk_lost)
+    from start on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
     replaces the record's list. longest, where given, is ngspice's largest time step, which is
     otherwise the 5 ns print step."""
     options = f".options reltol={reltol:g}" if reltol else ""

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import circuit  # noqa: E402
-from measure import ngspice, settle, trim  # noqa: E402
+from measure import clock_stop, ngspice, settle, trim  # noqa: E402
 from measure.raw import drop_repeated_times, read_columns  # noqa: E402
 
 TARGET = 10e-6
@@ -104,10 +104,11 @@ def main():
     body = circuit.powered_up(code, VOUT, ramp, stop, record, start=ramp / 2 if slow else 0.0,
                               reltol=1e-3 if slow else None, longest=SLOW_STEP if slow else None)
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
-    data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 18))
+    data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 20))
     time = data[:, 0]
     hold, pgate_wave, currents = data[:, 1], data[:, 3], -data[:, 5:13:2]
     refresh, bypass, ready = data[:, 13], data[:, 15], data[:, 17]
+    print(f"clock_loss_false = {clock_stop.rises(time, data[:, 19], env['vdd'] / 2)}")
 
     # the sequencer must have left reset and be refreshing one clock in eight
     vdd = env["vdd"]
@@ -143,6 +144,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, settle.SettleError, trim.TrimError, ValueError, OSError) as error:
+    except (ngspice.SimulationError, settle.SettleError, clock_stop.ClockStopError, trim.TrimError, ValueError,
+            OSError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)
