@@ -168,6 +168,68 @@ Rclock csrc clk_pad 1k
 Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1"""
 
 
+WATCH_EDGE = 100e-12
+
+
+def clock_edges(stops, stop):
+    """PWL points of the 8 MHz clock with 100 ps edges, stopped over each (start, end, level) of stops.
+
+    A stop begins at the first edge to its level at or after start, and the clock resumes at end
+    with the opposite edge. A stop whose end lies past stop holds the clock to the run's end."""
+    points = [(0.0, 0.0)]
+    level = 0
+    moment = CLOCK / 2
+    stops = list(stops)
+    while moment < stop:
+        if stops and moment >= stops[0][0] and level == stops[0][2]:
+            moment = max(moment, stops[0][1])
+            stops.pop(0)
+            if moment >= stop:
+                break
+        points.append((moment, level))
+        level = 1 - level
+        points.append((moment + WATCH_EDGE, level))
+        moment += CLOCK / 2
+    return points
+
+
+def watch_with_reference(code, ramp, stop, points, record, pd_points=((0.0, 0),)):
+    """The reference, its start-up and the clock watch from a supply ramp, the clock given as PWL points.
+
+    pd_points are (time, level) pairs, the first at 0, each a step of pd with a 100 ps edge. Writes the record (time, clk,
+    clk_lost, pgate) to the file named record."""
+    def rail(level):
+        return "{vdd}" if level else "0"
+
+    clock = " ".join(f"{moment:.6e} {rail(level)}" for moment, level in points)
+    pd = [f"0 {rail(pd_points[0][1])}"]
+    for (_, before), (moment, level) in zip(pd_points, pd_points[1:]):
+        pd.append(f"{moment:.6e} {rail(before)} {moment + WATCH_EDGE:.6e} {rail(level)}")
+    return f"""
+Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
+Rsupply vsrc vdd 1
+{trim_pins(code)}
+Vpd pd_source 0 pwl({" ".join(pd)})
+Rpd pd_source pd 1k
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
+Cw_pgate pgate 0 15f
+Vclock csrc 0 pwl({clock})
+Rclock csrc clk 1k
+Cw_clk clk 0 10f
+Xwatch vdd 0 clk pgate pd clk_lost clock_watch
+Cw_clk_lost clk_lost 0 10f
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+.control
+set num_threads=1
+save v(clk) v(clk_lost) v(pgate)
+tran 5n {stop:g} 0 20n
+wrdata {record} v(clk) v(clk_lost) v(pgate)
+.endc
+"""
+
+
 # Port nets of the sequencer's cell netlist and the nets that they meet in refresh_with_cells
 SEQUENCER_PORTS = {"vdd": "vdd", "vss": "0", "clk": "clk", "rst_n": "rst_n", "pd": "pd", "bias_ok": "bias_ok",
                    "clk_lost": "clk_lost", "refresh": "refresh_q", "bypass": "bypass_q", "ready": "ready"}

@@ -1,6 +1,8 @@
-"""Clock-stop bench: the whole circuit in refresh with the clock stopped for 1 ms high, then low."""
+"""Clock-stop bench: the whole circuit in refresh with the clock stopped for 1 ms, high or low."""
 
+import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -21,41 +23,51 @@ AFTER = 200e-6
 # The clock edges are breakpoints and the step shrinks at each of them. While the clock is
 # stopped, a 1 us longest step lets ngspice cross the 1 ms in a few thousand steps.
 LONGEST = 1e-6
+GUARD = 8e-6        # breakpoints from the stop over the watch's trip
+GUARD_STEP = 20e-9
+# Each clock edge costs about 30 steps, so the 264 us of running clock set the run time. In a
+# 30 us trial at tt, reltol 3e-3 took 2.6 times less CPU than the header's 1e-4 and moved an
+# output's mean by 0.03%.
+RELTOL = 3e-3
 RECORD = "clock_stop.dat"
 VECTORS = ["v(clk)", "v(clk_lost)", "v(refresh)", "v(ready)", "v(xdut.pgate_hold)",
            "i(Vout0)", "i(Vout1)", "i(Vout2)", "i(Vout3)"]
 
 
-def clock_pulses(name, delay, count):
-    return (f"V{name} {name}_top {name}_bottom pulse(0 {{vdd}} {delay:.9g} 100p 100p "
+def clock_pulses(name, delay, count, bottom):
+    return (f"V{name} {name}_top {bottom} pulse(0 {{vdd}} {delay:.9g} 100p 100p "
             f"{circuit.CLOCK / 2 - 100e-12:g} {circuit.CLOCK:g} {count})")
 
 
-def schedule():
-    """Edge times of the clock: it runs, stops high, runs, stops low, runs.
+def schedule(level):
+    """Clock source lines for a run that stops the clock once, high or low, for STOP.
 
-    Returns (clock source lines, [(case, last edge, return edge)], end of the run)."""
+    Returns (lines, last edge, return edge, end of the run)."""
     clock = circuit.CLOCK
     first = int(round(FIRST_STOP / clock))
-    high_from = first * clock  # a rise where the next pulse would start
-    high_to = high_from + STOP  # the fall that returns the clock
-    second_at = high_to + clock / 2
-    second = int(round(AFTER / clock))
-    low_from = second_at + (second - 1) * clock + clock / 2  # the last fall of the second train
-    third_at = low_from + STOP
-    third = int(round(AFTER / clock))
-    end = third_at + third * clock
-    # The three trains and the held level add up in series.
-    lines = "\n".join([
-        clock_pulses("first", 0.0, first).replace("first_bottom", "0"),
-        f"Vheld held_top first_top pwl(0 0 {high_from:.9g} 0 {high_from + 100e-12:.9g} {{vdd}} "
-        f"{high_to:.9g} {{vdd}} {high_to + 100e-12:.9g} 0)",
-        clock_pulses("second", second_at, second).replace("second_bottom", "held_top"),
-        clock_pulses("third", third_at, third).replace("third_bottom", "second_top"),
-        "Rclock third_top clk 1k",
-    ])
-    cases = [("high", high_from, high_to), ("low", low_from, third_at)]
-    return lines, cases, end
+    after = int(round(AFTER / clock)) + 8
+    lines = [clock_pulses("first", 0.0, first, "0")]
+    if level == "high":
+        # a held level takes over at the rise where the next pulse would start, and the
+        # second train begins half a clock after the fall that returns the clock
+        stopped = first * clock
+        returned = stopped + STOP
+        lines.append(f"Vheld held_top first_top pwl(0 0 {stopped:.9g} 0 {stopped + 100e-12:.9g} {{vdd}} "
+                     f"{returned:.9g} {{vdd}} {returned + 100e-12:.9g} 0)")
+        lines.append(clock_pulses("second", returned + clock / 2, after, "held_top"))
+    elif level == "low":
+        stopped = (first - 1) * clock + clock / 2
+        returned = stopped + STOP
+        lines.append(clock_pulses("second", returned, after, "first_top"))
+    else:
+        raise ValueError(f"stop must be high or low, not {level!r}")
+    lines.append("Rclock second_top clk 1k")
+    # The watch's keeper flips its timer within a few ns. Taken inside a 1 us step, that flip
+    # stopped the run with a time step too small in block runs at tt and ss_cold, so a source of
+    # no effect puts a breakpoint every 20 ns where the watch trips.
+    guard = " ".join(f"{stopped + index * GUARD_STEP:.9g} 0" for index in range(int(GUARD / GUARD_STEP) + 1))
+    lines.append(f"Vguard guard 0 pwl(0 0 {guard})\nRguard guard 0 1k")
+    return "\n".join(lines), stopped, returned, returned + AFTER + 2 * circuit.PERIOD
 
 
 def body(clock_lines, stop):
@@ -73,6 +85,7 @@ Xseq vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
 Cready ready 0 5f
 {circuit.DUT}
 {circuit.outputs(VOUT)}
+.options reltol={RELTOL:g}
 .control
 set num_threads=1
 save {saved}
@@ -82,8 +95,21 @@ wrdata {RECORD} {saved}
 """
 
 
+def header_without_stop(path):
+    """The corner's header without its .param stop line.
+
+    The row's stop value reaches the header as a .param, and ngspice cannot read a word there."""
+    text, count = re.subn(r"(?m)^\.param stop=\S+\n", "", ngspice.header(path))
+    if count != 1:
+        raise ngspice.SimulationError("the header has no single .param stop line")
+    return text
+
+
 def main():
     env = ngspice.corner()
+    plain = pathlib.Path(env["dir"]) / "header_plain.spice"
+    plain.write_text(header_without_stop(env["header"]))
+    env["header"] = str(plain)
     vdd = env["vdd"]
 
     # VALUE BEFORE THE STOP
@@ -97,38 +123,38 @@ def main():
     print(f"hold_offset_mv = {(hold - pgate) * 1e3:.4f}")
 
     # WHOLE CIRCUIT WITH THE CLOCK STOPPED
-    clock_lines, cases, end = schedule()
+    level = os.environ.get("SIGNOFF_STOP", "")
+    clock_lines, stopped, returned, end = schedule(level)
     circuit.link_sequencer(env["dir"])
-    ngspice.run(env["dir"], "clock_stop", "Baylof, clock stopped in refresh", ngspice.header(env["header"]),
+    ngspice.run(env["dir"], "clock_stop", f"Baylof, clock stopped {level} in refresh", ngspice.header(env["header"]),
                 env["netlist"], body(clock_lines, end))
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / RECORD, 2 * len(VECTORS)))
     time = data[:, 0]
     clock, lost, refresh, ready = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     hold_wave, currents = data[:, 9], -data[:, 11:18:2]
 
+    # refresh must run before the stop and stay closed from the detection to the return
     half = vdd / 2
-    if np.interp(cases[0][1] - circuit.PERIOD, time, ready) < half:
+    if np.interp(stopped - circuit.PERIOD, time, ready) < half:
         raise clock_stop.ClockStopError("the sequencer is not in refresh when the clock stops")
-    for case, stopped, returned in cases:
-        # refresh must stay high from the detection to the return
-        detect = clock_stop.detect_time(time, clock, lost, half, stopped, returned)
-        held = (time > stopped + detect + 10e-9) & (time < returned)
-        if np.any(refresh[held] < half):
-            raise clock_stop.ClockStopError(f"refresh opened while the clock was stopped {case}")
-        if np.interp(returned + 10 * circuit.PERIOD, time, lost) > half:
-            raise clock_stop.ClockStopError(f"clk_lost still high 10 us after the clock returned ({case})")
-        print(f"clock_loss_detect_us = {detect * 1e6:.4f}")
-        before = stopped - circuit.PERIOD
-        drift = []
-        for index in range(4):
-            shift = clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD, stopped,
-                                                 returned + AFTER)
-            print(f"clock_stop_pct = {shift:.4f}")
-            drift.append(clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD,
-                                                      before, stopped))
-        print(f"before_stop_pct = {max(drift):.4f}")
-        hold_end = np.interp(returned, time, hold_wave)
-        print(f"hold_at_return_mv = {(hold_end - hold) * 1e3:.4f}")
+    detect = clock_stop.detect_time(time, clock, lost, half, stopped - circuit.CLOCK, returned)
+    held = (time > stopped + detect + 10e-9) & (time < returned)
+    if np.any(refresh[held] < half):
+        raise clock_stop.ClockStopError(f"refresh opened while the clock was stopped {level}")
+    release = clock_stop.release_time(time, clock, lost, half, returned, 4 * circuit.CLOCK)
+    print(f"detect_us = {detect * 1e6:.4f}")
+    print(f"release_ns = {release * 1e9:.2f}")
+
+    # DEVIATION OF EACH OUTPUT
+    drift = []
+    for index in range(4):
+        shift = clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD, stopped,
+                                             returned + AFTER)
+        print(f"clock_stop_pct = {shift:.4f}")
+        drift.append(clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD,
+                                                  stopped - circuit.PERIOD, stopped))
+    print(f"before_stop_pct = {max(drift):.4f}")
+    print(f"hold_at_return_mv = {(np.interp(returned, time, hold_wave) - hold) * 1e3:.4f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
 
 

@@ -34,7 +34,6 @@ HELD_RUN = 4e-6
 HELD_FIT = (1e-6, 4e-6)
 STOPPED_RUN = 12e-6
 STOPPED_FIT = (2e-6, 12e-6)
-WATCH_EDGE = 100e-12
 WATCH_STOP_HIGH = 30e-6  # the clock stops high here, after the reference has settled
 WATCH_STOP_LOW = 50e-6
 WATCH_STOP = 10e-6
@@ -279,58 +278,13 @@ def supply_parameters(env, pgate):
 
 # CLOCK WATCH
 
-def clock_edges(stops, stop):
-    """PWL points of the 8 MHz clock with 100 ps edges, stopped over each (start, end, level) of stops.
-
-    A stop begins at the first edge to its level at or after start, and the clock resumes at end
-    with the opposite edge."""
-    points = [(0.0, 0.0)]
-    level = 0
-    moment = circuit.CLOCK / 2
-    stops = list(stops)
-    while moment < stop:
-        if stops and moment >= stops[0][0] and level == stops[0][2]:
-            moment = max(moment, stops[0][1])
-            stops.pop(0)
-        points.append((moment, level))
-        level = 1 - level
-        points.append((moment + WATCH_EDGE, level))
-        moment += circuit.CLOCK / 2
-    return points
-
-
-def watch_body(stop, points):
-    clock = " ".join(f"{moment:.4e} {'{vdd}' if level else '0'}" for moment, level in points)
-    return f"""
-Vsupply vsrc 0 pwl(0 0 {RAMP:g} {{vdd}})
-Rsupply vsrc vdd 1
-{ngspice.trim_pins(MID_CODE)}
-Rpd pd 0 1k
-Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
-Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
-Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
-Cw_pgate pgate 0 15f
-Vclock csrc 0 pwl({clock})
-Rclock csrc clk 1k
-Cw_clk clk 0 10f
-Xwatch vdd 0 clk pgate clk_lost clock_watch
-Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
-.control
-set num_threads=1
-save v(clk) v(clk_lost)
-tran 5n {stop:g} 0 20n
-wrdata watch.dat v(clk) v(clk_lost)
-.endc
-"""
-
-
 def watch_parameters(env):
     """Detection and release times of the clock watch, the clock stopped high and then low."""
     stops = [(WATCH_STOP_HIGH, WATCH_STOP_HIGH + WATCH_STOP, 1), (WATCH_STOP_LOW, WATCH_STOP_LOW + WATCH_STOP, 0)]
-    points = clock_edges(stops, WATCH_RUN)
+    points = circuit.clock_edges(stops, WATCH_RUN)
     ngspice.run(env["dir"], "watch", "Baylof clock watch with the reference", ngspice.header(env["header"]),
-                env["netlist"], watch_body(WATCH_RUN, points))
-    data = read_columns(pathlib.Path(env["dir"]) / "watch.dat", 4)
+                env["netlist"], circuit.watch_with_reference(MID_CODE, RAMP, WATCH_RUN, points, "watch.dat"))
+    data = read_columns(pathlib.Path(env["dir"]) / "watch.dat", 6)
     detect, release = model.clock_watch_times(data[:, 0], data[:, 1], data[:, 3], env["vdd"],
                                               [(start, end) for start, end, _ in stops], WATCH_QUIET)
     return {"clock_detect": max(detect), "clock_release": max(release)}

@@ -6,7 +6,7 @@ Xstart vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xfilter vdd vss refresh bypass pgate pgate_hold bias_filter
 Xcascode vdd vss pgate pgate_hold vbn vcn range0 range1 cascode_bias
 Xmirrors vss vbn vcn iout0 iout1 iout2 iout3 output_mirrors
-Xwatch vdd vss clk pgate clk_lost clock_watch
+Xwatch vdd vss clk pgate pd clk_lost clock_watch
 
 * ESTIMATED WIRE LOADS
 * Metal2 at about 0.1 fF/um over the routes of a first floorplan. They go once a block is drawn.

@@ -266,3 +266,25 @@ and 1,000 iterations for the operating point solve all 50 (signoff sim range_mis
 range 10b, revision dd6b6fb). At 10b its sigma is 0.158% against 0.161% from the mismatch bench
 on the same 50 seeds. The 40 us transient is still 1.7% short of its operating point at ss_cold,
 and the per-sample difference is 0.0033% rms.
+
+Clock watch held clk_lost high in power-down
+--------------------------------------------
+
+The first clock watch took every current from pgate and had no pd input. With the clock lost
+before pd, the keeper held the charged timer at vdd and clk_lost stayed high through power-down,
+because with no bias nothing could empty the timer. In a block run of the reference and the
+watch at tt, with the clock stopped low and pd raised 6 us later, clk_lost was still at 1.2 V
+24 us into pd, and at ff_hot 3 ms into pd. The watch now takes pd, which empties both timers
+through its own NMOS. The clock watch bench raises pd with clk_lost high and fails if clk_lost
+is above 10% of vdd from 1 us after pd on. It reads 0 V at tt, ss_cold and ff_hot.
+
+Time step too small at the watch's trip
+---------------------------------------
+
+The first clock-stop run at tt, with a longest step of 1 us, stopped 1.5 us after the clock with
+"timestep too small". Block runs of the reference and the watch with the same step stopped in
+the same way at the trip at tt and ss_cold, with reltol 1e-4 as well as 3e-3. The keeper flips
+the timer within a few ns, and a step of a microsecond lands across that flip. An ideal 74 fF
+capacitor in place of cap_cmim failed in the same way, so the kit's capacitor is not the cause.
+The clock-stop bench now places a breakpoint every 20 ns over the 8 us after the stop, and the
+block runs then complete at both corners. The clock watch bench steps at 20 ns throughout.

@@ -33,7 +33,7 @@ def largest_deviation(time, current, reference, period, start, stop):
         raise ClockStopError("reference missing or zero")
     if stop > time[-1] * (1 + 1e-12) or start < time[0]:
         raise ClockStopError("the window lies outside the record")
-    if stop - start < period:
+    if stop - start < period * (1 - 1e-9):
         raise ClockStopError("the window holds no whole period")
     try:
         ends, means = period_means(time, current, period, start)
@@ -81,3 +81,30 @@ def detect_time(time, clock, lost, level, start, stop):
     if np.any((edges > rise) & (edges < stop)):
         raise ClockStopError("the clock moved after the rise of lost")
     return float(rise - before[-1])
+
+
+def release_time(time, clock, lost, level, returned, longest):
+    """From the first clock edge at or after returned to the fall of lost, which must come within longest."""
+    time, clock, lost = _checked(time, clock, lost)
+    edges = crossings(time, clock, level)
+    back = edges[edges >= returned - 1e-9]
+    if back.size == 0:
+        raise ClockStopError(f"no clock edge after {returned:g} s")
+    if np.interp(back[0], time, lost) < level:
+        raise ClockStopError(f"lost was already low when the clock returned at {returned:g} s")
+    falls = crossings(time, lost, level)
+    falls = falls[falls > back[0]]
+    if falls.size == 0 or falls[0] - back[0] > longest:
+        raise ClockStopError(f"lost did not fall within {longest:g} s of the clock's return at {returned:g} s")
+    return float(falls[0] - back[0])
+
+
+def rises_within(time, lost, level, windows):
+    """Rises of lost above level inside any (start, stop) of windows."""
+    time, lost = _checked(time, lost)
+    above = lost > level
+    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    count = int(above[0]) if any(start <= time[0] < stop for start, stop in windows) else 0
+    for start, stop in windows:
+        count += int(np.count_nonzero((time[index] >= start) & (time[index] < stop)))
+    return count

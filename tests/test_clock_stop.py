@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.clock_stop import ClockStopError, crossings, detect_time, largest_deviation, rises
+from measure.clock_stop import (ClockStopError, crossings, detect_time, largest_deviation, release_time, rises,
+                                rises_within)
 
 PERIOD = 1e-6
 CLOCK = 125e-9
@@ -122,3 +123,41 @@ def test_rises_refuse_a_garbled_record():
         rises(time[::-1], np.zeros_like(time), VDD / 2)
     with pytest.raises(ClockStopError):
         rises(time, np.zeros(50), VDD / 2)
+
+
+# RELEASE
+
+def returning_clock(returned, lost_fall, end=20e-6, step=1e-9):
+    """A clock held low up to returned, then running, and a lost flag high until lost_fall."""
+    time = np.arange(0, end, step)
+    clock = np.where(((time - returned) % CLOCK) < CLOCK / 2, VDD, 0.0)
+    clock[time < returned] = 0.0
+    lost = np.where((time > 2e-6) & (time < lost_fall), VDD, 0.0)
+    return time, clock, lost
+
+
+def test_release_counts_from_the_first_returning_edge():
+    time, clock, lost = returning_clock(10e-6, 10.2e-6)
+    assert release_time(time, clock, lost, VDD / 2, 10e-6, 500e-9) == pytest.approx(200e-9, abs=2e-9)
+    time, clock, lost = returning_clock(10e-6, 10.1e-6)
+    assert release_time(time, clock, lost, VDD / 2, 10e-6, 500e-9) == pytest.approx(100e-9, abs=2e-9)
+
+
+def test_release_refuses_a_late_or_early_fall():
+    time, clock, lost = returning_clock(10e-6, 11e-6)
+    with pytest.raises(ClockStopError):
+        release_time(time, clock, lost, VDD / 2, 10e-6, 500e-9)
+    time, clock, lost = returning_clock(10e-6, 9e-6)
+    with pytest.raises(ClockStopError):
+        release_time(time, clock, lost, VDD / 2, 10e-6, 500e-9)
+
+
+def test_rises_within_count_only_inside_the_windows():
+    time = np.linspace(0, 10e-6, 10001)
+    wave = np.zeros_like(time)
+    wave[(time > 2e-6) & (time < 3e-6)] = VDD
+    wave[(time > 6e-6) & (time < 6.5e-6)] = VDD
+    assert rises_within(time, wave, VDD / 2, [(0.0, 1e-6), (5e-6, 7e-6)]) == 1
+    assert rises_within(time, wave, VDD / 2, [(5e-6, 7e-6), (1e-6, 4e-6)]) == 2
+    assert rises_within(time, wave, VDD / 2, [(3.5e-6, 5.5e-6)]) == 0
+    assert rises_within(time, np.full_like(time, VDD), VDD / 2, [(0.0, 1e-6)]) == 1
