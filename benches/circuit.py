@@ -77,6 +77,9 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
+* With the clock pin low the watch's low timer is tripped. Its latch, on nA nodes, left the
+* operating point unsolved at ss_cold, so the nodes that rest low are given as a first guess.
+.nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0
 .options reltol=1e-5
 .control
 set num_threads=1

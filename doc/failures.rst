@@ -335,3 +335,13 @@ the timer within a few ns, and a step of a microsecond lands across that flip. A
 capacitor in place of cap_cmim failed in the same way, so the kit's capacitor is not the cause.
 The clock-stop bench now places a breakpoint every 20 ns over the 8 us after the stop, and the
 block runs then complete at both corners. The clock watch bench steps at 20 ns throughout.
+
+Operating point of the refresh runs at ss_cold
+----------------------------------------------
+
+The shooting runs hold the clock pin low, so the watch's low timer rests tripped and its keeper
+latched. The clock-stop bench at ss_cold stopped in the last shooting run with "Transient op
+failed" after gmin and source stepping failed, while the two runs before it, with the hold node
+10 mV either side, solved. The refresh runs now give the watch's nodes that rest low (the high
+timer, the low detector's output and the output stage's inner node) as a nodeset, and the same
+deck then solves.
