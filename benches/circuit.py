@@ -77,6 +77,9 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
+* With the clock pin low the watch's low timer is tripped. Its latch, on nA nodes, left the
+* operating point unsolved at ss_cold, so the nodes that rest low are given as a first guess.
+.nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0
 .options reltol=1e-5
 .control
 set num_threads=1
@@ -109,7 +112,7 @@ def sequencer_model():
 
 
 SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", "i(Vout2)", "i(Vout3)", "v(refresh)",
-                 "v(bypass)", "v(ready)"]
+                 "v(bypass)", "v(ready)", "v(clk_lost)"]
 
 
 def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2, longest=None,
@@ -117,8 +120,8 @@ def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=N
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
-    the currents of the four output sources, negative when sunk, refresh, bypass, ready) from start
-    on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
+    the currents of the four output sources, negative when sunk, refresh, bypass, ready, clk_lost)
+    from start on to the file named record. reltol, where given, replaces the header's, and vectors, where given,
     replaces the record's list. longest, where given, is ngspice's largest time step, which is
     otherwise the 5 ns print step. skip, where given, starts the run from the operating point at
     that time of the ramp, with rst_n low for its first 100 ns; the record's times then run from
@@ -166,6 +169,68 @@ def clock_source(delay=0.0):
     return f"""Vclock csrc 0 pulse(0 {{vdd}} {delay:g} 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})
 Rclock csrc clk_pad 1k
 Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1"""
+
+
+WATCH_EDGE = 100e-12
+
+
+def clock_edges(stops, stop):
+    """PWL points of the 8 MHz clock with 100 ps edges, stopped over each (start, end, level) of stops.
+
+    A stop begins at the first edge to its level at or after start, and the clock resumes at end
+    with the opposite edge. A stop whose end lies past stop holds the clock to the run's end."""
+    points = [(0.0, 0.0)]
+    level = 0
+    moment = CLOCK / 2
+    stops = list(stops)
+    while moment < stop:
+        if stops and moment >= stops[0][0] and level == stops[0][2]:
+            moment = max(moment, stops[0][1])
+            stops.pop(0)
+            if moment >= stop:
+                break
+        points.append((moment, level))
+        level = 1 - level
+        points.append((moment + WATCH_EDGE, level))
+        moment += CLOCK / 2
+    return points
+
+
+def watch_with_reference(code, ramp, stop, points, record, pd_points=((0.0, 0),)):
+    """The reference, its start-up and the clock watch from a supply ramp, the clock given as PWL points.
+
+    pd_points are (time, level) pairs, the first at 0, each a step of pd with a 100 ps edge. Writes the record (time, clk,
+    clk_lost, pgate) to the file named record."""
+    def rail(level):
+        return "{vdd}" if level else "0"
+
+    clock = " ".join(f"{moment:.6e} {rail(level)}" for moment, level in points)
+    pd = [f"0 {rail(pd_points[0][1])}"]
+    for (_, before), (moment, level) in zip(pd_points, pd_points[1:]):
+        pd.append(f"{moment:.6e} {rail(before)} {moment + WATCH_EDGE:.6e} {rail(level)}")
+    return f"""
+Vsupply vsrc 0 pwl(0 0 {ramp:g} {{vdd}})
+Rsupply vsrc vdd 1
+{trim_pins(code)}
+Vpd pd_source 0 pwl({" ".join(pd)})
+Rpd pd_source pd 1k
+Xref vdd 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
+Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
+Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
+Cw_pgate pgate 0 15f
+Vclock csrc 0 pwl({clock})
+Rclock csrc clk 1k
+Cw_clk clk 0 10f
+Xwatch vdd 0 clk pgate pd clk_lost clock_watch
+Cw_clk_lost clk_lost 0 10f
+Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
+.control
+set num_threads=1
+save v(clk) v(clk_lost) v(pgate)
+tran 5n {stop:g} 0 20n
+wrdata {record} v(clk) v(clk_lost) v(pgate)
+.endc
+"""
 
 
 # Port nets of the sequencer's cell netlist and the nets that they meet in refresh_with_cells

@@ -1,0 +1,166 @@
+"""Clock-stop bench: the whole circuit in refresh with the clock stopped for 1 ms, high or low."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import circuit  # noqa: E402
+from benches import settle as settle_bench  # noqa: E402
+from measure import clock_stop, ngspice, settle  # noqa: E402
+from measure.raw import drop_repeated_times, read_columns  # noqa: E402
+
+CODE = 8
+VOUT = 0.4
+RAMP = 10e-6
+FIRST_STOP = 64e-6  # bias_ok, the synchroniser and the 256 settle clocks end by 50 us at ss_cold
+STOP = 1e-3
+AFTER = 200e-6
+# The clock edges are breakpoints and the step shrinks at each of them. While the clock is
+# stopped, a 1 us longest step lets ngspice cross the 1 ms in a few thousand steps.
+LONGEST = 1e-6
+GUARD = 8e-6        # breakpoints from the stop over the watch's trip
+GUARD_STEP = 20e-9
+# Each clock edge costs about 30 steps, so the 264 us of running clock set the run time. In a
+# 30 us trial at tt, reltol 3e-3 took 2.6 times less CPU than the header's 1e-4 and moved an
+# output's mean by 0.03%.
+RELTOL = 3e-3
+RECORD = "clock_stop.dat"
+VECTORS = ["v(clk)", "v(clk_lost)", "v(refresh)", "v(ready)", "v(xdut.pgate_hold)",
+           "i(Vout0)", "i(Vout1)", "i(Vout2)", "i(Vout3)"]
+
+
+def clock_pulses(name, delay, count, bottom):
+    return (f"V{name} {name}_top {bottom} pulse(0 {{vdd}} {delay:.9g} 100p 100p "
+            f"{circuit.CLOCK / 2 - 100e-12:g} {circuit.CLOCK:g} {count})")
+
+
+def schedule(level):
+    """Clock source lines for a run that stops the clock once, high or low, for STOP.
+
+    Returns (lines, last edge, return edge, end of the run)."""
+    clock = circuit.CLOCK
+    first = int(round(FIRST_STOP / clock))
+    after = int(round(AFTER / clock)) + 8
+    lines = [clock_pulses("first", 0.0, first, "0")]
+    if level == "high":
+        # a held level takes over at the rise where the next pulse would start, and the
+        # second train begins half a clock after the fall that returns the clock
+        stopped = first * clock
+        returned = stopped + STOP
+        lines.append(f"Vheld held_top first_top pwl(0 0 {stopped:.9g} 0 {stopped + 100e-12:.9g} {{vdd}} "
+                     f"{returned:.9g} {{vdd}} {returned + 100e-12:.9g} 0)")
+        lines.append(clock_pulses("second", returned + clock / 2, after, "held_top"))
+    elif level == "low":
+        stopped = (first - 1) * clock + clock / 2
+        returned = stopped + STOP
+        lines.append(clock_pulses("second", returned, after, "first_top"))
+    else:
+        raise ValueError(f"stop must be high or low, not {level!r}")
+    lines.append("Rclock second_top clk 1k")
+    # The watch's keeper flips its timer within a few ns. Taken inside a 1 us step, that flip
+    # stopped the run with a time step too small in block runs at tt and ss_cold, so a source of
+    # no effect puts a breakpoint every 20 ns where the watch trips.
+    guard = " ".join(f"{stopped + index * GUARD_STEP:.9g} 0" for index in range(int(GUARD / GUARD_STEP) + 1))
+    lines.append(f"Vguard guard 0 pwl(0 0 {guard})\nRguard guard 0 1k")
+    return "\n".join(lines), stopped, returned, returned + AFTER + 2 * circuit.PERIOD
+
+
+def body(clock_lines, stop):
+    saved = " ".join(VECTORS)
+    return f"""
+.include {ngspice.ROOT}/benches/sequencer_cosim.inc
+{circuit.sequencer_model()}
+Vsupply vsrc 0 pwl(0 0 {RAMP:g} {{vdd}})
+Rsupply vsrc vdd 1
+{ngspice.trim_pins(CODE)}
+{ngspice.mode_pins()}
+{clock_lines}
+Rrst rst_n vdd 1k
+Xseq vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
+Cready ready 0 5f
+{circuit.DUT}
+{circuit.outputs(VOUT)}
+.options reltol={RELTOL:g}
+.control
+set num_threads=1
+save {saved}
+tran 5n {stop:.9g} 0 {LONGEST:g}
+wrdata {RECORD} {saved}
+.endc
+"""
+
+
+def header_without_stop(path):
+    """The corner's header without its .param stop line.
+
+    The row's stop value reaches the header as a .param, and ngspice cannot read a word there."""
+    text, count = re.subn(r"(?m)^\.param stop=\S+\n", "", ngspice.header(path))
+    if count != 1:
+        raise ngspice.SimulationError("the header has no single .param stop line")
+    return text
+
+
+def main():
+    env = ngspice.corner()
+    plain = pathlib.Path(env["dir"]) / "header_plain.spice"
+    plain.write_text(header_without_stop(env["header"]))
+    env["header"] = str(plain)
+    vdd = env["vdd"]
+
+    # VALUE BEFORE THE STOP
+    # The outputs' refresh steady state, by shooting. The run below reaches refresh from the
+    # bypass, 137 us from that state, so its own last period before the stop is no reference.
+    pgate, hold = settle_bench.steady_hold(env, CODE)
+    time, columns = settle_bench.shoot(env, CODE, hold, "shoot_final")
+    last = (settle_bench.SHOOT_PERIODS - 1) * circuit.PERIOD
+    finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
+    print(f"hold_final_v = {hold:.6f}")
+    print(f"hold_offset_mv = {(hold - pgate) * 1e3:.4f}")
+
+    # WHOLE CIRCUIT WITH THE CLOCK STOPPED
+    level = os.environ.get("SIGNOFF_STOP", "")
+    clock_lines, stopped, returned, end = schedule(level)
+    circuit.link_sequencer(env["dir"])
+    ngspice.run(env["dir"], "clock_stop", f"Baylof, clock stopped {level} in refresh", ngspice.header(env["header"]),
+                env["netlist"], body(clock_lines, end))
+    data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / RECORD, 2 * len(VECTORS)))
+    time = data[:, 0]
+    clock, lost, refresh, ready = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    hold_wave, currents = data[:, 9], -data[:, 11:18:2]
+
+    # refresh must run before the stop and stay closed from the detection to the return
+    half = vdd / 2
+    if np.interp(stopped - circuit.PERIOD, time, ready) < half:
+        raise clock_stop.ClockStopError("the sequencer is not in refresh when the clock stops")
+    detect = clock_stop.detect_time(time, clock, lost, half, stopped - circuit.CLOCK, returned)
+    held = (time > stopped + detect + 10e-9) & (time < returned)
+    if np.any(refresh[held] < half):
+        raise clock_stop.ClockStopError(f"refresh opened while the clock was stopped {level}")
+    release = clock_stop.release_time(time, clock, lost, half, returned, 4 * circuit.CLOCK)
+    print(f"detect_us = {detect * 1e6:.4f}")
+    print(f"release_ns = {release * 1e9:.2f}")
+
+    # DEVIATION OF EACH OUTPUT
+    drift = []
+    for index in range(4):
+        shift = clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD, stopped,
+                                             returned + AFTER)
+        print(f"clock_stop_pct = {shift:.4f}")
+        drift.append(clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD,
+                                                  stopped - circuit.PERIOD, stopped))
+    print(f"before_stop_pct = {max(drift):.4f}")
+    print(f"hold_at_return_mv = {(np.interp(returned, time, hold_wave) - hold) * 1e3:.4f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, settle.SettleError, clock_stop.ClockStopError, ValueError, OSError) as error:
+        print(f"clock_stop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
