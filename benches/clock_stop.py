@@ -1,8 +1,8 @@
 """Clock-stop bench: the whole circuit in refresh with the clock stopped for 1 ms, high or low."""
 
+import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -24,6 +24,7 @@ AFTER = 200e-6
 # stopped, a 1 us longest step lets ngspice cross the 1 ms in a few thousand steps.
 LONGEST = 1e-6
 GUARD = 8e-6        # breakpoints from the stop over the watch's trip
+FIX_WINDOW = 3e-6   # the hold node held at the fixed point after ready rises, three refresh pulses
 GUARD_STEP = 20e-9
 # Each clock edge costs about 30 steps, so the 264 us of running clock set the run time. In a
 # 30 us trial at tt, reltol 3e-3 took 2.6 times less CPU than the header's 1e-4 and moved an
@@ -70,7 +71,20 @@ def schedule(level):
     return "\n".join(lines), stopped, returned, returned + AFTER + 2 * circuit.PERIOD
 
 
-def body(clock_lines, stop):
+def fixed_point_start(hold, vdd):
+    """Bench switches that hold the hold node at the refresh fixed point for FIX_WINDOW after ready
+    rises, so that the run enters refresh at that point and not with the residue of the bypass."""
+    return f"""
+Vfix fix 0 {hold:.6f}
+Sfix_ready fix fix_mid ready 0 fix_switch
+Sfix_window fix_mid xdut.pgate_hold vdd window fix_switch
+Rwindow ready window 1Meg
+Cwindow window 0 {FIX_WINDOW / math.log(2) / 1e6:.4g}
+.model fix_switch sw vt={vdd / 2:.4g} vh=0.05 ron=10 roff=1e14
+"""
+
+
+def body(clock_lines, stop, hold, vdd):
     saved = " ".join(VECTORS)
     return f"""
 .include {ngspice.ROOT}/benches/sequencer_cosim.inc
@@ -85,6 +99,7 @@ Xseq vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
 Cready ready 0 5f
 {circuit.DUT}
 {circuit.outputs(VOUT)}
+{fixed_point_start(hold, vdd)}
 .options reltol={RELTOL:g}
 .control
 set num_threads=1
@@ -95,26 +110,13 @@ wrdata {RECORD} {saved}
 """
 
 
-def header_without_stop(path):
-    """The corner's header without its .param stop line.
-
-    The row's stop value reaches the header as a .param, and ngspice cannot read a word there."""
-    text, count = re.subn(r"(?m)^\.param stop=\S+\n", "", ngspice.header(path))
-    if count != 1:
-        raise ngspice.SimulationError("the header has no single .param stop line")
-    return text
-
-
 def main():
     env = ngspice.corner()
-    plain = pathlib.Path(env["dir"]) / "header_plain.spice"
-    plain.write_text(header_without_stop(env["header"]))
-    env["header"] = str(plain)
     vdd = env["vdd"]
 
-    # VALUE BEFORE THE STOP
-    # The outputs' refresh steady state, by shooting. The run below reaches refresh from the
-    # bypass, 137 us from that state, so its own last period before the stop is no reference.
+    # REFRESH FIXED POINT
+    # By shooting, as the settle bench finds it. The run starts refresh there, because the bypass
+    # leaves a residue that decays with 137 us and would otherwise pass for the stop's effect.
     pgate, hold = settle_bench.steady_hold(env, CODE)
     time, columns = settle_bench.shoot(env, CODE, hold, "shoot_final")
     last = (settle_bench.SHOOT_PERIODS - 1) * circuit.PERIOD
@@ -123,11 +125,15 @@ def main():
     print(f"hold_offset_mv = {(hold - pgate) * 1e3:.4f}")
 
     # WHOLE CIRCUIT WITH THE CLOCK STOPPED
-    level = os.environ.get("SIGNOFF_STOP", "")
+    levels = {"1": "high", "0": "low"}
+    setting = os.environ.get("SIGNOFF_CLOCK_LEVEL", "")
+    if setting not in levels:
+        raise ValueError(f"SIGNOFF_CLOCK_LEVEL must be 1 or 0, not {setting!r}")
+    level = levels[setting]
     clock_lines, stopped, returned, end = schedule(level)
     circuit.link_sequencer(env["dir"])
     ngspice.run(env["dir"], "clock_stop", f"Baylof, clock stopped {level} in refresh", ngspice.header(env["header"]),
-                env["netlist"], body(clock_lines, end))
+                env["netlist"], body(clock_lines, end, hold, vdd))
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / RECORD, 2 * len(VECTORS)))
     time = data[:, 0]
     clock, lost, refresh, ready = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
@@ -145,14 +151,14 @@ def main():
     print(f"detect_us = {detect * 1e6:.4f}")
     print(f"release_ns = {release * 1e9:.2f}")
 
-    # DEVIATION OF EACH OUTPUT
+    # DEVIATION OF EACH OUTPUT FROM ITS VALUE BEFORE THE STOP
     drift = []
     for index in range(4):
-        shift = clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD, stopped,
+        before = settle.period_means(time, currents[:, index], circuit.PERIOD, stopped - circuit.PERIOD)[1][0]
+        shift = clock_stop.largest_deviation(time, currents[:, index], before, circuit.PERIOD, stopped,
                                              returned + AFTER)
         print(f"clock_stop_pct = {shift:.4f}")
-        drift.append(clock_stop.largest_deviation(time, currents[:, index], finals[index], circuit.PERIOD,
-                                                  stopped - circuit.PERIOD, stopped))
+        drift.append(100 * abs(before / finals[index] - 1))
     print(f"before_stop_pct = {max(drift):.4f}")
     print(f"hold_at_return_mv = {(np.interp(returned, time, hold_wave) - hold) * 1e3:.4f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
