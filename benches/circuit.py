@@ -9,6 +9,11 @@ CLOCK = 125e-9
 RESET_HOLD = 100e-9  # rst_n low at the start of a run from a mid-ramp operating point
 DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof"
 
+# With the clock pin held low the watch's low timer rests tripped. Its latch, on nA nodes, left
+# operating points unsolved, so decks that hold the clock low give the nodes that rest low as a
+# first guess.
+WATCH_NODESET = ".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0"
+
 
 def outputs(vout):
     return "\n".join(f"Vout{index} iout{index} 0 {vout:g}" for index in range(4))
@@ -24,6 +29,7 @@ Rsupply vsrc vdd 1
 {trim_pins(code)}
 {mode_pins(pd, range_code)}
 Rclk clk 0 1k
+{WATCH_NODESET}
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
@@ -77,9 +83,7 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
-* With the clock pin low the watch's low timer is tripped. Its latch, on nA nodes, left the
-* operating point unsolved at ss_cold, so the nodes that rest low are given as a first guess.
-.nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0
+{WATCH_NODESET}
 .options reltol=1e-5
 .control
 set num_threads=1
@@ -168,7 +172,10 @@ def clock_source(delay=0.0):
     """The 8 MHz clock through 1 kOhm and the kit's input buffer, low until delay."""
     return f"""Vclock csrc 0 pulse(0 {{vdd}} {delay:g} 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})
 Rclock csrc clk_pad 1k
-Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1"""
+Xbuf_clock clk clk_pad vdd 0 sg13g2_buf_1
+* The route to the buffer, 20 fF. Without it the clock watch's load on clk stopped the supply run
+* at tt with a time step too small on clk_pad at a clock edge.
+Cw_pad clk_pad 0 20f"""
 
 
 WATCH_EDGE = 100e-12
@@ -301,6 +308,7 @@ Vsupply vdd 0 {{vdd}} ac 0
 {trim_pins(code)}
 {mode_pins(False, range_code)}
 Rclk clk 0 1k
+{WATCH_NODESET}
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Rlow lo 0 1k

@@ -125,11 +125,12 @@ def main():
     print(f"hold_offset_mv = {(hold - pgate) * 1e3:.4f}")
 
     # WHOLE CIRCUIT WITH THE CLOCK STOPPED
-    levels = {"1": "high", "0": "low"}
     setting = os.environ.get("SIGNOFF_CLOCK_LEVEL", "")
-    if setting not in levels:
-        raise ValueError(f"SIGNOFF_CLOCK_LEVEL must be 1 or 0, not {setting!r}")
-    level = levels[setting]
+    levels = {1.0: "high", 0.0: "low"}
+    try:
+        level = levels[float(setting)]
+    except (ValueError, KeyError):
+        raise ValueError(f"SIGNOFF_CLOCK_LEVEL must be 1 or 0, not {setting!r}") from None
     clock_lines, stopped, returned, end = schedule(level)
     circuit.link_sequencer(env["dir"])
     ngspice.run(env["dir"], "clock_stop", f"Baylof, clock stopped {level} in refresh", ngspice.header(env["header"]),

@@ -94,6 +94,7 @@ Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
+{circuit.WATCH_NODESET}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(vout)}
@@ -156,6 +157,7 @@ Xbuf_bypass bypass {levels[bypass]} vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
+{circuit.WATCH_NODESET}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(VOUT)}
@@ -246,6 +248,7 @@ Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
+{circuit.WATCH_NODESET}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(VOUT)}

@@ -345,3 +345,23 @@ failed" after gmin and source stepping failed, while the two runs before it, wit
 10 mV either side, solved. The refresh runs now give the watch's nodes that rest low (the high
 timer, the low detector's output and the output stage's inner node) as a nodeset, and the same
 deck then solves.
+
+Time step too small on the clock's pad node
+-------------------------------------------
+
+With the clock watch on clk, the supply run at tt (the sequencer as the kit's standard cells)
+stopped 4.775 us in, at a rising clock edge, with a time step too small on clk_pad, the input of
+the kit's clock buffer behind 1 kOhm (signoff sim supply at tt, revision 3582c11). Without KLU it
+stopped at the same edge. A 20 fF wire load on clk_pad, the route from the pin to the buffer,
+lets the same deck pass that edge, and the mean supply current over 1 to 5 us moved from
+21.20 to 21.14 uA against gear with trapezoidal integration, which also passed. The bench now
+carries the wire load.
+
+Operating points with the clock held low
+----------------------------------------
+
+With the clock pin held low the clock watch's low timer rests tripped and its keeper latched on
+nA nodes. The model bench's run with refresh held closed (signoff sim model at tt, revision
+3582c11) found no operating point by gmin or source stepping and fell back on a transient
+operating point, which the project takes as a failure. Every deck that holds the clock low now
+gives the watch's nodes that rest low as a nodeset, as the refresh runs already did.
