@@ -353,9 +353,9 @@ With the clock watch on clk, the supply run at tt (the sequencer as the kit's st
 stopped 4.775 us in, at a rising clock edge, with a time step too small on clk_pad, the input of
 the kit's clock buffer behind 1 kOhm (signoff sim supply at tt, revision 3582c11). Without KLU it
 stopped at the same edge. A 20 fF wire load on clk_pad, the route from the pin to the buffer,
-lets the same deck pass that edge, and the mean supply current over 1 to 5 us moved from
-21.20 to 21.14 uA against gear with trapezoidal integration, which also passed. The bench now
-carries the wire load.
+lets the same deck pass that edge. Trapezoidal integration in place of gear also passed it. Over
+1 to 5 us the mean supply current was 21.14 uA with the wire load and 21.20 uA with the
+trapezoidal run. The bench now carries the wire load.
 
 Operating points with the clock held low
 ----------------------------------------
