@@ -71,8 +71,8 @@ def fixture(source_resistance, refresh, bypass="low", tones=(), load=True):
     ]
     if load:
         # range 10b, the setting of every specification row
-        lines += ["Rrange1 range1 vdd 1k", "Rrange0 range0 0 1k",
-                  "Xload vdd 0 vin hold vbn vcn range0 range1 cascode_bias"]
+        lines += ["Rrange1 range1 vdd 1k", "Rrange0 range0 0 1k", "Rpd_load pd_load 0 1k",
+                  "Xload vdd 0 vin hold vbn vcn range0 range1 pd_load cascode_bias"]
     return "\n".join(lines) + "\n"
 
 

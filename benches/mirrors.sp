@@ -12,8 +12,9 @@ XMP pgate pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.6
 * RANGE 10B
 Rrange1 range1 vdd 1k
 Rrange0 range0 0 1k
+Rpd pd 0 1k
 
-Xbias vdd 0 pgate pgate vbn vcn range0 range1 cascode_bias
+Xbias vdd 0 pgate pgate vbn vcn range0 range1 pd cascode_bias
 Xdut 0 vbn vcn iout0 iout1 iout2 iout3 output_mirrors
 
 * OUTPUTS AT 0.4 V

@@ -108,7 +108,8 @@ Vslope_range1 slope_range1_source 0 {{vdd}}
 Rslope_range1 slope_range1_source slope_range1 1k
 Vslope_range0 slope_range0_source 0 0
 Rslope_range0 slope_range0_source slope_range0 1k
-Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn slope_range0 slope_range1 cascode_bias
+Rslope_pd slope_pd 0 1k
+Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn slope_range0 slope_range1 slope_pd cascode_bias
 Xslope_mirrors 0 slope_vbn slope_vcn slope0 slope1 slope2 slope3 output_mirrors
 {chr(10).join(f"Vslope{index} slope{index} 0 {vout:g}" for index in range(4))}
 

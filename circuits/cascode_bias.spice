@@ -1,4 +1,4 @@
-.subckt cascode_bias vdd vss pgate pgate_hold vbn vcn range0 range1
+.subckt cascode_bias vdd vss pgate pgate_hold vbn vcn range0 range1 pd
 
 * MS SOURCE ON THE HOLD NODE
 * Four units at the W/L of the reference's mirror unit give four times its 2.5 uA. Their flicker noise
@@ -85,6 +85,15 @@ XLV4 gate_v4 en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1
 * and the spur at ff_hot fell from 0.62% to 0.02%.
 XRV vcn_diode vcn vss rppd w=0.5u l=48u b=3
 XCV vcn vss cap_cmim w=40u l=40u
+
+* POWER-DOWN
+* In pd, Ms and XMV1 are off, but at ff_hot their leakage held vbn at 35 mV, which doubled the
+* outputs' leakage. Stacks of two pull vbn and vcn to vss. Long enough that each leaks only a few
+* nA off at ff_hot, and strong enough to hold their node within a few mV of vss against that leakage.
+XPN0 vbn pd vbn_pd vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPN1 vbn_pd pd vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPC0 vcn pd vcn_pd vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPC1 vcn_pd pd vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RANGE DECODER
 * Static gates of near minimum size, with the inverters' 2:1 PMOS of the trim inputs. They draw
