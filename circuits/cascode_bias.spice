@@ -88,12 +88,11 @@ XCV vcn vss cap_cmim w=40u l=40u
 
 * POWER-DOWN
 * In pd, Ms and XMV1 are off, but at ff_hot their leakage held vbn at 35 mV, which doubled the
-* outputs' leakage. Stacks of two pull vbn and vcn to vss. Long enough that each leaks only a few
-* nA off at ff_hot, and strong enough to hold their node within a few mV of vss against that leakage.
-XPN0 vbn pd vbn_pd vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPN1 vbn_pd pd vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPC0 vcn pd vcn_pd vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPC1 vcn_pd pd vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* outputs' leakage. One long device pulls each of vbn and vcn to vss. Off, it leaks about 5 nA at
+* ff_hot, as a stack of two would, and a stack's inner node left the operating point of the
+* refresh runs unsolved at ss_cold.
+XPN vbn pd vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPC vcn pd vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RANGE DECODER
 * Static gates of near minimum size, with the inverters' 2:1 PMOS of the trim inputs. They draw
