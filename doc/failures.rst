@@ -365,3 +365,30 @@ nA nodes. The model bench's run with refresh held closed (signoff sim model at t
 3582c11) found no operating point by gmin or source stepping and fell back on a transient
 operating point, which the project takes as a failure. Every deck that holds the clock low now
 gives the watch's nodes that rest low as a nodeset, as the refresh runs already did.
+
+Output leakage in power-down at ff_hot
+--------------------------------------
+
+pd_output asks for at most 10 nA into each output at 1.0 V in power-down. At tt and ss_cold the
+outputs take 3.3 and 0.16 nA, but at ff_hot they took 107.4 nA (signoff sim power_down, ff_hot,
+revision da780b0). pgate at vdd turns Ms and the vcn branch's PMOS off, yet their leakage held
+vbn at 35 mV and vcn at 4 mV. Three attempts were recorded, each by the same bench at ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - pd_output at ff_hot
+   * - as first built, vbn and vcn pulled down by their own diodes only
+     - 107.4 nA
+   * - stacks of two 1u/4u NMOS pull vbn and vcn to vss in pd (revision 636e903)
+     - 54.94 nA
+   * - one 1u/8u NMOS on each (revision ab3e0d8), because the stacks' inner nodes left the
+       refresh runs' operating point unsolved at ss_cold (pd_wake and settle at ss_cold)
+     - 54.87 nA
+
+With ideal 0 V sources on vbn and vcn in the first revision's deck, the output took 50.0 nA at
+ff_hot. That is the leakage of an output's four 7u/36u units at Vgs = 0, which the cascode above
+them passes, so no gate voltage that cascode_bias can give brings it near 10 nA. A lower figure
+needs a change in output_mirrors, a switch in the output path or one that lifts the units' common
+source in pd, and that block is drawn. The row stays on the pending list with 54.87 nA.
