@@ -83,6 +83,9 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
+* pgate lies within a few mV of the hold node, a first guess without which the operating point of
+* a refresh run at ss_cold went unsolved
+.nodeset v(xdut.pgate)={hold:.6f}
 {WATCH_NODESET}
 .options reltol=1e-5
 .control
@@ -270,6 +273,9 @@ Cready ready 0 5f
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
+* pgate lies within a few mV of the hold node, a first guess without which the operating point of
+* a refresh run at ss_cold went unsolved
+.nodeset v(xdut.pgate)={hold:.6f}
 {chr(10).join(initial)}
 .csparam half_vdd={{vdd/2}}
 * The cells' clock edges set the run time. KLU, reltol 3e-4 and a 20 ns longest step halve it,

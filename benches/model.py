@@ -163,6 +163,9 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(VOUT)}
 .ic v(xdut.pgate_hold)={hold:.6f}
+* pgate lies within a few mV of the hold node, a first guess without which the operating point of
+* a refresh run at ss_cold went unsolved
+.nodeset v(xdut.pgate)={hold:.6f}
 .options reltol=1e-5
 .control
 set num_threads=1

@@ -366,6 +366,13 @@ nA nodes. The model bench's run with refresh held closed (signoff sim model at t
 operating point, which the project takes as a failure. Every deck that holds the clock low now
 gives the watch's nodes that rest low as a nodeset, as the refresh runs already did.
 
+That was not enough at ss_cold. The settle bench's second shooting run there (hold node started
+10 mV above pgate) still failed its operating point and its transient operating point (signoff
+sim settle at ss_cold, ramp 10u, revision ab3e0d8), with or without the pd pull-downs of
+cascode_bias and with more gmin and source steps. A nodeset of pgate at the hold node's starting
+voltage solves it by gmin stepping, so every run that starts the hold node at a given voltage
+gives pgate that first guess.
+
 Output leakage in power-down at ff_hot
 --------------------------------------
 
