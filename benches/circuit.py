@@ -14,6 +14,10 @@ DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass cl
 # first guess.
 WATCH_NODESET = ".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0"
 
+# Operating points with both switches closed: pgate and the hold node near vdd less the mirror's
+# Vsg. Without it the model bench's table at ff_hot and -20 C found no operating point.
+PGATE_NODESET = ".nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}"
+
 
 def outputs(vout):
     return "\n".join(f"Vout{index} iout{index} 0 {vout:g}" for index in range(4))
@@ -315,6 +319,7 @@ Vsupply vdd 0 {{vdd}} ac 0
 {mode_pins(False, range_code)}
 Rclk clk 0 1k
 {WATCH_NODESET}
+{PGATE_NODESET}
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Rlow lo 0 1k

@@ -95,6 +95,7 @@ Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
 {circuit.WATCH_NODESET}
+{circuit.PGATE_NODESET}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(vout)}

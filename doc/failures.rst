@@ -399,3 +399,20 @@ ff_hot. That is the leakage of an output's four 7u/36u units at Vgs = 0, which t
 them passes, so no gate voltage that cascode_bias can give brings it near 10 nA. A lower figure
 needs a change in output_mirrors, a switch in the output path or one that lifts the units' common
 source in pd, and that block is drawn. The row stays on the pending list with 54.87 nA.
+
+Operating points with both switches closed at ff_hot
+----------------------------------------------------
+
+The model bench's current table at ff_hot and -20 C, an operating point at each code with both
+switches closed, found none by gmin or source stepping, nor by a transient operating point
+(make model-records, model bench at ff_hot, revision c6c2ff3). The decks that take operating
+points with the switches closed now give pgate and the hold node vdd less 0.56 V as a first
+guess, as the range mismatch bench already did.
+
+pd_wake's window at ss_cold
+---------------------------
+
+With 50 us from each fall of pd to the next pulse, the outputs at ss_cold were still 1.4% below
+their refresh value at the end of every window (signoff sim pd_wake at ss_cold, revision
+ab3e0d8), because bias_ok and the 256 settle clocks alone take about 45 us there. Each window is
+now 80 us.
