@@ -64,8 +64,10 @@ print pgate
 """
 
 
-def refresh_running(code, vout, hold, stop, record, range_code=2):
+def refresh_running(code, vout, hold, pgate, stop, record, range_code=2):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
+
+    pgate, the reference's gate with the switches closed, is the operating point's first guess there.
 
     refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. The clock pin is
     held low, so the clock watch's output goes high and only loads its buffer. Writes the record
@@ -87,9 +89,8 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
-* pgate lies within a few mV of the hold node, a first guess without which the operating point of
-* a refresh run at ss_cold went unsolved
-.nodeset v(xdut.pgate)={hold:.6f}
+* Without this first guess the operating point of a refresh run at ss_cold went unsolved.
+.nodeset v(xdut.pgate)={pgate:.6f}
 {WATCH_NODESET}
 .options reltol=1e-5
 .control

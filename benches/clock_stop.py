@@ -118,7 +118,7 @@ def main():
     # By shooting, as the settle bench finds it. The run starts refresh there, because the bypass
     # leaves a residue that decays with 137 us and would otherwise pass for the stop's effect.
     pgate, hold = settle_bench.steady_hold(env, CODE)
-    time, columns = settle_bench.shoot(env, CODE, hold, "shoot_final")
+    time, columns = settle_bench.shoot(env, CODE, hold, pgate, "shoot_final")
     last = (settle_bench.SHOOT_PERIODS - 1) * circuit.PERIOD
     finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
     print(f"hold_final_v = {hold:.6f}")

@@ -185,11 +185,12 @@ def switch_run(env, name, refresh, bypass, hold, stop):
     return data[:, 0], data[:, 1]
 
 
-def refresh_run(env, name, hold, periods):
-    """Whole circuit in refresh from hold. Returns time, hold and the four sunk output currents."""
+def refresh_run(env, name, hold, pgate, periods):
+    """Whole circuit in refresh from hold, pgate the operating point's first guess. Returns time, hold
+    and the four sunk output currents."""
     record = f"{name}.dat"
     ngspice.run(env["dir"], name, "Baylof, refresh running", ngspice.header(env["header"]), env["netlist"],
-                circuit.refresh_running(MID_CODE, VOUT, hold, periods * circuit.PERIOD, record))
+                circuit.refresh_running(MID_CODE, VOUT, hold, pgate, periods * circuit.PERIOD, record))
     data = read_columns(pathlib.Path(env["dir"]) / record, 16)
     return data[:, 0], data[:, 1], -data[:, 5:13:2]
 
@@ -212,7 +213,7 @@ def filter_parameters(env, pgate):
     # refresh pulses from either side of pgate
     errors = []
     for index, start in enumerate((pgate - HOLD_STEP, pgate + HOLD_STEP)):
-        time, hold, _ = refresh_run(env, f"shoot_{index}", start, SHOOT_PERIODS)
+        time, hold, _ = refresh_run(env, f"shoot_{index}", start, pgate, SHOOT_PERIODS)
         samples = model.before_pulses(time, hold, circuit.PERIOD, 2 * circuit.CLOCK, 1, SHOOT_PERIODS - 1)
         errors.append(samples - pgate)
     step, offset = model.refresh_step(*errors)
@@ -343,7 +344,7 @@ def main():
     print(f"model_settle_us = {figures['settle_us']:.3f}")
 
     # WHOLE CIRCUIT FROM THE BLOCK RUNS' STEADY STATE
-    time, hold_wave, currents = refresh_run(env, "check", hold, CHECK_PERIODS)
+    time, hold_wave, currents = refresh_run(env, "check", hold, pgate, CHECK_PERIODS)
     last = (CHECK_PERIODS - 1) * circuit.PERIOD
     window = time >= last
     means = [float(np.trapezoid(currents[window, index], time[window]) / (time[window][-1] - time[window][0]))

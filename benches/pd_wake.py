@@ -164,7 +164,7 @@ def main():
 
     # REFRESH STEADY STATE BY SHOOTING
     pgate, hold_final = steady_hold(env, MID_CODE)
-    time, columns = shoot(env, MID_CODE, hold_final, "shoot_final")
+    time, columns = shoot(env, MID_CODE, hold_final, pgate, "shoot_final")
     last = time[-1] - circuit.PERIOD
     finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
     print(f"hold_final_v = {hold_final:.6f}")

@@ -36,10 +36,10 @@ def search(env):
     return code, current
 
 
-def shoot(env, code, hold, name):
+def shoot(env, code, hold, pgate, name):
     record = f"{name}.dat"
     text = ngspice.header(env["header"])
-    body = circuit.refresh_running(code, VOUT, hold, SHOOT_PERIODS * circuit.PERIOD, record)
+    body = circuit.refresh_running(code, VOUT, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record)
     ngspice.run(env["dir"], name, "Baylof, refresh running", text, env["netlist"], body)
     data = read_columns(pathlib.Path(env["dir"]) / record, 16)
     columns = data[:, 1::2].copy()
@@ -62,7 +62,7 @@ def steady_hold(env, code):
     starts = [pgate - SHOOT_STEP, pgate + SHOOT_STEP]
     drifts = []
     for index, start in enumerate(starts):
-        time, columns = shoot(env, code, start, f"shoot_{index}")
+        time, columns = shoot(env, code, start, pgate, f"shoot_{index}")
         drifts.append(drift_per_refresh(time, columns[:, 0]))
     return pgate, settle.fixed_point(starts[0], drifts[0], starts[1], drifts[1])
 
@@ -79,7 +79,7 @@ def main():
 
     # REFRESH STEADY STATE BY SHOOTING
     pgate, hold_final = steady_hold(env, code)
-    time, columns = shoot(env, code, hold_final, "shoot_final")
+    time, columns = shoot(env, code, hold_final, pgate, "shoot_final")
     last = (SHOOT_PERIODS - 1) * circuit.PERIOD
     finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
     residual = drift_per_refresh(time, columns[:, 0])

@@ -370,8 +370,9 @@ That was not enough at ss_cold. The settle bench's second shooting run there (ho
 10 mV above pgate) still failed its operating point and its transient operating point (signoff
 sim settle at ss_cold, ramp 10u, revision ab3e0d8), with or without the pd pull-downs of
 cascode_bias and with more gmin and source steps. A nodeset of pgate at the hold node's starting
-voltage solves it by gmin stepping, so every run that starts the hold node at a given voltage
-gives pgate that first guess.
+voltage alone did not hold (make model-records, the same bench at ss_cold, revision c6c2ff3).
+pgate's own value with the switches closed, which the benches find before they shoot, solves it
+by gmin stepping, so every refresh run now gives pgate that value as a first guess.
 
 Output leakage in power-down at ff_hot
 --------------------------------------
