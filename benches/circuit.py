@@ -10,9 +10,11 @@ RESET_HOLD = 100e-9  # rst_n low at the start of a run from a mid-ramp operating
 DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof"
 
 # With the clock pin held low the watch's low timer rests tripped. Its latch, on nA nodes, left
-# operating points unsolved, so decks that hold the clock low give the nodes that rest low as a
-# first guess.
-WATCH_NODESET = ".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0"
+# operating points unsolved, so decks that hold the clock low give its resting state as a first
+# guess.
+WATCH_NODESET = (".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 "
+                 "v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} "
+                 "v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd}")
 
 # Operating points with both switches closed: pgate and the hold node near vdd less the mirror's
 # Vsg. Without it the model bench's table at ff_hot and -20 C found no operating point.

@@ -408,7 +408,10 @@ The model bench's current table at ff_hot and -20 C, an operating point at each 
 switches closed, found none by gmin or source stepping, nor by a transient operating point
 (make model-records, model bench at ff_hot, revision c6c2ff3). The decks that take operating
 points with the switches closed now give pgate and the hold node vdd less 0.56 V as a first
-guess, as the range mismatch bench already did.
+guess, as the range mismatch bench already did. At ss_cold the same table still lost its eighth
+operating point (signoff sim model at ss_cold, revision 0fed68f), and the watch's nodes that rest
+high had no guess. With the watch's whole resting state as its nodeset, all 22 operating points
+of that deck solve, so the decks that hold the clock low now give all of it.
 
 pd_wake's window at ss_cold
 ---------------------------
