@@ -12,9 +12,12 @@ DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass cl
 # With the clock pin held low the watch's low timer rests tripped. Its latch, on nA nodes, left
 # operating points unsolved, so decks that hold the clock low give its resting state as a first
 # guess.
-WATCH_NODESET = (".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 "
+CLOCK_LOW_START = (".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 "
                  "v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} "
-                 "v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd}")
+                 "v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd}\n"
+                 "* 1 TOhm from every node to ground, at most about 1 pA, lets the operating point solve past\n"
+                 "* the watch's nA nodes where the first guess alone did not\n"
+                 ".options rshunt=1e12")
 
 # Operating points with both switches closed: pgate and the hold node near vdd less the mirror's
 # Vsg. Without it the model bench's table at ff_hot and -20 C found no operating point.
@@ -35,7 +38,7 @@ Rsupply vsrc vdd 1
 {trim_pins(code)}
 {mode_pins(pd, range_code)}
 Rclk clk 0 1k
-{WATCH_NODESET}
+{CLOCK_LOW_START}
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
@@ -93,7 +96,7 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 .ic v(xdut.pgate_hold)={hold:.6f}
 * Without this first guess the operating point of a refresh run at ss_cold went unsolved.
 .nodeset v(xdut.pgate)={pgate:.6f}
-{WATCH_NODESET}
+{CLOCK_LOW_START}
 .options reltol=1e-5
 .control
 set num_threads=1
@@ -321,7 +324,7 @@ Vsupply vdd 0 {{vdd}} ac 0
 {trim_pins(code)}
 {mode_pins(False, range_code)}
 Rclk clk 0 1k
-{WATCH_NODESET}
+{CLOCK_LOW_START}
 {PGATE_NODESET}
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2

@@ -94,7 +94,7 @@ Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
-{circuit.WATCH_NODESET}
+{circuit.CLOCK_LOW_START}
 {circuit.PGATE_NODESET}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
@@ -159,7 +159,7 @@ Xbuf_bypass bypass {levels[bypass]} vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
-{circuit.WATCH_NODESET}
+{circuit.CLOCK_LOW_START}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(VOUT)}
@@ -254,7 +254,7 @@ Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 {ngspice.mode_pins()}
 Rclk clk 0 1k
-{circuit.WATCH_NODESET}
+{circuit.CLOCK_LOW_START}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(VOUT)}

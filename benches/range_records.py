@@ -31,7 +31,7 @@ Vsupply vdd 0 {{vdd}}
 {ngspice.trim_pins(MID_CODE)}
 {ngspice.mode_pins(False, range_code)}
 Rclk clk 0 1k
-{circuit.WATCH_NODESET}
+{circuit.CLOCK_LOW_START}
 Rhigh hi vdd 1k
 Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2

@@ -411,7 +411,12 @@ points with the switches closed now give pgate and the hold node vdd less 0.56 V
 guess, as the range mismatch bench already did. At ss_cold the same table still lost its eighth
 operating point (signoff sim model at ss_cold, revision 0fed68f), and the watch's nodes that rest
 high had no guess. With the watch's whole resting state as its nodeset, all 22 operating points
-of that deck solve, so the decks that hold the clock low now give all of it.
+of that deck solve, so the decks that hold the clock low now give all of it. Even so the model
+bench's first refresh run at ss_cold and its table at ff_hot and 105 C still failed (signoff sim
+model, revision b0118d0), while the same refresh deck with the clock watch replaced by a tie
+solved. ngspice's rshunt of 1 TOhm from every node to ground lets it solve by source stepping.
+It adds at most about 1 pA to a node, 0.5 pA to the hold node, which is under 2% of its leakage at
+ss_cold, so those decks carry it.
 
 pd_wake's window at ss_cold
 ---------------------------
