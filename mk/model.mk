@@ -3,7 +3,8 @@
 # The transistor run of the stopped clock finds the kit's compact models through the .spiceinit
 # that signoff leaves in the run's spice folder, so HOME points there. The model's settle time is
 # then held against the settle bench's on a 10 us ramp at each corner of MODEL_CORNERS; those
-# runs go side by side under make -j.
+# runs go side by side under make -j. signoff sim also judges rows held at tt alone at the other
+# corners, so its exit status is not taken, and model_settle.py fails if a figure is missing.
 MODEL_RECORDS_DIR := build/model_records
 MODEL_RECORDS_RUN := $(MODEL_RECORDS_DIR)/model_tt/spec/model/tt
 MODEL_CORNERS := tt ss_cold ff_hot
@@ -20,10 +21,10 @@ model-records: $(MODEL_SETTLE_RUNS)
 
 $(MODEL_RECORDS_DIR)/model_%.log: rtl layout
 	mkdir -p $(MODEL_RECORDS_DIR)
-	signoff sim signoff/baylof.toml model --corner $* --out $(MODEL_RECORDS_DIR)/model_$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	-signoff sim signoff/baylof.toml model --corner $* --out $(MODEL_RECORDS_DIR)/model_$* > $@.tmp 2>&1
 	mv $@.tmp $@
 
 $(MODEL_RECORDS_DIR)/settle_%.log: rtl layout
 	mkdir -p $(MODEL_RECORDS_DIR)
-	signoff sim signoff/baylof.toml settle --corner $* --at ramp=10u --out $(MODEL_RECORDS_DIR)/settle_$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	-signoff sim signoff/baylof.toml settle --corner $* --at ramp=10u --out $(MODEL_RECORDS_DIR)/settle_$* > $@.tmp 2>&1
 	mv $@.tmp $@
