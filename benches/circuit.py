@@ -14,7 +14,8 @@ DUT = "Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass cl
 # guess.
 CLOCK_LOW_START = (".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 "
                  "v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} "
-                 "v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd}\n"
+                 "v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd} v(xdut.xwatch.nbias)=0.25 "
+                 "v(xdut.xwatch.nand_mid)={vdd-0.18} v(xdut.xwatch.low_foot)=0 v(xdut.xwatch.high_foot)=0\n"
                  "* 1 TOhm from every node to ground, at most about 1 pA, lets the operating point solve past\n"
                  "* the watch's nA nodes where the first guess alone did not\n"
                  ".options rshunt=1e12")

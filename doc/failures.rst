@@ -416,7 +416,10 @@ bench's first refresh run at ss_cold and its table at ff_hot and 105 C still fai
 model, revision b0118d0), while the same refresh deck with the clock watch replaced by a tie
 solved. ngspice's rshunt of 1 TOhm from every node to ground lets it solve by source stepping.
 It adds at most about 1 pA to a node, 0.5 pA to the hold node, which is under 2% of its leakage at
-ss_cold, so those decks carry it.
+ss_cold, so those decks carry it. The table at ff_hot and -20 C still lost two of its 22 operating
+points to failed source stepping (revision e0ad6ac) until the watch's bias, its NAND's inner node
+and its detectors' feet joined the nodeset as well (vdd less 0.18 V for the NAND's node, 0.25 V
+for the bias).
 
 pd_wake's window at ss_cold
 ---------------------------
