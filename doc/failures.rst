@@ -428,3 +428,15 @@ With 50 us from each fall of pd to the next pulse, the outputs at ss_cold were s
 their refresh value at the end of every window (signoff sim pd_wake at ss_cold, revision
 ab3e0d8), because bias_ok and the 256 settle clocks alone take about 45 us there. Each window is
 now 80 us.
+
+The model's settle time at ss_cold
+----------------------------------
+
+With pgate's settling after bias_ok taken from the start-up block run and the hold node made to
+follow it through a further lag of tau_bypass, the model settled in 242.2 us after a 10 us ramp
+at ss_cold (row model_settle, signoff sim model at ss_cold, revision 65057ca), against about
+40 us in the settle bench. The block run holds the sequencer's pins in reset, so the hold
+capacitor already loads pgate through the closed switches, and the lag was counted twice. The
+hold node now carries pgate's measured excursion while the bypass is closed, and only a
+departure from it decays with tau_bypass. The model then settles in 41.0 us at ss_cold and
+23.8 us at tt (model_records_tb on those runs' parameter files).

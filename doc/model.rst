@@ -61,9 +61,10 @@ the 1 us refresh period. That offset is the model's ``refresh_offset_mv``.
 bias_ok is low while vdd is below ``trip`` or pd is high, and rises ``startup_delay`` after
 both allow it, so every wake from pd is a cold start. The switches are closed in reset, so the
 reference starts with the hold capacitor on pgate. When bias_ok rises, pgate still lies
-``reference_offset`` from its settled value and settles with ``tau_reference``. The hold node
-follows that decaying error through the bypass (tau_bypass) in the settle phase and through the
-refresh pulses after it, and both exponentials are kept in the exact update.
+``reference_offset`` from its settled value and settles with ``tau_reference``. That settling is
+measured with the hold capacitor on pgate through the closed switches, so the hold node carries
+the same excursion through the settle phase, and only a departure from it decays with
+tau_bypass. After the bypass opens, the refresh pulses sample pgate with its remaining excursion.
 
 pd resets the sequencer at once, as on the chip. The outputs are zero while bias_ok is low.
 

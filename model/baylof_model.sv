@@ -290,7 +290,10 @@ module baylof_model (
             // on pgate, and the start-up delay already holds that time.
             vhold = vpgate + reference_offset;
         end else if (bypass === 1'b1) begin
-            vhold = vpgate + follow(vhold - vpgate, a, tau_bypass, elapsed);
+            // pgate's settling was measured with the hold capacitor on it through the closed
+            // switches, so the hold node carries that excursion, and only a departure from it
+            // decays with the bypass time constant.
+            vhold = vpgate + pgate_excursion(now) + (vhold - vpgate - a) * $exp(-elapsed / tau_bypass);
         end else if (refresh === 1'b1 && now - refresh_rise > PULSE_LONGEST * 1.0e-9) begin
             vhold = vpgate + drift * tau_refresh + follow(vhold - vpgate - drift * tau_refresh, a, tau_refresh, elapsed);
         end else begin

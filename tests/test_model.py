@@ -259,13 +259,13 @@ def test_pd_resets_at_once_and_wakes_as_a_cold_start(known):
 
 
 def test_reference_settling_reaches_the_hold_node(executable, tmp_path):
-    # pgate starts 50 mV high and decays with 4 us, and the bypass follows it with 5 us. One
-    # tau_reference after bias_ok the hold error is 50 mV (k e^-1 + (1 - k) e^-0.8) with k = 4 / (4 - 5).
+    # pgate starts 50 mV high and decays with 4 us, measured with the hold capacitor on it, so one
+    # tau_reference after bias_ok the hold node, still on the bypass, is 50 mV e^-1 from its value.
     params = tmp_path / "settling.params"
     params.write_text(KNOWN.read_text().replace("reference_offset 0.0", "reference_offset 0.05"))
     code, log = run(executable, params)
     assert code == 0, log
-    expected = 0.05 * (-4 * math.exp(-1) + 5 * math.exp(-0.8))
+    expected = 0.05 * math.exp(-1)
     assert cases(log)["early"]["error"] == pytest.approx(expected, rel=1e-3)
     assert cases(log)["settled"]["iout"] == pytest.approx(9.7e-6, rel=1e-4)
 
