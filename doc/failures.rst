@@ -440,3 +440,13 @@ capacitor already loads pgate through the closed switches, and the lag was count
 hold node now carries pgate's measured excursion while the bypass is closed, and only a
 departure from it decays with tau_bypass. The model then settles in 41.0 us at ss_cold and
 23.8 us at tt (model_records_tb on those runs' parameter files).
+
+Time reversal in the cosimulation
+---------------------------------
+
+The settle run on the 1 ms ramp at tt stopped with "Error: time reversal (0.000490500195 ->
+0.0004905001904) in Icarus Shim VPI!" and two more like it (signoff sim settle at tt, ramp 1m,
+revision c6c2ff3). ngspice had rejected a step and gone back about 5 ps after the sequencer's
+simulation had advanced. ngspice's shim accepts a retreat within one tick of the Verilog time
+precision, which was 1 ps in the d_cosim wrapper. The wrapper now has a precision of 100 ps,
+which still holds the 62.5 ns half clock exactly.

@@ -1,5 +1,8 @@
 // Vector-port wrapper that lets ngspice's d_cosim run the refresh sequencer.
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
+// ngspice's Icarus shim stops with a time reversal error when a rejected analog step takes the
+// analog time back by more than one tick of this precision. A 1 ps tick caught retreats of 5 ps
+// in the 1 ms ramp run; 100 ps still resolves the 62.5 ns half clock exactly.
 
 module refresh_sequencer_cosim (
     input  logic [4:0] digital_in,   // clk, rst_n, pd, bias_ok, clk_lost
