@@ -1,6 +1,6 @@
 // Vector-port wrapper that lets ngspice's d_cosim run the refresh sequencer.
 `timescale 1ns / 100ps
-// ngspice's Icarus shim stops with a time reversal error when a rejected analog step takes the
+// ngspice's Icarus shim prints a time reversal error when a rejected analog step takes the
 // analog time back by more than one tick of this precision. A 1 ps tick caught retreats of 5 ps
 // in the 1 ms ramp run; 100 ps still resolves the 62.5 ns half clock exactly.
 
