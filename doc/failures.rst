@@ -426,8 +426,14 @@ pd_wake's window at ss_cold
 
 With 50 us from each fall of pd to the next pulse, the outputs at ss_cold were still 1.4% below
 their refresh value at the end of every window (signoff sim pd_wake at ss_cold, revision
-ab3e0d8), because bias_ok and the 256 settle clocks alone take about 45 us there. Each window is
-now 80 us.
+ab3e0d8), because bias_ok and the 256 settle clocks alone take about 45 us there. With 80 us
+windows (revision 0fed68f) the bypass opened 33 to 37 us after each fall of pd, with every
+output 1.47% low, and the error then decayed with the refresh time constant, about 170 us, to
+1.18% at 78 us. After a fall of pd, bias_ok comes within a few microseconds, so the bypass opens
+while the reference's pgate is still settling, unlike after the 10 us supply ramp. Each window is
+now 120 us, so that the bench measures the wake at ss_cold, which extrapolates to about 106 us,
+past pd_wake's 100 us. A longer settle phase, or a reference that settles faster after the
+kick, would bring it within the row. Neither was tried.
 
 The model's settle time at ss_cold
 ----------------------------------
