@@ -153,8 +153,13 @@ def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=N
         held = RESET_HOLD
         level = share + (1 - share) * held / (ramp - skip)
         supply = f"pwl(0 {{vdd*{share:g}}} {ramp - skip:g} {{vdd}})"
+        # The operating point has the clock static, where the watch's timer of the resting phase
+        # would be full and clk_lost high. A running clock keeps both timers empty, so they start
+        # empty. The shunt lets that operating point solve.
         reset = (f"Vrst rst_source 0 pwl(0 0 {held:g} 0 {held + 100e-12:g} {{vdd*{level:.6g}}} {ramp - skip:g} {{vdd}})\n"
-                 "Rrst rst_source rst_n 1k")
+                 "Rrst rst_source rst_n 1k\n"
+                 ".ic v(xdut.xwatch.low_timer)=0 v(xdut.xwatch.high_timer)=0\n"
+                 ".options rshunt=1e12")
     else:
         supply = f"pwl(0 0 {ramp:g} {{vdd}})"
         reset = "Rrst rst_n vdd 1k"

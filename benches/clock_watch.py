@@ -35,11 +35,17 @@ def main():
     # STOPS
     running = [(0.0, STOPS[0][0])]
     for index, (start, end, _) in enumerate(STOPS):
-        detect = clock_stop.detect_time(time, clock, lost, level, start, end)
+        detect = clock_stop.detect_time(time, clock, lost, level, start, end, missing_ok=True)
+        following = STOPS[index + 1][0] if index + 1 < len(STOPS) else LAST_STOP
+        if detect is None:
+            # A stop that clk_lost never saw reads as its whole length, a lower bound, so the row
+            # fails with a figure.
+            print(f"clock_loss_detect_us = {(end - start) * 1e6:.4f}")
+            running.append((end, following))
+            continue
         release = clock_stop.release_time(time, clock, lost, level, end, RELEASE)
         print(f"clock_loss_detect_us = {detect * 1e6:.4f}")
         print(f"clock_loss_release_ns = {release * 1e9:.2f}")
-        following = STOPS[index + 1][0] if index + 1 < len(STOPS) else LAST_STOP
         running.append((end + release + 10e-9, following))
 
     # CLOCK RUNNING, FROM THE SUPPLY RAMP ON
@@ -50,7 +56,8 @@ def main():
 
     # POWER-DOWN WITH THE CLOCK LOST
     # pd must pull clk_lost low and keep it there, and pgate must sit at vdd.
-    clock_stop.detect_time(time, clock, lost, level, LAST_STOP, PD_FROM)
+    if clock_stop.detect_time(time, clock, lost, level, LAST_STOP, PD_FROM, missing_ok=True) is None:
+        print(f"clock_loss_detect_us = {(PD_FROM - LAST_STOP) * 1e6:.4f}")
     settled = time >= PD_FROM + PD_SETTLED
     if np.min(pgate[settled]) < env["vdd"] - 0.05:
         raise clock_stop.ClockStopError("pgate is not at vdd in power-down")

@@ -19,8 +19,8 @@ Block diagram
 
 ::
 
-    trim[3:0]
-        |
+    trim[3:0], pd                                        range[1:0], pd
+        |                                                      |
    +----v------------+ pgate  +-------------+ pgate_hold +--------------+ vbn, vcn +----------------+
    | beta_multiplier |------->| bias_filter |----------->| cascode_bias |--------->| output_mirrors |--> iout0..iout3
    +----^------------+   |    +--^------^---+            +------^-------+          +----------------+
@@ -29,7 +29,9 @@ Block diagram
    |  startup  |--> bias_ok      |      |
    +-----------+     |        refresh  bypass
                      v           ^      ^
-         clk, rst_n --> refresh_sequencer (RTL) --> ready
+     clk, rst_n, pd --> refresh_sequencer (RTL) --> ready
+      |                        ^ clk_lost
+      +--> clock_watch --------+  (two timers on a pgate copy, emptied by each clock phase)
 
 The hold node drives only the gate of the source device Ms in cascode_bias. Gate leakage into it
 is budgeted at 260 pA at ff_hot, because every picoampere there becomes an offset across the
@@ -205,18 +207,87 @@ which lies below 1.08 V at every corner (bias_ok_trip). The time from the end of
 to bias_ok is listed as bias_ok_rise for trim codes 0 and 15. ready follows bias_ok by the 256
 clocks of the settle phase and the synchronisers.
 
-Stopped clock
-~~~~~~~~~~~~~
+Output range
+~~~~~~~~~~~~
 
-The refresh must keep running. If clk stops, the sequencer stops with it, and the hold node is
-left to its leakage. The model bench measures that drift in a stopped-clock run of the whole
-circuit at each corner: 1.77 mV/ms at tt, 0.56 mV/ms at ss_cold and 7.22 mV/ms at ff_hot (about
-390 pA, above the architecture's 260 pA budget). At tt the output current falls by about 1.5% in
-the first millisecond (``make model-records``, doc/model.rst). The current returns to its refresh
-value with the filter's time constant of about 137 us once the clock runs again. A clock that
-stops during a refresh pulse leaves the switch closed instead, and the outputs then keep their
-value without the filter. Holding rst_n low has the same effect, because reset closes both
+range1 and range0 are static and set each output to 2.5 uA x 2^range. Ms keeps its 10 uA, and
+cascode_bias switches 2, 4, 8 or 16 output-sized units of its diode onto it, with the vcn branch
+following, so the reference, the filter and the start-up do not change with the range. The trim
+code acts alike at every range. At 20 uA the output units need more drain voltage, and the
+compliance rises.
+
+.. list-table:: Each range at tt, mid code (make range-records on revision 425f261, doc/range_records.csv)
+   :header-rows: 1
+
+   * - Range
+     - Nominal, uA
+     - At 0.4 V, uA
+     - At 1.0 V, uA
+     - 1% compliance, V
+     - Supply, uA
+     - Noise, nA rms (estimate)
+     - Reduction at 10 kHz, dB
+   * - 00b
+     - 2.5
+     - 2.568
+     - 2.575
+     - 0.25
+     - 17.59
+     - 0.808
+     - 6.36
+   * - 01b
+     - 5
+     - 5.040
+     - 5.052
+     - 0.25
+     - 17.58
+     - 1.199
+     - 7.10
+   * - 10b
+     - 10
+     - 9.982
+     - 10.006
+     - 0.30
+     - 17.56
+     - 1.900
+     - 7.51
+   * - 11b
+     - 20
+     - 19.734
+     - 19.856
+     - 0.40
+     - 20.02
+     - 3.198
+     - 7.68
+
+The supply current is that of the analog blocks, outputs excluded, with the sequencer's pins in
+reset. The compliance is the least output voltage at which the current lies within 1% of its
+value at 1.0 V. Noise is taken in refresh from 1 kHz to 1 MHz.
+
+@@DS_RANGE@@
+
+Power-down
+~~~~~~~~~~
+
+pd is asynchronous and may rise at any moment, also in start-up or the settle phase, with or
+without the clock. In pd the reference's gates go to the rails, the start-up's kick and supply
+comparator are cut off and its run latch is cleared, vbn and vcn are pulled to vss, and the clock
+watch's timers are emptied. pd resets the sequencer at once, and its release is synchronised to
+clk, so a clock must run for Baylof to wake. Every wake is a cold start, as after a supply ramp.
+
+@@DS_PD@@
+
+Clock-loss hold
+~~~~~~~~~~~~~~~
+
+If clk stops, high or low, clk_lost rises within a few microseconds of the last edge and the
+sequencer holds refresh high, so the hold capacitor stays on pgate through the filter's resistor,
+a continuous RC with its corner near 8.8 kHz. The outputs keep their value and lose only the
+filter's noise reduction while the clock is away. When edges return, clk_lost falls within a few
+ns, and refresh resumes where its count stood. Holding rst_n low or raising pd also closes both
 switches.
+
+@@DS_WATCH@@
 
 Area
 ----
@@ -234,8 +305,9 @@ What was not run
   three sign-off corners only.
 - beta_multiplier, startup and cascode_bias are not drawn, so every whole-circuit figure holds
   their schematics with estimated wire loads.
-- The stopped-clock drift was simulated for tens of microseconds on transistors and for 1 ms
-  in the model alone.
+- The drift with both switches open was simulated for tens of microseconds on transistors and
+  for 1 ms in the model alone. With the clock watch, a stopped clock no longer leaves both
+  switches open for longer than the detection time.
 - The leakage into the hold node at ff_hot (about 390 pA) is past the architecture's 260 pA
   budget and stays on the pending list. The hold offset that the budget protects holds
   (model_refresh_offset).
@@ -243,6 +315,14 @@ What was not run
 - Noise is an estimate throughout. No periodic noise analysis was run.
 - The trim transfer and the output curves hold the sequencer in reset (refresh and bypass high).
   They show the static current, not the refresh steady state.
+- Each range's compliance, supply current and noise were run at tt alone (make range-records).
+  range_mid_code runs at tt, range_trimmed and range_mismatch at every corner.
+- pd_output misses its 10 nA at ff_hot, where the output units at Vgs = 0 leak about 50 nA, and
+  stays on the pending list. pd_supply is a row at tt alone and is printed at the other corners.
+- pd_wake was run with one chain of pulses a corner: 1, 10 and 100 us and 1 ms, and 10 us with
+  the clock stopped on the edge where pd rises. Other widths and clock phases were not run.
+- The clock-stop runs stop the clock once, for 1 ms, high or low, starting from the refresh fixed
+  point. Stops of other lengths and a clock that stops during the settle phase were not run.
 - bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the middle trim codes 6 to 13,
   past the 10 us start-up budget, which stays on the pending list (``make bias-ok-codes`` on
   revision eadd074). The sign-off row holds codes 0 and 15 alone.

@@ -211,7 +211,8 @@ corners. The cases below were found. No limit of the specification was eased.
        and the count resumes where it stood when edges return.
      - rows clock_stop (clock stopped high and low), clock_loss_detect and clock_loss_false (every
        settle run) at every corner; the logic bench's clock-loss cases; the mutant "clk_lost
-       ignored"; the planted clock watch fault
+       ignored"; the planted fault high_timer_reset_on_clk (fails clock_loss_detect in the clock
+       watch bench)
    * - DR18
      - The 1 ms ramp run's ``tran 5n`` held ngspice's step at 5 ns over 1.16 ms, and it was CI's
        longest run.

@@ -431,9 +431,22 @@ windows (revision 0fed68f) the bypass opened 33 to 37 us after each fall of pd, 
 output 1.47% low, and the error then decayed with the refresh time constant, about 170 us, to
 1.18% at 78 us. After a fall of pd, bias_ok comes within a few microseconds, so the bypass opens
 while the reference's pgate is still settling, unlike after the 10 us supply ramp. Each window is
-now 120 us, so that the bench measures the wake at ss_cold, which extrapolates to about 106 us,
-past pd_wake's 100 us. A longer settle phase, or a reference that settles faster after the
-kick, would bring it within the row. Neither was tried.
+now 120 us. In CI's run of revision 81e0cb9 the outputs at ss_cold came within 1% about 108 us
+after pd fell, for each pulse but the first, and after the first, which falls in the settle phase
+40 us into the run, they were still 1.74% low at the end of its window. pd_wake stays on the
+pending list. A longer settle phase, or a reference that settles faster after the kick, would
+bring it within the row. Neither was tried.
+
+Rises of clk_lost at the start of the slow-ramp run
+---------------------------------------------------
+
+clock_loss_false counted 4 rises in the settle run on the 1 ms ramp at ss_cold (CI run of
+revision 81e0cb9), all in the first 50 ns. That run starts from the operating point at the middle
+of the ramp, where the clock is static, so the watch's timer of the resting phase sat full and
+clk_lost high, at the ramp's 0.54 V, right on the count's threshold of half the full supply. The
+first clock edges emptied it. A running clock keeps both timers empty, so the run now starts them
+empty (.ic), with a 1 TOhm shunt on every node for that operating point. A 3 us piece of the same
+deck then kept clk_lost below 6 uV.
 
 The model's settle time at ss_cold
 ----------------------------------
@@ -456,3 +469,19 @@ revision c6c2ff3). ngspice had rejected a step and gone back about 5 ps after th
 simulation had advanced. ngspice's shim accepts a retreat within one tick of the Verilog time
 precision, which was 1 ps in the d_cosim wrapper. The wrapper now has a precision of 100 ps,
 which still holds the 62.5 ns half clock exactly.
+
+Planted clock watch fault read as an error
+------------------------------------------
+
+With high_timer_reset_on_clk planted, the clock watch bench stopped with "lost never rose during
+the stop", so clock_loss_detect had no value, and signoff, which asks a fault to turn a row from
+pass to fail, did not count it caught (CI run of revision 81e0cb9). A stop that clk_lost never
+sees now reads as the stop's whole length, a lower bound past the 5 us limit.
+
+Logic bench line with clk_lost
+------------------------------
+
+The reset testbench prints clk_lost at each checkpoint, and the logic bench's parser still
+expected the line without it, so logic_bench and logic_reset had no value in CI's run of
+revision 81e0cb9, and refresh_phase_late could catch nothing. The parser and its test cases now
+carry clk_lost.

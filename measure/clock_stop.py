@@ -59,11 +59,12 @@ def rises(time, wave, level):
     return int(above[0]) + int(np.count_nonzero(above[1:] & ~above[:-1]))
 
 
-def detect_time(time, clock, lost, level, start, stop):
+def detect_time(time, clock, lost, level, start, stop, missing_ok=False):
     """From the last clock edge to the rise of lost, for a stop that begins at start.
 
     lost must be low at start and rise once before stop, and no clock edge may lie between its rise
-    and stop, or the clock was not stopped."""
+    and stop, or the clock was not stopped. With missing_ok, a stop in which lost never rose gives
+    None instead of an error."""
     time, clock, lost = _checked(time, clock, lost)
     if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
         raise ClockStopError("the window lies outside the record")
@@ -72,6 +73,8 @@ def detect_time(time, clock, lost, level, start, stop):
     lost_edges = crossings(time, lost, level)
     window = lost_edges[(lost_edges > start) & (lost_edges < stop)]
     if window.size == 0:
+        if missing_ok:
+            return None
         raise ClockStopError("lost never rose during the stop")
     rise = window[0]
     edges = crossings(time, clock, level)

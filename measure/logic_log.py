@@ -11,7 +11,7 @@ FINISH = re.compile(r"^\S+\.sv:\d+: \$finish called at \d+ \(1ps\)$")
 FIGURE = re.compile(r"^([a-z_]+) = (\d+)$")
 FAILURE = re.compile(r"^FAIL( \d+)?: .+$")
 CHECKPOINT = re.compile(r"^[a-z_ ]+[a-z]: ready=[01xz] bias_ok=[01xz] refresh=[01xz] bypass=[01xz] "
-                        r"iout0=\S+ unknown=(\d+)$")
+                        r"clk_lost=[01xz] iout0=\S+ unknown=(\d+)$")
 
 # A change in these counts means that checks were added or lost, and must be deliberate.
 BENCH_MINIMUM_CHECKS = 10000

@@ -87,6 +87,18 @@ def test_detect_time_refuses_a_flag_that_never_rises_or_is_high_already():
         detect_time(time, clock, lost, VDD / 2, 8e-6, 15e-6)
 
 
+def test_detect_time_gives_none_for_a_missed_stop_only_when_asked():
+    time, clock, lost = stopped_clock(5e-6, "low", 30e-6)
+    assert detect_time(time, clock, lost, VDD / 2, 4e-6, 15e-6, missing_ok=True) is None
+    time, clock, lost = stopped_clock(5e-6, "low", 2.5e-6)
+    # the clock stops low after its fall at 4.9375 us
+    assert detect_time(time, clock, lost, VDD / 2, 4e-6, 15e-6, missing_ok=True) == pytest.approx(2.5625e-6, abs=2e-9)
+    # a flag already high is still an error
+    time, clock, lost = stopped_clock(5e-6, "high", 2e-6)
+    with pytest.raises(ClockStopError):
+        detect_time(time, clock, lost, VDD / 2, 8e-6, 15e-6, missing_ok=True)
+
+
 def test_detect_time_refuses_a_clock_still_running():
     time, clock, _ = stopped_clock(30e-6, "low", 0.0)
     lost = np.where(time >= 6e-6, VDD, 0.0)

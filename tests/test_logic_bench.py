@@ -72,8 +72,8 @@ def test_passing_reset_test():
 
 def test_unknown_outputs_are_summed():
     text = case("reset_pass.log")
-    text = text.replace("ready=0 bias_ok=0 refresh=1 bypass=1 iout0=0 unknown=0",
-                        "ready=x bias_ok=0 refresh=x bypass=z iout0=0 unknown=3", 1)
+    text = text.replace("ready=0 bias_ok=0 refresh=1 bypass=1 clk_lost=0 iout0=0 unknown=0",
+                        "ready=x bias_ok=0 refresh=x bypass=z clk_lost=0 iout0=0 unknown=3", 1)
     text = text.replace("unknown_outputs = 0", "unknown_outputs = 3")
     assert logic_log.reset(text)["unknown_outputs"] == 3
 

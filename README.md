@@ -6,10 +6,12 @@ matched 10 uA currents for the comparators and clock buffers of on-die converter
 the current, and a duty-cycled switched-RC filter on the reference's PMOS gate line removes its
 noise above a corner near 1.1 kHz. The filter closes for one 8 MHz clock in eight, so its
 300 kOhm rppd and 60 pF cap_cmim act as about 2.3 MOhm. A SystemVerilog sequencer clocks it.
+Two static pins scale the outputs to 2.5, 5, 10 or 20 uA, a pd pin turns the IP off, and a
+clock watch holds the filter closed when the clock stops.
 
 ```
- trim[3:0]
-     |
+ trim[3:0], pd                                        range[1:0], pd
+     |                                                      |
 +----v------------+ pgate  +-------------+ pgate_hold +--------------+ vbn, vcn +----------------+
 | beta_multiplier |------->| bias_filter |----------->| cascode_bias |--------->| output_mirrors |--> iout0..iout3
 +----^------------+   |    +--^------^---+            +------^-------+          +----------------+
@@ -18,7 +20,9 @@ noise above a corner near 1.1 kHz. The filter closes for one 8 MHz clock in eigh
 |  startup  |--> bias_ok      |      |
 +-----------+     |        refresh  bypass
                   v           ^      ^
-      clk, rst_n --> refresh_sequencer (RTL) --> ready
+  clk, rst_n, pd --> refresh_sequencer (RTL) --> ready
+   |                        ^ clk_lost
+   +--> clock_watch --------+  (two timers on a pgate copy, emptied by each clock phase)
 ```
 
 ## Results
@@ -116,6 +120,55 @@ within CI's 120 minutes.
 | ready | out | high once the filter has settled and refresh is running |
 | bias_ok | out | reference running and supply above its trip point (0.78 to 0.96 V over the corners and 30 samples) |
 
+## Modes
+
+Every row of the Baylof specification runs at range 10b with pd low and the clock running. Three
+modes go beyond it, each with rows of the project's own in signoff/baylof.toml (architecture,
+"Mode rows"). The figures are from the CI run named under Results.
+
+### Output range
+
+range1 and range0 set each output to 2.5 uA x 2^range. Ms keeps its 10 uA at every range, and
+cascode_bias switches 2, 4, 8 or 16 of its diode's output-sized units onto it, so the reference,
+the filter, the hold node and the start-up are the same at every range. The vcn branch switches
+its units with the diode, and the trim acts alike at every range. `make range-records` gives
+each range's compliance, supply current and noise at tt (doc/range_records.csv):
+
+| range | nominal | at 0.4 V | at 1.0 V | 1% compliance | supply, outputs excluded | noise, 1 kHz to 1 MHz (estimate) |
+|---|---|---|---|---|---|---|
+| 00b | 2.5 uA | 2.57 uA | 2.58 uA | 0.25 V | 17.6 uA | 0.81 nA rms |
+| 01b | 5 uA | 5.04 uA | 5.05 uA | 0.25 V | 17.6 uA | 1.20 nA rms |
+| 10b | 10 uA | 9.98 uA | 10.01 uA | 0.30 V | 17.6 uA | 1.90 nA rms |
+| 11b | 20 uA | 19.73 uA | 19.86 uA | 0.40 V | 20.0 uA | 3.20 nA rms |
+
+The compliance is the least output voltage at which the current lies within 1% of its value at
+1.0 V. The supply current is that of the analog blocks with the sequencer's pins in reset
+(make range-records on revision 425f261).
+
+@@RANGE_ROWS@@
+
+### Power-down
+
+pd high turns Baylof off at any moment, with or without the clock. pgate goes to vdd and ngate
+to vss, the start-up's kick is held off, its supply comparator's foot opens and its run latch is
+cleared, vbn and vcn are pulled to vss, and the clock watch's timers are emptied. pd also resets
+the sequencer asynchronously, so refresh and bypass close and ready falls at once, and its
+release passes the two-stage synchroniser. Every wake is a cold start: kick, bias_ok, 256 settle
+clocks, refresh.
+
+@@PD_ROWS@@
+
+### Clock-loss hold
+
+clock_watch has two timers, small cap_cmim capacitors charged by copies of the reference current
+taken from pgate, one emptied while clk is high and one while it is low. When either passes its
+detector's threshold, clk_lost rises, and a keeper holds the timer until the next edge of the
+other phase empties it. The sequencer then holds refresh high (refresh = refresh_q or clk_lost),
+so the filter becomes a continuous RC and the outputs keep their value without the filtering.
+When edges return, clk_lost falls within a few ns and refresh resumes where its count stood.
+
+@@WATCH_ROWS@@
+
 ## Using the project
 
 The sign-off command `signoff` is a tool that the project needs; it is installed on the
@@ -145,7 +198,8 @@ Other targets:
 | `make layout-plots` | redraws doc/CELL.png from each GDS |
 | `make crossings` | each block's shortest bench at every corner crossing, recorded in doc/crossings.csv |
 | `make bias-ok-codes` | bias_ok after a 10 us ramp at every trim code, at tt, ss_cold and ff_hot |
-| `make model-records` | the model's records too long for CI: trim transfer, ramps, a supply drop and a stopped clock (doc/model.rst) |
+| `make model-records` | the model's records too long for CI: trim transfer, ramps, a supply drop and a stopped clock, and its settle time against the settle bench's at tt, ss_cold and ff_hot (doc/model.rst); run it with `make -j6` |
+| `make range-records` | each output range's compliance, supply current and noise estimate at tt, written to doc/range_records.csv |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow |
 | `make datasheet` | regenerates doc/electrical_table.rst from the sign-off run in `$(CI_RUN)` (default build) |
 | `make datasheet-curves` | runs the datasheet's sweeps under build/datasheet and redraws its curves (matplotlib) |
