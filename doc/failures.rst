@@ -485,3 +485,5 @@ The reset testbench prints clk_lost at each checkpoint, and the logic bench's pa
 expected the line without it, so logic_bench and logic_reset had no value in CI's run of
 revision 81e0cb9, and refresh_phase_late could catch nothing. The parser and its test cases now
 carry clk_lost.
+The reset testbench's three new checkpoints (the clock stopped in run, pd with the clock stopped,
+and three clocks after pd's release) also had to be counted there, 9 in place of 6.

@@ -15,7 +15,7 @@ CHECKPOINT = re.compile(r"^[a-z_ ]+[a-z]: ready=[01xz] bias_ok=[01xz] refresh=[0
 
 # A change in these counts means that checks were added or lost, and must be deliberate.
 BENCH_MINIMUM_CHECKS = 10000
-RESET_CHECKPOINTS = 6
+RESET_CHECKPOINTS = 9
 
 
 def _figures(lines, names):

@@ -67,7 +67,7 @@ def test_empty_bench_output_fails():
 # RESET TEST
 
 def test_passing_reset_test():
-    assert logic_log.reset(case("reset_pass.log")) == {"reset_checkpoints": 6, "unknown_outputs": 0}
+    assert logic_log.reset(case("reset_pass.log")) == {"reset_checkpoints": 9, "unknown_outputs": 0}
 
 
 def test_unknown_outputs_are_summed():
@@ -93,8 +93,8 @@ def test_missing_checkpoint_fails():
 @pytest.mark.parametrize("old, new", [
     ("unknown_outputs = 0", "unknown_outputs = 0.0"),
     ("unknown_outputs = 0\n", ""),
-    ("reset_checkpoints = 6", "reset_checkpoints = 5"),
-    ("reset_checkpoints = 6", "FAIL: 5 checkpoints, expected 6\nreset_checkpoints = 6"),
+    ("reset_checkpoints = 9", "reset_checkpoints = 8"),
+    ("reset_checkpoints = 9", "FAIL: 8 checkpoints, expected 9\nreset_checkpoints = 9"),
 ])
 def test_garbled_reset_test_fails(old, new):
     text = case("reset_pass.log")
