@@ -264,7 +264,8 @@ The supply current is that of the analog blocks, outputs excluded, with the sequ
 reset. The compliance is the least output voltage at which the current lies within 1% of its
 value at 1.0 V. Noise is taken in refresh from 1 kHz to 1 MHz.
 
-@@DS_RANGE@@
+The rows range_mid_code, range_trimmed and range_mismatch in the electrical table hold the
+ranges at mid code, trimmed at every corner, and their mismatch at 00b and 11b.
 
 Power-down
 ~~~~~~~~~~
@@ -275,7 +276,32 @@ comparator are cut off and its run latch is cleared, vbn and vcn are pulled to v
 watch's timers are emptied. pd resets the sequencer at once, and its release is synchronised to
 clk, so a clock must run for Baylof to wake. Every wake is a cold start, as after a supply ramp.
 
-@@DS_PD@@
+.. list-table:: Power-down, each corner (power_down and pd_wake benches in the sign-off run)
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current, clock stopped (pd_supply, at most 100 nA at tt)
+     - 49.4 nA
+     - 3.7 nA
+     - 1,748 nA
+   * - supply current, clock running
+     - 2.65 uA
+     - 2.19 uA
+     - 5.36 uA
+   * - current into each output at 1.0 V (pd_output, at most 10 nA)
+     - 2.15 nA
+     - 0.10 nA
+     - 54.9 nA, missed
+   * - wake, to within 1% of the refresh value (pd_wake, at most 100 us)
+     - 25 us
+     - about 108 us, missed
+     - 19 us
+
+With the clock running, nearly all of the current in pd is the sequencer's clock tree. Both misses
+stay on the pending list, with their causes in the failure notes.
 
 Clock-loss hold
 ~~~~~~~~~~~~~~~
@@ -287,14 +313,16 @@ filter's noise reduction while the clock is away. When edges return, clk_lost fa
 ns, and refresh resumes where its count stood. Holding rst_n low or raising pd also closes both
 switches.
 
-@@DS_WATCH@@
+clk_lost rises 2.46 to 3.08 us after the last edge over the corners (clock_loss_detect) and never
+rose in a settle run with the clock running (clock_loss_false). A 1 ms stop moves the outputs by
+at most 0.267% from their value before it, during the stop and 200 us after (clock_stop).
 
 Area
 ----
 
 bias_filter and output_mirrors are drawn. The table of drawn blocks above gives the area of each
 layout and its DRC (the kit's deck) and LVS result in the sign-off run. The sequencer goes through
-the kit's stock OpenROAD flow on sg13g2_stdcell as a block of its own: 72 cells and 1,392 um2 of
+the kit's stock OpenROAD flow on sg13g2_stdcell as a block of its own: 76 cells and 1,424 um2 of
 cells on a 120 by 120 um die (flow bench). beta_multiplier, startup and cascode_bias are not drawn
 and stay schematic, so the area of the whole IP is not known yet.
 

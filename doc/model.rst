@@ -143,8 +143,8 @@ the last period with the model's current. It prints the largest difference. The 
 own drift per refresh at that start (``circuit_drift_uv``) shows how close the start is to its
 steady state.
 
-Results of ``signoff sim signoff/baylof.toml model --corner CORNER`` on revision f28a953, with the
-schematic of beta_multiplier, startup and cascode_bias and the extracted bias_filter and
+Results of the model bench in CI's sign-off run of revision @@REV@@, with the schematic of
+beta_multiplier, startup, cascode_bias and clock_watch and the extracted bias_filter and
 output_mirrors:
 
 .. list-table::
@@ -154,26 +154,30 @@ output_mirrors:
      - error_pct
      - iout_ua
      - refresh_offset_mv
+     - model_settle_us
      - circuit_drift_uv
      - cpu_seconds
    * - tt
-     - 0.0456
-     - 9.9832
-     - -0.0148
-     - 0.236
-     - 76.0
+     - 0.0733
+     - 9.9856
+     - -0.0434
+     - 24.1
+     - 0.358
+     - 199.2
    * - ss_cold
-     - 0.0174
-     - 7.3898
-     - -0.0956
-     - -0.155
-     - 74.8
+     - 0.1225
+     - 7.3950
+     - -0.1571
+     - 41.1
+     - 0.197
+     - 188.3
    * - ff_hot
-     - 0.0120
-     - 14.530
-     - 0.4836
-     - 0.196
-     - 95.5
+     - 0.0138
+     - 14.5231
+     - 0.4348
+     - 14.9
+     - 0.435
+     - 233.2
 
 .. list-table:: Parameters from the same runs
    :header-rows: 1
@@ -184,40 +188,90 @@ output_mirrors:
      - a
      - q/C, uV
      - Ig/C, mV/ms
-     - dI/dV at 27 C, uA/V
      - trip, V
      - startup_delay, us
+     - reference_offset, mV
+     - tau_reference, us
    * - tt
-     - 6.19
+     - 6.22
      - 23.5
      - 0.00704
-     - -1.87
-     - 1.77
-     - -87.0
-     - 0.866
-     - 9.20
+     - -1.94
+     - 1.63
+     - 0.867
+     - 9.30
+     - 17.7
+     - 6.28
    * - ss_cold
-     - 9.11
+     - 9.13
      - 28.6
      - 0.00580
-     - -1.11
-     - 0.56
-     - -80.6
-     - 0.949
-     - 13.2
+     - -1.27
+     - 0.36
+     - 0.950
+     - 12.07
+     - 20.2
+     - 9.20
    * - ff_hot
-     - 4.99
+     - 5.02
      - 19.5
      - 0.00852
-     - -3.10
-     - 7.22
-     - -94.2
-     - 0.788
-     - 8.79
+     - -3.13
+     - 6.84
+     - 0.790
+     - 8.92
+     - 14.3
+     - 5.10
 
-Note that Ig/C at ff_hot, 7.22 mV/ms, is 390 pA on the 54 pF hold capacitor of the bcs corner,
-above the architecture's 260 pA leakage budget. The offset that the budget protects stays at
-0.48 mV against 0.6 mV, because the measured step a is 23% above m/8 and so G is larger.
+.. list-table:: Range ratios and the clock watch's times from the same runs
+   :header-rows: 1
+
+   * - Corner
+     - range_ratio_0
+     - range_ratio_1
+     - range_ratio_3
+     - clock_detect, us
+     - clock_release, ns
+   * - tt
+     - 0.2573
+     - 0.5049
+     - 1.9769
+     - 2.49
+     - 4.09
+   * - ss_cold
+     - 0.2551
+     - 0.5040
+     - 1.9863
+     - 3.08
+     - 5.34
+   * - ff_hot
+     - 0.2672
+     - 0.5135
+     - 1.8425
+     - 2.46
+     - 3.95
+
+The model's settle time after a 10 us ramp (row model_settle, at most 100 us) against the settle
+bench's on the same ramp in the same run (settle_time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model, us
+     - settle bench, us
+   * - tt
+     - 24.1
+     - 24
+   * - ss_cold
+     - 41.1
+     - 40
+   * - ff_hot
+     - 14.9
+     - 16
+
+``make model-records`` makes the same comparison from its own runs at the three corners
+(benches/model_settle.py). Its full run was not repeated for this table.
 
 The fault source_resistor_length_slip shortens the fixed source resistor of beta_multiplier
 from 84.167 to 74.167 um. At tt in a patched copy the model reads 11.244 uA (model_iout missed),
@@ -226,9 +280,10 @@ while error_pct stays at 0.03%, because the block runs and the whole circuit mov
 Records
 -------
 
-``make model-records`` runs the model bench once at tt (folder build/model_records) and the model
-in Icarus with its parameter file. The figures below come from that target on revision f28a953
-with the working tree of this note, at tt and 1.2 V, mid code unless stated.
+``make model-records`` runs the model bench at tt, ss_cold and ff_hot and the settle bench on a
+10 us ramp at the same corners (folder build/model_records), the model in Icarus with the tt
+parameter file, and the settle comparison. The figures below come from that target on revision
+f28a953, before the modes, when it ran at tt alone, at tt and 1.2 V, mid code unless stated.
 
 .. list-table:: Trim transfer, uA, model, 1 ms settle a code
    :header-rows: 1
@@ -285,10 +340,10 @@ monotonically with the code at each temperature.
      - -2738.6
      - 0
 
-A negative time means before the ramp's end. The model settles as bias_ok rises, because the
-hold voltage is on pgate when it does, and the transistor settle bench gives 24 to 39 us there,
-because its reference still settles after bias_ok. The model's settle time therefore must not be
-read as the chip's.
+A negative time means before the ramp's end. These records are from the model before the modes
+(revision f28a953), which settled as bias_ok rose. The model now carries the reference's settling
+after bias_ok, and its settle time after a 10 us ramp is in the table of the model bench above.
+The records were not run again for the present model.
 
 For a supply drop, vdd fell to 0.7 V for 20 us in steady refresh. bias_ok and the outputs fell at
 once, bias_ok rose again 9.20 us after the supply returned to 1.2 V, ready 41.37 us after it, and

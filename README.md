@@ -27,8 +27,9 @@ clock watch holds the filter closed when the clock stops.
 
 ## Results
 
-The figures come from CI's sign-off run of revision 1982e2a on a clean clone (`.ci/run`, 38
-minutes on 8 cores). Its verdicts are SIGNOFF PASS for baylof, bias_filter and output_mirrors.
+The figures come from CI's sign-off run of revision @@REV@@ on a clean clone (`.ci/run`, @@WALL@@
+minutes on 8 cores). Its verdicts are @@VERDICTS@@. Every row of the Baylof specification is
+met. Two mode rows and CI's time are missed and stay on the pending list (see Modes and CI time).
 bias_filter and output_mirrors are drawn, and every bench of the whole circuit simulates them as
 extracted from their layouts (Magic, capacitance only). The other blocks are simulated as
 schematics with junction areas and estimated wire loads, and so are the nets of the top level.
@@ -38,39 +39,40 @@ The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | iout_mid_code | 9.5 to 10.5 uA | 9.98 uA | tt | extracted core | met |
-| iout_trimmed | 6.5 to 16 uA | 8.31 uA (13.18 uA at the other end) | ss_cold, 0.4 V | extracted core | met |
+| iout_trimmed | 6.5 to 16 uA | 8.30 uA (13.16 uA at the other end) | ss_cold, 0.4 V | extracted core | met |
 | noise_integrated | at most 5 nA rms | 2.17 nA rms | ff_hot | extracted core, estimate | met |
 | noise_integrated_stretch | at most 3 nA rms | 2.17 nA rms | ff_hot | extracted core, estimate | met |
-| noise_reduction | at least 6 dB | 7.01 dB | ss_cold | extracted core, estimate | met |
-| output_mismatch | sigma at most 1% | 0.148% | ss_cold, 50 samples a corner | extracted core | met |
-| refresh_spur | at most 0.2% | 0.140% | tt, 10 us ramp | extracted core | met |
-| settle_time | at most 100 us | 39 us | ss_cold, 10 us ramp | extracted core | met |
+| noise_reduction | at least 6 dB | 7.00 dB | ss_cold | extracted core, estimate | met |
+| output_mismatch | sigma at most 1% | 0.147% | ss_cold, 50 samples a corner | extracted core | met |
+| refresh_spur | at most 0.2% | 0.148% | tt, 10 us ramp | extracted core | met |
+| settle_time | at most 100 us | 40 us | ss_cold, 10 us ramp | extracted core | met |
 | function_typical | 9.5 to 10.5 uA | 9.97 uA | tt, 1 ms ramp | extracted core | met |
-| function_corners | 6.5 to 16 uA | 8.30 uA (13.03 uA at the other end) | ss_cold, 10 us ramp | extracted core | met |
-| supply_current | at most 60 uA | 21.0 uA | tt | extracted core | met |
-| startup | at least 90% | 91.6% | ss_cold, 10 us ramp | extracted core | met |
+| function_corners | 6.5 to 16 uA | 8.31 uA (13.02 uA at the other end) | ss_cold, 10 us ramp | extracted core | met |
+| supply_current | at most 60 uA | 21.1 uA | tt | extracted core | met |
+| startup | at least 90% | 90.2% | ss_cold, 10 us ramp | extracted core | met |
 | reference_loop_gain | at most -3 dB | -7.41 dB | ff_hot | extracted core | met |
-| model_agreement | at most 2% | 0.046% | tt | model against the extracted core | met |
-| logic_bench | 0 failures | 0 of 15,596 checks | | model with the sequencer's RTL | met |
+| model_agreement | at most 2% | 0.123% | ss_cold | model against the extracted core | met |
+| logic_bench | 0 failures | 0 of 18,437 checks | | model with the sequencer's RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | model with the sequencer's RTL | met |
-| flow_setup_slack | at least 0 ns | 98.88 ns | slow and fast, 5% derate | routed sequencer | met |
-| flow_hold_slack | at least 0 ns | 0.094 ns | slow and fast, 5% derate | routed sequencer | met |
+| flow_setup_slack | at least 0 ns | 98.82 ns | slow and fast, 5% derate | routed sequencer | met |
+| flow_hold_slack | at least 0 ns | 0.097 ns | slow and fast, 5% derate | routed sequencer | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
-| bias_ok_rise (own row) | at most 10 us | 9.21 us | ss_cold, code 15 | extracted core | met |
-| bias_ok_trip (own row) | at most 1.08 V | 0.956 V | ss_cold, 30 samples | schematic | met |
-| model_iout (own row) | 9.5 to 10.5 uA | 9.98 uA | tt | model | met |
-| model_refresh_offset (own row) | -0.9 to 0.9 mV | 0.484 mV | ff_hot | model | met |
+| bias_ok_rise (own row) | at most 10 us | 7.76 us | tt, code 15 | extracted core | met |
+| bias_ok_trip (own row) | at most 1.08 V | 0.957 V | ss_cold, 30 samples | schematic | met |
+| model_iout (own row) | 9.5 to 10.5 uA | 9.99 uA | tt | model | met |
+| model_refresh_offset (own row) | -0.9 to 0.9 mV | 0.435 mV | ff_hot | model | met |
+| model_settle (own row) | at most 100 us | 41.1 us | ss_cold | model | met |
 | bias_filter: filter_reduction | at least 6 dB | 14.43 dB | ff_hot | extracted | met |
-| output_mirrors: mirror_mismatch | sigma at most 1% | 0.153% | ss_cold, 50 samples | extracted | met |
+| output_mirrors: mirror_mismatch | sigma at most 1% | 0.159% | ss_cold, 50 samples | extracted | met |
 
-Two budgets of the architecture are missed and stay on the pending list, although every row
-holds:
+Two budgets of the architecture are missed as well and stay on the pending list, although the
+rows that they serve hold:
 
 - bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the trim codes 6 to 13, past
   the 10 us start-up budget (`make bias-ok-codes`, outside CI).
-- The leakage into the hold node is about 390 pA at ff_hot (7.22 mV/ms in the model bench's
-  stopped-clock run), past the 260 pA budget. The hold offset that the budget protects is
-  0.48 mV against 0.6 mV (model_refresh_offset).
+- The leakage into the hold node is about 370 pA at ff_hot (6.84 mV/ms in the model bench's
+  run with both switches open), past the 260 pA budget. The hold offset that the budget protects
+  is 0.43 mV against 0.6 mV (model_refresh_offset).
 
 The corner crossings (doc/crossings.rst) ran each block's shortest bench at ten crossings of
 process, supply, temperature and passives, outside CI. Every row held there.
@@ -81,8 +83,8 @@ model/baylof_model.sv is the real-number model of the IP for the chip's own simu
 the sequencer's RTL inside it. The model bench takes its parameters from block runs at each
 corner and compares it with a short whole-circuit run (doc/model.rst). The sequencer goes
 through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/, `make flow`), timed at the slow
-and fast corners with a 5% derate. In the flow bench of the run above it has 72 cells and
-1,392 um2 of cells on a 120 by 120 um die.
+and fast corners with a 5% derate, with pd and clk_lost as asynchronous inputs. In the flow bench
+of the run above it has 76 cells and 1,424 um2 of cells on a 120 by 120 um die.
 
 ### Layout
 
@@ -97,13 +99,15 @@ Baylof specification on each GDS, because the kit's LU.b check does not cover ev
 
 ### CI time
 
-The three configurations run side by side. In the run above, the benches used 165 CPU minutes in
-all (one thread a run). The longest are the settle runs on the 1 ms ramp, about 28 CPU minutes a
-corner, then the settle runs on the 10 us ramp and the noise bench, about 9 minutes a corner, and
-the supply run, 3.3 minutes. The model bench takes 1.4 to 1.7 minutes a corner and the flow about
-one minute. Every other run takes under 1.5 minutes. The same revision pinned to two cores
-(`taskset -c 6,7 .ci/run` on a clean clone) passed in 82 minutes, with 151 CPU minutes of benches,
-within CI's 120 minutes.
+The three configurations run side by side. CI's run above took @@WALL@@ minutes on 8 cores, with
+@@CPU@@ CPU minutes of benches (one thread a run), past the 30 minutes that CI is held to, and the
+mode runs alone took about 122 CPU minutes against the architecture's 40. The longest single runs
+are the settle runs on the 1 ms ramp, 23 to 26 CPU minutes a corner, which start from the
+operating point at the ramp's middle (doc/failures.rst). The clock-stop runs take 7 to 8 minutes
+each (six runs), the wake runs 14 to 19 minutes a corner, the settle runs on the 10 us ramp and
+the noise bench 13 to 14 minutes a corner. The clock edges set most of these runs' steps, about
+30 time points an edge, and the clock watch added about a fifth to each clocked run. The miss is
+on the pending list as ci_time.
 
 ## Ports
 
@@ -145,7 +149,11 @@ The compliance is the least output voltage at which the current lies within 1% o
 1.0 V. The supply current is that of the analog blocks with the sequencer's pins in reset
 (make range-records on revision 425f261).
 
-@@RANGE_ROWS@@
+| row | limit | least | greatest | where |
+|---|---|---|---|---|
+| range_mid_code | 0.95 to 1.05 of nominal | 0.986 (11b) | 1.027 (00b) | tt, mid code |
+| range_trimmed | 0.65 to 1.6 of nominal | 0.824 | 1.393 | ss_cold 0.4 V to ff_hot 1.0 V, all ranges |
+| range_mismatch | sigma at most 1% | 0.057% | 0.244% | 50 samples at 00b and 11b, every corner |
 
 ### Power-down
 
@@ -156,7 +164,17 @@ the sequencer asynchronously, so refresh and bypass close and ready falls at onc
 release passes the two-stage synchroniser. Every wake is a cold start: kick, bias_ok, 256 settle
 clocks, refresh.
 
-@@PD_ROWS@@
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| pd_supply, clock stopped | at most 100 nA at tt | 49.4 nA | 3.7 nA | 1,748 nA | met (row at tt) |
+| supply in pd, clock running | printed | 2.65 uA | 2.19 uA | 5.36 uA | sequencer's share 2.59, 2.17 and 4.43 uA |
+| pd_output at 1.0 V | at most 10 nA | 2.15 nA | 0.10 nA | 54.9 nA | missed at ff_hot, pending |
+| pd_wake | at most 100 us | 25 us | past 100 us | 19 us | missed at ss_cold, pending |
+
+At ff_hot each output's four units leak about 50 nA at Vgs = 0, which no gate voltage from
+cascode_bias can remove, so pd_output needs a switch in output_mirrors (doc/failures.rst). At
+ss_cold the wake is a cold start whose bypass opens while pgate still settles, and the outputs
+come within 1% about 108 us after pd falls.
 
 ### Clock-loss hold
 
@@ -167,7 +185,11 @@ other phase empties it. The sequencer then holds refresh high (refresh = refresh
 so the filter becomes a continuous RC and the outputs keep their value without the filtering.
 When edges return, clk_lost falls within a few ns and refresh resumes where its count stood.
 
-@@WATCH_ROWS@@
+| row | limit | least | greatest | where |
+|---|---|---|---|---|
+| clock_loss_detect | at most 5 us | 2.46 us | 3.08 us | ff_hot, ss_cold, clock watch bench |
+| clock_stop | at most 0.5% | 0.063% | 0.267% | 1 ms stop high or low and 200 us after, every corner |
+| clock_loss_false | 0 rises | 0 | @@FALSE@@ | every settle run |
 
 ## Using the project
 
