@@ -347,6 +347,8 @@ What was not run
   range_mid_code runs at tt, range_trimmed and range_mismatch at every corner.
 - pd_output misses its 10 nA at ff_hot, where the output units at Vgs = 0 leak about 50 nA, and
   stays on the pending list. pd_supply is a row at tt alone and is printed at the other corners.
+- pd_wake misses its 100 us at ss_cold (about 108 us, and past the 120 us window after the first
+  pulse), and stays on the pending list with one attempt made.
 - pd_wake was run with one chain of pulses a corner: 1, 10 and 100 us and 1 ms, and 10 us with
   the clock stopped on the edge where pd rises. Other widths and clock phases were not run.
 - The clock-stop runs stop the clock once, for 1 ms, high or low, starting from the refresh fixed

@@ -14,8 +14,9 @@ CONFIGURATIONS = ["baylof", "bias_filter", "output_mirrors"]
 DRAWN = {"bias_filter", "output_mirrors"}
 TYPICAL = "tt"
 FIELDS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(?P<corner>[a-z0-9_]+)(?:, (?P<statistic>[a-z0-9 ]+))?(?: sample (?P<sample>\d+))?"
-                   r"(?P<at>(?: [a-z0-9_]+=\S+)*)$")
+# The conditions of a row held at particular values come after the corner or after the statistic.
+WHERE = re.compile(r"^(?P<corner>[a-z0-9_]+)(?P<first>(?: [a-z0-9_]+=[^\s,]+)*)(?:, (?P<statistic>[a-z0-9 ]+))?"
+                   r"(?: sample (?P<sample>\d+))?(?P<at>(?: [a-z0-9_]+=\S+)*)$")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|not met)\b")
 
 # Benches whose figures do not come from the transistors
@@ -83,7 +84,7 @@ def parse_where(where, corners):
         raise TableError(f"unreadable place {where!r}")
     if match["corner"] not in corners:
         raise TableError(f"unknown corner in {where!r}")
-    return match["corner"], match["at"].strip(), match["statistic"] or "", match["sample"]
+    return match["corner"], (match["first"] + match["at"]).strip(), match["statistic"] or "", match["sample"]
 
 
 def read_values(path, specs, corners):

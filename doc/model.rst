@@ -143,7 +143,7 @@ the last period with the model's current. It prints the largest difference. The 
 own drift per refresh at that start (``circuit_drift_uv``) shows how close the start is to its
 steady state.
 
-Results of the model bench in CI's sign-off run of revision @@REV@@, with the schematic of
+Results of the model bench in CI's sign-off run of revision 391c916, with the schematic of
 beta_multiplier, startup, cascode_bias and clock_watch and the extracted bias_filter and
 output_mirrors:
 

@@ -91,3 +91,12 @@ def test_limits():
     assert table.limit_text({"name": "a", "min": 9.5, "max": 10.5}) == "9.5 to 10.5"
     assert table.limit_text({"name": "b", "max": -3}) == "at most -3"
     assert table.limit_text({"name": "c", "min": 0}) == "at least 0"
+
+
+def test_where_with_conditions_before_or_after_the_statistic():
+    corners = ["tt", "ss_cold", "ff_hot"]
+    assert table.parse_where("tt range=0, sigma of 50 samples", corners)[:3] == ("tt", "range=0", "sigma of 50 samples")
+    assert table.parse_where("ss_cold, sigma of 50 samples", corners)[:3] == ("ss_cold", "", "sigma of 50 samples")
+    assert table.parse_where("ff_hot clock_level=1", corners)[:3] == ("ff_hot", "clock_level=1", "")
+    with pytest.raises(table.TableError):
+        table.parse_where("tt range=0,, sigma", corners)

@@ -27,8 +27,8 @@ clock watch holds the filter closed when the clock stops.
 
 ## Results
 
-The figures come from CI's sign-off run of revision @@REV@@ on a clean clone (`.ci/run`, @@WALL@@
-minutes on 8 cores). Its verdicts are @@VERDICTS@@. Every row of the Baylof specification is
+The figures come from CI's sign-off run of revision 391c916 on a clean clone (`.ci/run`, 55
+minutes on 8 cores). Its verdicts are SIGNOFF OPEN for baylof, where only pd_output and pd_wake fail, both on the pending list, and SIGNOFF PASS for bias_filter and output_mirrors. Every row of the Baylof specification is
 met. Two mode rows and CI's time are missed and stay on the pending list (see Modes and CI time).
 bias_filter and output_mirrors are drawn, and every bench of the whole circuit simulates them as
 extracted from their layouts (Magic, capacitance only). The other blocks are simulated as
@@ -99,13 +99,13 @@ Baylof specification on each GDS, because the kit's LU.b check does not cover ev
 
 ### CI time
 
-The three configurations run side by side. CI's run above took @@WALL@@ minutes on 8 cores, with
-@@CPU@@ CPU minutes of benches (one thread a run), past the 30 minutes that CI is held to, and the
-mode runs alone took about 122 CPU minutes against the architecture's 40. The longest single runs
-are the settle runs on the 1 ms ramp, 23 to 26 CPU minutes a corner, which start from the
-operating point at the ramp's middle (doc/failures.rst). The clock-stop runs take 7 to 8 minutes
-each (six runs), the wake runs 14 to 19 minutes a corner, the settle runs on the 10 us ramp and
-the noise bench 13 to 14 minutes a corner. The clock edges set most of these runs' steps, about
+The three configurations run side by side. CI's run above took 55 minutes on 8 cores, with
+340 CPU minutes of benches (one thread a run), past the 30 minutes that CI is held to, and the
+mode runs alone took about 160 CPU minutes against the architecture's 40. The longest single runs are
+the wake runs, 25 to 30 CPU minutes a corner with their 120 us windows, and the settle runs on the
+1 ms ramp, 23 to 27 minutes a corner, which start from the operating point at the ramp's middle
+(doc/failures.rst). The clock-stop runs take 7 to 9 minutes each (six runs), the settle runs on
+the 10 us ramp and the noise bench 13 to 14 minutes a corner. The clock edges set most of these runs' steps, about
 30 time points an edge, and the clock watch added about a fifth to each clocked run. The miss is
 on the pending list as ci_time.
 
@@ -189,7 +189,7 @@ When edges return, clk_lost falls within a few ns and refresh resumes where its 
 |---|---|---|---|---|
 | clock_loss_detect | at most 5 us | 2.46 us | 3.08 us | ff_hot, ss_cold, clock watch bench |
 | clock_stop | at most 0.5% | 0.063% | 0.267% | 1 ms stop high or low and 200 us after, every corner |
-| clock_loss_false | 0 rises | 0 | @@FALSE@@ | every settle run |
+| clock_loss_false | 0 rises | 0 | 0 | every settle run |
 
 ## Using the project
 
