@@ -17,7 +17,7 @@ from measure.raw import drop_repeated_times, read_columns  # noqa: E402
 CODE = 8
 VOUT = 0.4
 RAMP = 10e-6
-FIRST_STOP = 64e-6  # bias_ok, the synchroniser and the 256 settle clocks end by 50 us at ss_cold
+FIRST_STOP = 96e-6  # bias_ok, the synchroniser and the 512 settle clocks end by 82 us at ss_cold
 STOP = 1e-3
 AFTER = 200e-6
 # The clock edges are breakpoints and the step shrinks at each of them. While the clock is
@@ -26,7 +26,7 @@ LONGEST = 1e-6
 GUARD = 8e-6        # breakpoints from the stop over the watch's trip
 FIX_WINDOW = 3e-6   # the hold node held at the fixed point after ready rises, three refresh pulses
 GUARD_STEP = 20e-9
-# Each clock edge costs about 30 steps, so the 264 us of running clock set the run time. In a
+# Each clock edge costs about 30 steps, so the 296 us of running clock set the run time. In a
 # 30 us trial at tt, reltol 3e-3 took 2.6 times less CPU than the header's 1e-4 and moved an
 # output's mean by 0.03%.
 RELTOL = 3e-3

@@ -18,7 +18,7 @@ RAMP = 10e-6
 EDGE = 100e-12
 CLOCK = circuit.CLOCK
 FIRST_PULSE = 40e-6  # in the settle phase, with the run latch set
-WINDOW = 120e-6  # from each fall of pd to the next rise; at ss_cold the outputs were still 1.2% low 78 us after it
+WINDOW = 90e-6  # from each fall of pd to the next rise; at ss_cold the bypass opens about 70 us after it
 OFFSET = CLOCK / 4  # pd edges of the clocked cases fall between clock edges
 
 # Cases in the order of the run: name, pd width and the clock's state. A stopped clock stops low

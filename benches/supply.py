@@ -20,8 +20,8 @@ CELLS_SPICE = ngspice.ROOT / "build" / "rtl" / "refresh_sequencer_cells.spice"
 CELLS_VERILOG = ngspice.ROOT / "build" / "rtl" / "refresh_sequencer_cells.v"
 FLOP = "sg13g2_dfrbp_1"
 
-# The synchronisers take four clocks and the settle phase 256, so the run ends in refresh.
-LOGIC_CLOCKS = 272
+# The synchronisers take four clocks and the settle phase 512, so the run ends in refresh.
+LOGIC_CLOCKS = 528
 # The state is read 100 ns after a rising edge, in the low half of the clock, so the
 # transistor-level run starts with the clock low and its first rising edge 25 ns in.
 CAPTURE_AFTER_EDGE = 100e-9
@@ -214,7 +214,7 @@ def main():
 
     # RUN STATE
     # The hold node starts at its refresh steady state and the sequencer's flops in their
-    # refresh state, so the run skips the supply ramp and the 32 us settle phase.
+    # refresh state, so the run skips the supply ramp and the 64 us settle phase.
     pgate, hold = steady_hold(env, MID_CODE)
     print(f"hold_offset_mv = {(hold - pgate) * 1e3:.4f}")
     nodes = sequencer_nodes(env["dir"], ngspice.header(env["header"]), vdd)

@@ -10,7 +10,7 @@ module refresh_sequencer (
     output logic ready
 );
 
-    localparam int SettleClocks = 256;
+    localparam int SettleClocks = 512;
     localparam int RefreshPeriod = 8;
 
     // RESET SYNCHRONISER

@@ -4,7 +4,7 @@
 module baylof_model_tb;
 
     localparam realtime HalfPeriod = 62.5ns;  // 8 MHz
-    localparam int SettleClocks = 256;
+    localparam int SettleClocks = 512;
     localparam int RefreshPeriod = 8;
     localparam real Nominal = 1.2;
     localparam real Brownout = 0.7;            // V, below the bias_ok trip at every corner
@@ -79,7 +79,7 @@ module baylof_model_tb;
 
     // EXPECTED SEQUENCE
     // A cycle model of the sequencer as the architecture describes it: rst_n or pd asserted at once
-    // and released through two stages, bias_ok through two more, 256 clocks of settle, then refresh on
+    // and released through two stages, bias_ok through two more, 512 clocks of settle, then refresh on
     // clock 0 of every 8, and refresh held high while clk_lost is high. Each edge acts on the
     // synchronised values from before it, as a flop would.
     logic [1:0] reset_stages = 2'b00;

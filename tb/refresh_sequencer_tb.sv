@@ -4,7 +4,7 @@
 module refresh_sequencer_tb;
 
     localparam realtime HalfPeriod = 62.5ns;  // 8 MHz
-    localparam int SettleClocks = 256;
+    localparam int SettleClocks = 512;
     localparam int RefreshPeriod = 8;
     localparam int MinimumChecks = 1000;
 
@@ -123,7 +123,7 @@ module refresh_sequencer_tb;
         rst_n = 1'b1;
         hold_reset(300, "rst_n released, bias_ok low");
 
-        // two bias_ok stages, then 256 clocks
+        // two bias_ok stages, then the settle clocks
         mid_cycle();
         bias_ok = 1'b1;
         expect_settle(2 + SettleClocks, "settle after bias_ok");

@@ -8,7 +8,7 @@ Refresh sequencer through d_cosim and kit buffers
 .model sequencer_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/refresh_sequencer_cosim.vvp"]
 + delay=330p)
 
-* The clock runs ten times faster than on chip so that the 256-clock settle ends within a short run.
+* The clock runs ten times faster than on chip so that the 512-clock settle ends within a short run.
 .param vdd=1.2
 .param period=12.5n
 .param edge=100p
@@ -23,7 +23,7 @@ Vclk clk_source 0 PULSE(0 {vdd} 5n {edge} {edge} {period/2-edge} {period})
 Rclk clk_source clk 1k
 Vrst rst_source 0 PWL(0 0 39n 0 {39n+edge} {vdd})
 Rrst rst_source rst_n 1k
-Vbias bias_source 0 PWL(0 0 101n 0 {101n+edge} {vdd} 4.4u {vdd} {4.4u+edge} 0)
+Vbias bias_source 0 PWL(0 0 101n 0 {101n+edge} {vdd} 7.6u {vdd} {7.6u+edge} 0)
 Rbias bias_source bias_ok 1k
 Rpd pd 0 1k
 Rclk_lost clk_lost 0 1k
@@ -44,7 +44,7 @@ XCready ready 0 cap_cmim w=2u l=2u
 .control
 set num_threads=1
 save v(clk) v(bias_ok) v(refresh) v(bypass) v(ready)
-tran 20p 4.6u
+tran 20p 7.8u
 let level = vdd_value/2
 
 * EDGE TIMES
@@ -95,11 +95,11 @@ if vecmin(times) > 0
   print settle_clocks bypass_clocks first_refresh_clocks refresh_clocks refresh_period_clocks
   print reset_clocks reset_bypass_clocks
   let good = 0
-  let good = (settle_clocks = 258) & (bypass_clocks = 258) & (first_refresh_clocks = 1) & (refresh_clocks = 1) & (refresh_period_clocks = 8) & (reset_clocks = 3) & (reset_bypass_clocks = 3)
+  let good = (settle_clocks = 514) & (bypass_clocks = 514) & (first_refresh_clocks = 1) & (refresh_clocks = 1) & (refresh_period_clocks = 8) & (reset_clocks = 3) & (reset_bypass_clocks = 3)
   if good
     echo "sequencer_cosim: PASS"
   else
-    echo "sequencer_cosim: FAIL (expected 258 258 1 1 8 3 3)"
+    echo "sequencer_cosim: FAIL (expected 514 514 1 1 8 3 3)"
   end
 else
   print times

@@ -10,7 +10,7 @@ BENCH = ROOT / "tb" / "refresh_sequencer_tb.sv"
 CELLS = ROOT / "build" / "rtl" / "refresh_sequencer_cells.spice"
 
 # A change in this count means checks were added or lost, and must be deliberate.
-BENCH_CHECKS = 1803
+BENCH_CHECKS = 3083
 SUMMARY = re.compile(r"^refresh_sequencer_tb: checks=(\d+) errors=(\d+) unknowns=(\d+)$")
 
 
@@ -64,7 +64,7 @@ def test_bench_passes_with_every_check(bench_log):
 # folder. The project's RTL is never changed.
 
 BROKEN = {
-    "settle of 255 clocks": ("SettleClocks = 256", "SettleClocks = 255"),
+    "settle of 511 clocks": ("SettleClocks = 512", "SettleClocks = 511"),
     "refresh one clock in four": ("RefreshPeriod = 8", "RefreshPeriod = 4"),
     "bias_ok fall ignored once ready": ("end else if (!bias_ok_local) begin",
                                         "end else if (!bias_ok_local && !ready) begin"),

@@ -117,12 +117,12 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
 def test_built_sequencer_reaches_refresh(tmp_path):
     nodes = supply.sequencer_nodes(tmp_path, HEADER, 1.2)
     flops = supply.spice_flops(supply.CELLS_SPICE.read_text(), KIT_PINS)
-    assert len(nodes) == 7 * len(flops) == 7 * 15
+    assert len(nodes) == 7 * len(flops) == 7 * 16
     assert nodes["ready"] == 1.2 and nodes["bypass"] == 0.0
-    # The 273 edges after reset are four for the synchronisers, 256 to settle and 13 in refresh, which
-    # leave a phase of 5. Only count[7:3] and phase bit 1 are low.
+    # The 529 edges after reset are four for the synchronisers, 512 to settle and 13 in refresh, which
+    # leave a phase of 5. Only count[8:3] and phase bit 1 are low.
     low = [instance for instance in flops if nodes[f"{instance}.net5"] == 0.0]
-    assert len(low) == 6
+    assert len(low) == 7
     # refresh comes from an OR of the refresh flop and clk_lost, so the flop's output is read
     gate = [line.split() for line in supply.CELLS_SPICE.read_text().splitlines() if line.startswith("X")
             and line.split()[1] == "refresh"]
