@@ -17,7 +17,7 @@ from measure.raw import drop_repeated_times, read_columns  # noqa: E402
 CODE = 8
 VOUT = 0.4
 RAMP = 10e-6
-FIRST_STOP = 96e-6  # bias_ok, the synchroniser and the 512 settle clocks end by 82 us at ss_cold
+FIRST_STOP = 96e-6  # bias_ok, the synchroniser and the 512 settle clocks end by 87 us at ss_cold
 STOP = 1e-3
 AFTER = 200e-6
 # The clock edges are breakpoints and the step shrinks at each of them. While the clock is

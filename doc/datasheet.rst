@@ -192,7 +192,7 @@ Clock and reset
 clk is the chip's 8 MHz clock. rst_n is asserted asynchronously and released through a two-stage
 synchroniser, and bias_ok passes through a synchroniser of its own. While either is low the
 sequencer holds both filter switches closed (refresh and bypass high) and ready low, so the hold
-capacitor follows the reference directly. Once both are high it counts 256 clocks (32 us), opens
+capacitor follows the reference directly. Once both are high it counts 512 clocks (64 us), opens
 the bypass, raises ready, and from then on closes the refresh switch for the first clock of every
 eight.
 
@@ -204,7 +204,7 @@ bias_ok and ready
 
 bias_ok rises once the reference's loop carries current and the supply is above the trip point,
 which lies below 1.08 V at every corner (bias_ok_trip). The time from the end of the supply ramp
-to bias_ok is listed as bias_ok_rise for trim codes 0 and 15. ready follows bias_ok by the 256
+to bias_ok is listed as bias_ok_rise for trim codes 0 and 15. ready follows bias_ok by the 512
 clocks of the settle phase and the synchronisers.
 
 Output range

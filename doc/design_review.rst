@@ -10,6 +10,12 @@ DR17 to DR23 come from a second review, held once the specification was signed o
 landed circuit and the plan of the modes, and it ran transients of the signed-off circuit outside
 the project. The failing cases of DR17 are figures from those runs.
 
+DR24 changes the plan after the modes were built. Its failing case comes from CI's wake runs. The
+change was reviewed in the same way by a reviewer who read the specification, the plan and the
+change, and ran three short transients of the schematic circuit outside the project. That review
+found one wrong figure in a bench comment (the end of the settle phase in the clock-stop bench),
+which was corrected, and no failing case.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 28 22
@@ -260,3 +266,14 @@ corners. The cases below were found. No limit of the specification was eased.
      - The run latch's node k is cleared in pd (XMKC0 and XMKC1 in startup) and the kick is held
        off (XMKO, XMKS), so every wake is a cold start.
      - row pd_wake after pd pulses of 1, 10 and 100 us and 1 ms, at every corner
+   * - DR24
+     - After a fall of pd, bias_ok rises within 0.4 to 6 us, so with 256 settle clocks the bypass
+       opened 33 to 37 us after the fall at ss_cold while pgate, loaded by the 60 pF hold
+       capacitor, still settled with about 9 us. The hold node was 1.1 to 2.4 mV from its final
+       value, the outputs 1.5 to 2.5% off, and the error decayed with the refresh time constant of
+       about 170 us, so pd_wake read about 108 us against its 100 us.
+     - serious
+     - The settle phase is 512 clocks (64 us). In the review's runs the outputs were within 0.03
+       to 0.07% of their closed-switch value when the bypass opened after a wake at ss_cold.
+     - row pd_wake at every corner; the logic bench and the sequencer's testbench count 512
+       settle clocks, and the mutant "settle of 511 clocks" must fail

@@ -434,8 +434,15 @@ while the reference's pgate is still settling, unlike after the 10 us supply ram
 now 120 us. In CI's run of revision 81e0cb9 the outputs at ss_cold came within 1% about 108 us
 after pd fell, for each pulse but the first, and after the first, which falls in the settle phase
 40 us into the run, they were still 1.74% low at the end of its window. pd_wake stays on the
-pending list. A longer settle phase, or a reference that settles faster after the kick, would
-bring it within the row. Neither was tried.
+pending list.
+
+After a fall of pd, pgate settles with about 9 us at ss_cold, because the bypass loads it with the
+60 pF hold capacitor, and bias_ok rises 0.4 to 6 us after the fall, where it rises about 12 us
+after a 10 us supply ramp. The bypass therefore opened before the hold node had settled, and the
+refresh then took over with its own 170 us. The settle phase is now 512 clocks (64 us), and the
+wake windows are 90 us, since the bypass now opens about 70 us after each fall of pd at ss_cold.
+pd_wake at ss_cold then read 41 to 43 us, 43 us after the first pulse (signoff sim pd_wake at
+ss_cold, revision 4039ce5, 1,041 CPU seconds). The change was reviewed as DR24.
 
 Rises of clk_lost at the start of the slow-ramp run
 ---------------------------------------------------

@@ -161,7 +161,7 @@ pd high turns Baylof off at any moment, with or without the clock. pgate goes to
 to vss, the start-up's kick is held off, its supply comparator's foot opens and its run latch is
 cleared, vbn and vcn are pulled to vss, and the clock watch's timers are emptied. pd also resets
 the sequencer asynchronously, so refresh and bypass close and ready falls at once, and its
-release passes the two-stage synchroniser. Every wake is a cold start: kick, bias_ok, 256 settle
+release passes the two-stage synchroniser. Every wake is a cold start: kick, bias_ok, 512 settle
 clocks, refresh.
 
 | row | limit | tt | ss_cold | ff_hot | status |
