@@ -494,3 +494,44 @@ revision 81e0cb9, and refresh_phase_late could catch nothing. The parser and its
 carry clk_lost.
 The reset testbench's three new checkpoints (the clock stopped in run, pd with the clock stopped,
 and three clocks after pd's release) also had to be counted there, 9 in place of 6.
+
+CI's time with the modes
+------------------------
+
+CI took 55 minutes on 8 cores with 340 CPU minutes of benches in its run of revision 391c916,
+against its 30 minutes. The wake run at ss_cold was not counted there, because it failed before
+printing its time. The clocked runs of the whole circuit set it, and their clock edges set most
+of their steps. On a 40 us piece of the settle run on the 10 us ramp at tt (outside signoff,
+revision 391c916's deck), ngspice took 119 time points a clock period, 31 of them in the 0.2 ns
+after each edge, with steps of 3 to 10 ps while the clock buffers switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option on that piece
+     - time points
+     - analysis time
+   * - as in CI (reltol 1e-4)
+     - 36,710
+     - 151 s
+   * - KLU
+     - 36,710
+     - 162 s
+   * - trtol 20
+     - 36,710
+     - 162 s
+   * - reltol 1e-3
+     - 23,607
+     - 94 s
+   * - reltol 1e-3 and trtol 20
+     - 23,607
+     - 89 s
+
+Neither KLU nor a looser truncation error helps, so the steps at the edges are not set by the
+local truncation error. The 1 ms ramp, wake and clock-stop runs already take reltol 1e-3 or
+3e-3. The settle run on the 10 us ramp keeps 1e-4, because its startup figure at ss_cold
+(90.2% against at least 90%) has too little margin to take a looser run. The wake windows are
+now 90 us in place of 120 us, and the wake run at ss_cold took 1,041 CPU seconds (revision
+4039ce5). The longer settle phase adds 32 us of running clock to each clock-stop run (581 CPU
+seconds at ss_cold with the clock stopped low, against 528 s in CI's run of 391c916). The miss
+stays on the pending list as ci_time.
