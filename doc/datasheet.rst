@@ -284,24 +284,24 @@ clk, so a clock must run for Baylof to wake. Every wake is a cold start, as afte
      - ss_cold
      - ff_hot
    * - supply current, clock stopped (pd_supply, at most 100 nA at tt)
-     - 49.4 nA
-     - 3.7 nA
-     - 1,748 nA
+     - 50.0 nA
+     - 3.8 nA
+     - 1,797 nA
    * - supply current, clock running
-     - 2.65 uA
-     - 2.19 uA
-     - 5.36 uA
+     - 2.82 uA
+     - 2.33 uA
+     - 5.71 uA
    * - current into each output at 1.0 V (pd_output, at most 10 nA)
      - 2.15 nA
      - 0.10 nA
      - 54.9 nA, missed
    * - wake, to within 1% of the refresh value (pd_wake, at most 100 us)
      - 25 us
-     - about 108 us, missed
+     - 43 us
      - 19 us
 
-With the clock running, nearly all of the current in pd is the sequencer's clock tree. Both misses
-stay on the pending list, with their causes in the failure notes.
+With the clock running, nearly all of the current in pd is the sequencer's clock tree. The miss
+at ff_hot stays on the pending list, with its cause in the failure notes.
 
 Clock-loss hold
 ~~~~~~~~~~~~~~~
@@ -322,7 +322,7 @@ Area
 
 bias_filter and output_mirrors are drawn. The table of drawn blocks above gives the area of each
 layout and its DRC (the kit's deck) and LVS result in the sign-off run. The sequencer goes through
-the kit's stock OpenROAD flow on sg13g2_stdcell as a block of its own: 76 cells and 1,424 um2 of
+the kit's stock OpenROAD flow on sg13g2_stdcell as a block of its own: 82 cells and 1,520 um2 of
 cells on a 120 by 120 um die (flow bench). beta_multiplier, startup and cascode_bias are not drawn
 and stay schematic, so the area of the whole IP is not known yet.
 
@@ -336,7 +336,7 @@ What was not run
 - The drift with both switches open was simulated for tens of microseconds on transistors and
   for 1 ms in the model alone. With the clock watch, a stopped clock no longer leaves both
   switches open for longer than the detection time.
-- The leakage into the hold node at ff_hot (about 390 pA) is past the architecture's 260 pA
+- The leakage into the hold node at ff_hot (about 370 pA) is past the architecture's 260 pA
   budget and stays on the pending list. The hold offset that the budget protects holds
   (model_refresh_offset).
 - The power-up record and the noise density were run at tt alone.
@@ -347,8 +347,6 @@ What was not run
   range_mid_code runs at tt, range_trimmed and range_mismatch at every corner.
 - pd_output misses its 10 nA at ff_hot, where the output units at Vgs = 0 leak about 50 nA, and
   stays on the pending list. pd_supply is a row at tt alone and is printed at the other corners.
-- pd_wake misses its 100 us at ss_cold (about 108 us, and past the 120 us window after the first
-  pulse), and stays on the pending list with one attempt made.
 - pd_wake was run with one chain of pulses a corner: 1, 10 and 100 us and 1 ms, and 10 us with
   the clock stopped on the edge where pd rises. Other widths and clock phases were not run.
 - The clock-stop runs stop the clock once, for 1 ms, high or low, starting from the refresh fixed

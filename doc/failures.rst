@@ -533,5 +533,13 @@ local truncation error. The 1 ms ramp, wake and clock-stop runs already take rel
 (90.2% against at least 90%) has too little margin to take a looser run. The wake windows are
 now 90 us in place of 120 us, and the wake run at ss_cold took 1,041 CPU seconds (revision
 4039ce5). The longer settle phase adds 32 us of running clock to each clock-stop run (581 CPU
-seconds at ss_cold with the clock stopped low, against 528 s in CI's run of 391c916). The miss
-stays on the pending list as ci_time.
+seconds at ss_cold with the clock stopped low, against 528 s in CI's run of 391c916).
+
+CI's run of revision bfc5943, with these changes, took 54 minutes with 360 CPU minutes, now
+counting the wake run at ss_cold. signoff had started the benches in the order of their first
+row, so the wake runs began 24 minutes into the sign-off and the clock-stop runs 35 minutes in.
+A CI run of revision 28cac9e, which listed the longest benches first, started them in the same
+order, and it was stopped. With the rows of the wake and clock-stop runs first among the
+project's own, they began 19 and 20 minutes in, and CI's run of revision 2242ed7 took 46 minutes
+with 337 CPU minutes, with every row's figure as in the run of bfc5943. The miss stays on the
+pending list as ci_time.

@@ -143,7 +143,7 @@ the last period with the model's current. It prints the largest difference. The 
 own drift per refresh at that start (``circuit_drift_uv``) shows how close the start is to its
 steady state.
 
-Results of the model bench in CI's sign-off run of revision 391c916, with the schematic of
+Results of the model bench in CI's sign-off run of revision 2242ed7, with the schematic of
 beta_multiplier, startup, cascode_bias and clock_watch and the extracted bias_filter and
 output_mirrors:
 
@@ -163,21 +163,21 @@ output_mirrors:
      - -0.0434
      - 24.1
      - 0.358
-     - 199.2
+     - 203.3
    * - ss_cold
-     - 0.1225
+     - 0.1224
      - 7.3950
      - -0.1571
      - 41.1
      - 0.197
-     - 188.3
+     - 197.1
    * - ff_hot
      - 0.0138
      - 14.5231
      - 0.4348
      - 14.9
      - 0.435
-     - 233.2
+     - 245.7
 
 .. list-table:: Parameters from the same runs
    :header-rows: 1

@@ -27,9 +27,11 @@ clock watch holds the filter closed when the clock stops.
 
 ## Results
 
-The figures come from CI's sign-off run of revision 391c916 on a clean clone (`.ci/run`, 55
-minutes on 8 cores). Its verdicts are SIGNOFF OPEN for baylof, where only pd_output and pd_wake fail, both on the pending list, and SIGNOFF PASS for bias_filter and output_mirrors. Every row of the Baylof specification is
-met. Two mode rows and CI's time are missed and stay on the pending list (see Modes and CI time).
+The figures come from CI's sign-off run of revision 2242ed7 on a clean clone (`.ci/run`, 46
+minutes on 8 cores). Its verdicts are SIGNOFF PASS for bias_filter and output_mirrors and
+SIGNOFF OPEN for baylof, where only pd_output fails, a row on the pending list. Every row of the
+Baylof specification is met. One mode row and CI's time are missed and stay on the pending list
+(see Modes and CI time).
 bias_filter and output_mirrors are drawn, and every bench of the whole circuit simulates them as
 extracted from their layouts (Magic, capacitance only). The other blocks are simulated as
 schematics with junction areas and estimated wire loads, and so are the nets of the top level.
@@ -46,16 +48,16 @@ The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of
 | output_mismatch | sigma at most 1% | 0.147% | ss_cold, 50 samples a corner | extracted core | met |
 | refresh_spur | at most 0.2% | 0.148% | tt, 10 us ramp | extracted core | met |
 | settle_time | at most 100 us | 40 us | ss_cold, 10 us ramp | extracted core | met |
-| function_typical | 9.5 to 10.5 uA | 9.97 uA | tt, 1 ms ramp | extracted core | met |
-| function_corners | 6.5 to 16 uA | 8.31 uA (13.02 uA at the other end) | ss_cold, 10 us ramp | extracted core | met |
-| supply_current | at most 60 uA | 21.1 uA | tt | extracted core | met |
+| function_typical | 9.5 to 10.5 uA | 9.98 uA | tt, 1 ms ramp | extracted core | met |
+| function_corners | 6.5 to 16 uA | 8.33 uA (13.02 uA at the other end) | ss_cold, 10 us ramp | extracted core | met |
+| supply_current | at most 60 uA | 21.3 uA | tt | extracted core | met |
 | startup | at least 90% | 90.2% | ss_cold, 10 us ramp | extracted core | met |
 | reference_loop_gain | at most -3 dB | -7.41 dB | ff_hot | extracted core | met |
-| model_agreement | at most 2% | 0.123% | ss_cold | model against the extracted core | met |
-| logic_bench | 0 failures | 0 of 18,437 checks | | model with the sequencer's RTL | met |
+| model_agreement | at most 2% | 0.122% | ss_cold | model against the extracted core | met |
+| logic_bench | 0 failures | 0 of 18,309 checks | | model with the sequencer's RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | model with the sequencer's RTL | met |
-| flow_setup_slack | at least 0 ns | 98.82 ns | slow and fast, 5% derate | routed sequencer | met |
-| flow_hold_slack | at least 0 ns | 0.097 ns | slow and fast, 5% derate | routed sequencer | met |
+| flow_setup_slack | at least 0 ns | 98.81 ns | slow and fast, 5% derate | routed sequencer | met |
+| flow_hold_slack | at least 0 ns | 0.098 ns | slow and fast, 5% derate | routed sequencer | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
 | bias_ok_rise (own row) | at most 10 us | 7.76 us | tt, code 15 | extracted core | met |
 | bias_ok_trip (own row) | at most 1.08 V | 0.957 V | ss_cold, 30 samples | schematic | met |
@@ -84,7 +86,7 @@ the sequencer's RTL inside it. The model bench takes its parameters from block r
 corner and compares it with a short whole-circuit run (doc/model.rst). The sequencer goes
 through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/, `make flow`), timed at the slow
 and fast corners with a 5% derate, with pd and clk_lost as asynchronous inputs. In the flow bench
-of the run above it has 76 cells and 1,424 um2 of cells on a 120 by 120 um die.
+of the run above it has 82 cells and 1,520 um2 of cells on a 120 by 120 um die.
 
 ### Layout
 
@@ -99,15 +101,16 @@ Baylof specification on each GDS, because the kit's LU.b check does not cover ev
 
 ### CI time
 
-The three configurations run side by side. CI's run above took 55 minutes on 8 cores, with
-340 CPU minutes of benches (one thread a run), past the 30 minutes that CI is held to, and the
-mode runs alone took about 160 CPU minutes against the architecture's 40. The longest single runs are
-the wake runs, 25 to 30 CPU minutes a corner with their 120 us windows, and the settle runs on the
-1 ms ramp, 23 to 27 minutes a corner, which start from the operating point at the ramp's middle
-(doc/failures.rst). The clock-stop runs take 7 to 9 minutes each (six runs), the settle runs on
-the 10 us ramp and the noise bench 13 to 14 minutes a corner. The clock edges set most of these runs' steps, about
-30 time points an edge, and the clock watch added about a fifth to each clocked run. The miss is
-on the pending list as ci_time.
+The three configurations run side by side. CI's run above took 46 minutes on 8 cores, with 337
+CPU minutes of benches (one thread a run), past the 30 minutes that CI is held to. The clocked
+runs of the whole circuit set it. The settle runs on the 1 ms ramp take 23 to 26 CPU minutes a
+corner, the wake runs 16 to 21, the noise bench and the settle runs on the 10 us ramp 13 to 14,
+and the six clock-stop runs 8 to 9 minutes each. The mode runs take about 130 CPU minutes
+against the architecture's 40. The clock edges set most of the steps of these runs, about 30
+time points an edge, and neither KLU nor a looser truncation error removes them
+(doc/failures.rst). signoff starts the benches in the order of their first row, so the rows of
+the wake and clock-stop runs come first among the project's own. The miss is on the pending list
+as ci_time.
 
 ## Ports
 
@@ -166,15 +169,16 @@ clocks, refresh.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| pd_supply, clock stopped | at most 100 nA at tt | 49.4 nA | 3.7 nA | 1,748 nA | met (row at tt) |
-| supply in pd, clock running | printed | 2.65 uA | 2.19 uA | 5.36 uA | sequencer's share 2.59, 2.17 and 4.43 uA |
+| pd_supply, clock stopped | at most 100 nA at tt | 50.0 nA | 3.8 nA | 1,797 nA | met (row at tt) |
+| supply in pd, clock running | printed | 2.82 uA | 2.33 uA | 5.71 uA | sequencer's share 2.76, 2.31 and 4.78 uA |
 | pd_output at 1.0 V | at most 10 nA | 2.15 nA | 0.10 nA | 54.9 nA | missed at ff_hot, pending |
-| pd_wake | at most 100 us | 25 us | past 100 us | 19 us | missed at ss_cold, pending |
+| pd_wake | at most 100 us | 25 us | 43 us | 19 us | met |
 
 At ff_hot each output's four units leak about 50 nA at Vgs = 0, which no gate voltage from
-cascode_bias can remove, so pd_output needs a switch in output_mirrors (doc/failures.rst). At
-ss_cold the wake is a cold start whose bypass opens while pgate still settles, and the outputs
-come within 1% about 108 us after pd falls.
+cascode_bias can remove, so pd_output needs a switch in output_mirrors (doc/failures.rst). The
+wake is slowest at ss_cold, where pgate settles with the hold capacitor on it for about 40 us
+after pd falls. The 512 clocks of the settle phase cover that, so the bypass opens on a settled
+hold node (DR24).
 
 ### Clock-loss hold
 
