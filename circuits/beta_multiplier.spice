@@ -1,7 +1,8 @@
 .subckt beta_multiplier vdd vss trim0 trim1 trim2 trim3 pgate ngate pd
 
 * PMOS MIRROR
-* XMP2 is the mirror unit shared with Ms in cascode_bias, so the two must stay the same device.
+* XMP2 (4u/3u) has the W/L of each Ms unit in cascode_bias (5u/3.75u), which sets Ms's current. They
+* are drawn in the same orientation and finger direction, but they are not the same device.
 * XMP1C is a wide self-cascode under XMP1. It holds the drain of XMP1 near 0.1 V of drop, which
 * removes most of the supply term that XMP1's output conductance would put on the current.
 XMP2 pgate pgate vdd vdd sg13_lv_pmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
