@@ -110,3 +110,23 @@ $(LOGIC_CELLS): $(LOGIC_BLIF) $(LOGIC_MK)
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# D_COSIM CHECK
+# The sequencer through d_cosim and the kit's buffers, with its clock counts checked: a wrapper
+# whose bit order is wrong runs without an error and does nothing. ngspice lowers the case of
+# sim_args, so the compiled file is linked into the run folder and named by a relative path.
+COSIM_DIR := build/cosim_check
+COSIM_OSDI := mosvar psp103 psp103_nqs r3_cmc
+
+.PHONY: cosim-check
+
+cosim-check: $(LOGIC_VVP)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	ln -s $(abspath $(LOGIC_VVP)) $(COSIM_DIR)/refresh_sequencer_cosim.vvp
+	for model in $(COSIM_OSDI); do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi"; done \
+		> $(COSIM_DIR)/.spiceinit
+	sed -e 's|$$ROOT|$(abspath .)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' tb/sequencer_cosim_tb.sp > $(COSIM_DIR)/sequencer_cosim_tb.sp
+	cd $(COSIM_DIR) && HOME=$(abspath $(COSIM_DIR)) ngspice -b sequencer_cosim_tb.sp > run.log 2>&1 \
+		|| { cat $(COSIM_DIR)/run.log; exit 1; }
+	grep -q '^sequencer_cosim: PASS' $(COSIM_DIR)/run.log || { cat $(COSIM_DIR)/run.log; exit 1; }
+	grep -E '^(settle_clocks|reset_clocks|sequencer_cosim)' $(COSIM_DIR)/run.log

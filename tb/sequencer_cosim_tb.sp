@@ -1,11 +1,11 @@
 Refresh sequencer through d_cosim and kit buffers
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/sequencer_cosim.inc
 
-.model sequencer_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/refresh_sequencer_cosim.vvp"]
+.model sequencer_model d_cosim(simulation="ivlng" sim_args=["./refresh_sequencer_cosim.vvp"]
 + delay=330p)
 
 * The clock runs ten times faster than on chip so that the 512-clock settle ends within a short run.
@@ -44,7 +44,7 @@ XCready ready 0 cap_cmim w=2u l=2u
 .control
 set num_threads=1
 save v(clk) v(bias_ok) v(refresh) v(bypass) v(ready)
-tran 20p 7.8u
+tran 100p 7.8u
 let level = vdd_value/2
 
 * EDGE TIMES
