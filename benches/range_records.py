@@ -94,7 +94,30 @@ def revision():
     return result.stdout.strip()
 
 
+def merge(target, parts):
+    """One table from the corners' own records, their comment lines first."""
+    comments = []
+    rows = []
+    for part in parts:
+        lines = pathlib.Path(part).read_text().splitlines()
+        if len(lines) < 3 or not lines[0].startswith("# written by"):
+            raise ValueError(f"{part} is not a range record")
+        comments.append(lines[0])
+        rows += list(csv.DictReader(lines[1:]))
+    fields = list(rows[0])
+    if any(list(row) != fields for row in rows):
+        raise ValueError("the corners' records have different columns")
+    with pathlib.Path(target).open("w", newline="") as handle:
+        handle.write("\n".join(comments) + "\n")
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 def main():
+    if sys.argv[1] == "--merge":
+        merge(sys.argv[2], sys.argv[3:])
+        return
     folder = pathlib.Path(sys.argv[1]).resolve()
     target = pathlib.Path(sys.argv[2])
     corner = sys.argv[3]
@@ -122,7 +145,7 @@ def main():
         knee = float(inside.min()) if len(inside) else float("nan")
         integrated, spot, reduction = noise(env, range_code, fit)
         rows.append({
-            "range": f"{range_code:02b}", "nominal_ua": f"{nominal * 1e6:g}",
+            "corner": corner, "range": f"{range_code:02b}", "nominal_ua": f"{nominal * 1e6:g}",
             "iout_04v_ua": f"{at_04 * 1e6:.4f}", "iout_10v_ua": f"{at_10 * 1e6:.4f}",
             "compliance_1pct_v": f"{knee:.2f}",
             "idd_ua": f"{float(np.interp(0.4, vout, supply)) * 1e6:.3f}",
