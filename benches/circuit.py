@@ -108,6 +108,10 @@ wrdata {record} v(xdut.pgate_hold) v(xdut.pgate) i(Vout0) i(Vout1) i(Vout2) i(Vo
 """
 
 
+# ngspice lowers trtol from 7 to 1 in any run that holds an XSPICE device, and d_cosim and its
+# bridges are such devices. xtrtol puts it back, so the clock edges take fewer time points.
+XSPICE_TRTOL = ".options xtrtol=7"
+
 SEQUENCER_VVP = "refresh_sequencer_cosim.vvp"
 
 
@@ -134,7 +138,7 @@ SETTLE_RECORD = ["v(xdut.pgate_hold)", "v(xdut.pgate)", "i(Vout0)", "i(Vout1)", 
 
 
 def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=None, range_code=2, longest=None,
-               skip=0.0):
+               skip=0.0, xspice_trtol=False):
     """Whole circuit and the sequencer in d_cosim from a supply ramp, rst_n released at the ramp's start.
 
     The 8 MHz clock enters through 1 kOhm with 100 ps edges. Writes the record (time, hold, pgate,
@@ -143,8 +147,11 @@ def powered_up(code, vout, ramp, stop, record, start=0.0, reltol=None, vectors=N
     replaces the record's list. longest, where given, is ngspice's largest time step, which is
     otherwise the 5 ns print step. skip, where given, starts the run from the operating point at
     that time of the ramp, with rst_n low for its first 100 ns; the record's times then run from
-    the run's start, skip earlier than the ramp's own."""
+    the run's start, skip earlier than the ramp's own. xspice_trtol gives the run ngspice's own
+    trtol of 7 in place of the 1 that the XSPICE devices set."""
     options = f".options reltol={reltol:g}" if reltol else ""
+    if xspice_trtol:
+        options += "\n" + XSPICE_TRTOL
     saved = " ".join(vectors or SETTLE_RECORD)
     if not 0.0 <= skip < ramp:
         raise ValueError("skip must lie within the ramp")

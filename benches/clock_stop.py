@@ -1,7 +1,6 @@
-"""Clock-stop bench: the whole circuit in refresh with the clock stopped for 1 ms, high or low."""
+"""Clock-stop bench: the whole circuit in refresh with the clock stopped for 1 ms high, then 1 ms low."""
 
 import math
-import os
 import pathlib
 import sys
 
@@ -20,6 +19,7 @@ RAMP = 10e-6
 FIRST_STOP = 96e-6  # bias_ok, the synchroniser and the 512 settle clocks end by 87 us at ss_cold
 STOP = 1e-3
 AFTER = 200e-6
+REENTRY = 21e-6     # end of the first stop's window to the low stop: 3 us at the fixed point, 16 us of refresh
 # The clock edges are breakpoints and the step shrinks at each of them. While the clock is
 # stopped, a 1 us longest step lets ngspice cross the 1 ms in a few thousand steps.
 LONGEST = 1e-6
@@ -40,51 +40,61 @@ def clock_pulses(name, delay, count, bottom):
             f"{circuit.CLOCK / 2 - 100e-12:g} {circuit.CLOCK:g} {count})")
 
 
-def schedule(level):
-    """Clock source lines for a run that stops the clock once, high or low, for STOP.
+def schedule():
+    """Clock source lines for a run that stops the clock high for STOP and, after AFTER and a new
+    start at the fixed point, low for STOP.
 
-    Returns (lines, last edge, return edge, end of the run)."""
+    Returns (lines, [(level, last edge, return edge)], start of the second fixed-point window,
+    end of the run)."""
     clock = circuit.CLOCK
     first = int(round(FIRST_STOP / clock))
+    between = int(round((AFTER + REENTRY) / clock))
     after = int(round(AFTER / clock)) + 8
-    lines = [clock_pulses("first", 0.0, first, "0")]
-    if level == "high":
-        # a held level takes over at the rise where the next pulse would start, and the
-        # second train begins half a clock after the fall that returns the clock
-        stopped = first * clock
-        returned = stopped + STOP
-        lines.append(f"Vheld held_top first_top pwl(0 0 {stopped:.9g} 0 {stopped + 100e-12:.9g} {{vdd}} "
-                     f"{returned:.9g} {{vdd}} {returned + 100e-12:.9g} 0)")
-        lines.append(clock_pulses("second", returned + clock / 2, after, "held_top"))
-    elif level == "low":
-        stopped = (first - 1) * clock + clock / 2
-        returned = stopped + STOP
-        lines.append(clock_pulses("second", returned, after, "first_top"))
-    else:
-        raise ValueError(f"stop must be high or low, not {level!r}")
-    lines.append("Rclock second_top clk 1k")
+
+    # a held level takes over at the rise where the next pulse would start, and the second train
+    # begins half a clock after the fall that returns the clock
+    stopped_high = first * clock
+    returned_high = stopped_high + STOP
+    # the second train's last fall starts the low stop
+    stopped_low = returned_high + between * clock
+    returned_low = stopped_low + STOP
+    lines = [
+        clock_pulses("first", 0.0, first, "0"),
+        f"Vheld held_top first_top pwl(0 0 {stopped_high:.9g} 0 {stopped_high + 100e-12:.9g} {{vdd}} "
+        f"{returned_high:.9g} {{vdd}} {returned_high + 100e-12:.9g} 0)",
+        clock_pulses("second", returned_high + clock / 2, between, "held_top"),
+        clock_pulses("third", returned_low, after, "second_top"),
+        "Rclock third_top clk 1k",
+    ]
+
     # The watch's keeper flips its timer within a few ns. Taken inside a 1 us step, that flip
     # stopped the run with a time step too small in block runs at tt and ss_cold, so a source of
     # no effect puts a breakpoint every 20 ns where the watch trips.
-    guard = " ".join(f"{stopped + index * GUARD_STEP:.9g} 0" for index in range(int(GUARD / GUARD_STEP) + 1))
+    steps = range(int(GUARD / GUARD_STEP) + 1)
+    guard = " ".join(f"{stopped + index * GUARD_STEP:.9g} 0" for stopped in (stopped_high, stopped_low) for index in steps)
     lines.append(f"Vguard guard 0 pwl(0 0 {guard})\nRguard guard 0 1k")
-    return "\n".join(lines), stopped, returned, returned + AFTER + 2 * circuit.PERIOD
+    stops = [("high", stopped_high, returned_high), ("low", stopped_low, returned_low)]
+    reentry = returned_high + AFTER + 2 * circuit.PERIOD
+    return "\n".join(lines), stops, reentry, returned_low + AFTER + 2 * circuit.PERIOD
 
 
-def fixed_point_start(hold, vdd):
+def fixed_point_start(hold, vdd, reentry):
     """Bench switches that hold the hold node at the refresh fixed point for FIX_WINDOW after ready
-    rises, so that the run enters refresh at that point and not with the residue of the bypass."""
+    rises, and again from reentry on, so that each stop begins from that point and not with the
+    residue of the bypass or of the stop before."""
     return f"""
 Vfix fix 0 {hold:.6f}
 Sfix_ready fix fix_mid ready 0 fix_switch
 Sfix_window fix_mid xdut.pgate_hold vdd window fix_switch
 Rwindow ready window 1Meg
 Cwindow window 0 {FIX_WINDOW / math.log(2) / 1e6:.4g}
+Vreentry reentry 0 pwl(0 0 {reentry:.9g} 0 {reentry + 100e-12:.9g} {{vdd}} {reentry + FIX_WINDOW:.9g} {{vdd}} {reentry + FIX_WINDOW + 100e-12:.9g} 0)
+Sfix_reentry fix xdut.pgate_hold reentry 0 fix_switch
 .model fix_switch sw vt={vdd / 2:.4g} vh=0.05 ron=10 roff=1e14
 """
 
 
-def body(clock_lines, stop, hold, vdd):
+def body(clock_lines, stop, hold, vdd, reentry):
     saved = " ".join(VECTORS)
     return f"""
 .include {ngspice.ROOT}/benches/sequencer_cosim.inc
@@ -99,8 +109,9 @@ Xseq vdd 0 clk rst_n pd bias_ok clk_lost refresh bypass ready sequencer_cosim
 Cready ready 0 5f
 {circuit.DUT}
 {circuit.outputs(VOUT)}
-{fixed_point_start(hold, vdd)}
+{fixed_point_start(hold, vdd, reentry)}
 .options reltol={RELTOL:g}
+{circuit.XSPICE_TRTOL}
 .control
 set num_threads=1
 save {saved}
@@ -124,44 +135,41 @@ def main():
     print(f"hold_final_v = {hold:.6f}")
     print(f"hold_offset_mv = {(hold - pgate) * 1e3:.4f}")
 
-    # WHOLE CIRCUIT WITH THE CLOCK STOPPED
-    setting = os.environ.get("SIGNOFF_CLOCK_LEVEL", "")
-    levels = {1.0: "high", 0.0: "low"}
-    try:
-        level = levels[float(setting)]
-    except (ValueError, KeyError):
-        raise ValueError(f"SIGNOFF_CLOCK_LEVEL must be 1 or 0, not {setting!r}") from None
-    clock_lines, stopped, returned, end = schedule(level)
+    # WHOLE CIRCUIT WITH THE CLOCK STOPPED HIGH, THEN LOW
+    clock_lines, stops, reentry, end = schedule()
     circuit.link_sequencer(env["dir"])
-    ngspice.run(env["dir"], "clock_stop", f"Baylof, clock stopped {level} in refresh", ngspice.header(env["header"]),
-                env["netlist"], body(clock_lines, end, hold, vdd))
+    ngspice.run(env["dir"], "clock_stop", "Baylof, clock stopped high then low in refresh", ngspice.header(env["header"]),
+                env["netlist"], body(clock_lines, end, hold, vdd, reentry))
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / RECORD, 2 * len(VECTORS)))
     time = data[:, 0]
     clock, lost, refresh, ready = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     hold_wave, currents = data[:, 9], -data[:, 11:18:2]
 
-    # refresh must run before the stop and stay closed from the detection to the return
     half = vdd / 2
-    if np.interp(stopped - circuit.PERIOD, time, ready) < half:
-        raise clock_stop.ClockStopError("the sequencer is not in refresh when the clock stops")
-    detect = clock_stop.detect_time(time, clock, lost, half, stopped - circuit.CLOCK, returned)
-    held = (time > stopped + detect + 10e-9) & (time < returned)
-    if np.any(refresh[held] < half):
-        raise clock_stop.ClockStopError(f"refresh opened while the clock was stopped {level}")
-    release = clock_stop.release_time(time, clock, lost, half, returned, 4 * circuit.CLOCK)
-    print(f"detect_us = {detect * 1e6:.4f}")
-    print(f"release_ns = {release * 1e9:.2f}")
+    for level, stopped, returned in stops:
+        # refresh must run before the stop and stay closed from the detection to the return
+        if np.interp(stopped - circuit.PERIOD, time, ready) < half:
+            raise clock_stop.ClockStopError(f"the sequencer is not in refresh when the clock stops {level}")
+        detect = clock_stop.detect_time(time, clock, lost, half, stopped - circuit.CLOCK, returned)
+        held = (time > stopped + detect + 10e-9) & (time < returned)
+        if np.any(refresh[held] < half):
+            raise clock_stop.ClockStopError(f"refresh opened while the clock was stopped {level}")
+        release = clock_stop.release_time(time, clock, lost, half, returned, 4 * circuit.CLOCK)
+        print(f"detect_{level}_us = {detect * 1e6:.4f}")
+        print(f"release_{level}_ns = {release * 1e9:.2f}")
 
-    # DEVIATION OF EACH OUTPUT FROM ITS VALUE BEFORE THE STOP
-    drift = []
-    for index in range(4):
-        before = settle.period_means(time, currents[:, index], circuit.PERIOD, stopped - circuit.PERIOD)[1][0]
-        shift = clock_stop.largest_deviation(time, currents[:, index], before, circuit.PERIOD, stopped,
-                                             returned + AFTER)
-        print(f"clock_stop_pct = {shift:.4f}")
-        drift.append(100 * abs(before / finals[index] - 1))
-    print(f"before_stop_pct = {max(drift):.4f}")
-    print(f"hold_at_return_mv = {(np.interp(returned, time, hold_wave) - hold) * 1e3:.4f}")
+        # deviation of each output from its value before the stop
+        drift = []
+        shifts = []
+        for index in range(4):
+            before = settle.period_means(time, currents[:, index], circuit.PERIOD, stopped - circuit.PERIOD)[1][0]
+            shifts.append(clock_stop.largest_deviation(time, currents[:, index], before, circuit.PERIOD, stopped,
+                                                       returned + AFTER))
+            print(f"clock_stop_pct = {shifts[-1]:.4f}")
+            drift.append(100 * abs(before / finals[index] - 1))
+        print(f"clock_stop_{level}_pct = {max(shifts):.4f}")
+        print(f"before_stop_{level}_pct = {max(drift):.4f}")
+        print(f"hold_at_return_{level}_mv = {(np.interp(returned, time, hold_wave) - hold) * 1e3:.4f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
 
 
