@@ -119,6 +119,7 @@ Cready ready 0 5f
 {circuit.DUT}
 {circuit.outputs(VOUT)}
 .options reltol={RELTOL:g}
+{circuit.XSPICE_TRTOL}
 .control
 set num_threads=1
 save {saved}
