@@ -543,3 +543,65 @@ order, and it was stopped. With the rows of the wake and clock-stop runs first a
 project's own, they began 19 and 20 minutes in, and CI's run of revision 2242ed7 took 46 minutes
 with 337 CPU minutes, with every row's figure as in the run of bfc5943. The miss stays on the
 pending list as ci_time.
+
+CI's time within its budget
+---------------------------
+
+CI's budget is 200 CPU minutes of benches and 30 minutes on 8 cores, with no single run longer
+than 15 minutes, so that a machine of 2 cores finishes within CI's 120 minutes. ngspice lowers
+trtol from 7 to 1 in any run that holds an XSPICE device, which d_cosim and its bridges are, and
+that is why trtol 20 changed nothing in the attempts above. ``.options xtrtol=7`` gives those
+runs their trtol of 7 again. Each change below was judged at the tightest corner of its rows
+against a run of revision a0ee0e3's benches at the same corner, and kept because no figure moved
+by more than a tenth of its row's margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - figure
+     - revision a0ee0e3
+     - with the change
+   * - clock_stop at ff_hot: one run that stops the clock high, then low, from one ramp and
+       settle phase, the second stop entered from the fixed point again, and xtrtol 7
+     - clock_stop_pct, high and low
+     - 0.2670 and 0.2670 (two runs)
+     - 0.2682 and 0.2663
+   * -
+     - detect_us, high and low
+     - 2.4619 and 2.4628
+     - 2.4625 and 2.4630
+   * -
+     - CPU time
+     - 623 s and 632 s
+     - 741 s
+   * - pd_wake at ss_cold: xtrtol 7
+     - pd_wake_us, worst
+     - 43 us
+     - 43 us
+   * -
+     - CPU time
+     - 1,083 s
+     - 763 s
+   * - settle at ss_cold on the 1 ms ramp: xtrtol 7
+     - settled_pct
+     - 99.835%
+     - 99.834%
+   * -
+     - iout_ua, settle_us, spur_pct
+     - 8.3344 uA, 0 us, 0.1204%
+     - 8.3343 uA, 0 us, 0.1204%
+   * -
+     - bypass_open_error_mv
+     - 0.1335
+     - 0.1342
+   * -
+     - CPU time
+     - 1,486 s
+     - 1,036 s
+
+All runs were ``signoff sim`` of one bench at one corner on this machine while other runs shared
+its cores. The merged clock-stop run re-enters the refresh fixed point 2 us after the first stop's
+window ends. Without it the second stop would start from the first one's residue, about 0.06%
+at ff_hot by the refresh time constant (0.27% decaying with 137 us over 200 us), a quarter of the
+row's margin.
