@@ -277,3 +277,59 @@ corners. The cases below were found. No limit of the specification was eased.
        to 0.07% of their closed-switch value when the bypass opened after a wake at ss_cold.
      - row pd_wake at every corner; the logic bench and the sequencer's testbench count 512
        settle clocks, and the mutant "settle of 511 clocks" must fail
+   * - DR25
+     - CI took 46.5 minutes on 8 cores with 336 CPU minutes of benches, about 170 minutes on a
+       machine of 2 cores against CI's limit of 120. ngspice lowers trtol from 7 to 1 in every run
+       that holds an XSPICE device, and tran 5n caps the step at 5 ns.
+     - serious
+     - xtrtol 7 in the clocked runs with d_cosim, judged as in DR28; the two clock-stop levels in
+       one run a corner; the noise multitone at a coarser step; each mismatch sample from an
+       operating point in place of a 40 us transient. CI prints the CPU time of every run.
+     - CI's wall time and CPU minutes on a clean clone in the README, with the table of runs
+   * - DR26
+     - startup read 90.2% at ss_cold against at least 90%, and bias_ok rose 10.2 to 12.0 us after
+       the ramp at codes 6 to 13 at ss_cold. One run latch released the kick and raised bias_ok,
+       so one replica ratio moved both against each other.
+     - serious
+     - The kick's release and bias_ok have comparators and latches of their own, each with its
+       own replica ratio and hysteresis. The replica resistors are strips at the reference's 1 um
+       width.
+     - row startup at every corner on both ramps; bias_ok_rise at codes 0, 8 and 15 and the
+       slowest code of make bias-ok-codes; a cold start at ss_cold with 30% more capacitance on
+       the start-up's nodes, pgate and ngate (doc/failures.rst)
+   * - DR27
+     - pd_output read 54.9 nA at ff_hot against 10 nA, the leakage of each output's four units at
+       Vgs = 0, which no gate voltage from cascode_bias removes.
+     - serious
+     - In pd a PMOS in output_mirrors pulls each cascode's source node to vdd, so the cascode,
+       its gate at vss, blocks the output. output_mirrors has vdd and pd pins and its own
+       inverter.
+     - row pd_output at every corner at 0.4 and 1.0 V; the planted fault switch_gates_on_pd
+   * - DR28
+     - An option judged at tt alone moved the outputs 10 to 20 us after the ramp by 0.04 to
+       0.19%, as much as the whole margin of startup at ss_cold.
+     - serious
+     - Each option is judged at the tightest corner of each of its rows against a run at the
+       earlier settings and kept only where no figure moves by more than a tenth of its row's
+       margin.
+     - before and after, figure by figure, in doc/failures.rst
+   * - DR29
+     - A comment called XMP2 the same device as an Ms unit, but XMP2 is 4u/3u and each Ms unit
+       5u/3.75u.
+     - moderate
+     - The comment gives both sizes and the shared W/L, orientation and finger direction.
+     - LVS of beta_multiplier and cascode_bias once they are drawn
+   * - DR30
+     - Moving the drawing class and tie rows into a shared module would have stopped the planted
+       layout fault's patch from applying, and rebuilding the signed-off layouts could have broken
+       LU.b or moved the locked block rows.
+     - moderate
+     - The module of primitives (layout/primitives.py) came first, with both GDS unchanged under
+       an XOR, and the fault re-cut as a patch of the block script. The pd switches came after.
+     - the XOR of both GDS before and after; top_row_tie_missing still caught
+   * - DR31
+     - The range mismatch bench's operating point converged only by ngspice's transient fallback.
+     - moderate
+     - The start-up's latched state is a first guess in the mismatch decks, with 100 GOhm shunts
+       on every node (doc/failures.rst).
+     - the note gone from the bench's output at every corner
