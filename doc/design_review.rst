@@ -16,6 +16,11 @@ change, and ran three short transients of the schematic circuit outside the proj
 found one wrong figure in a bench comment (the end of the settle phase in the clock-stop bench),
 which was corrected, and no failing case.
 
+DR25 to DR31 come from a review of the landed modes and of the plan to draw the last blocks. CI
+was rerun on a clean clone, and transients of the landed circuit were run outside the project
+from CI's own decks. The plan's changes were read by a reviewer who had no part in them and who
+simulated nothing.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 28 22
