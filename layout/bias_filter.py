@@ -1,13 +1,8 @@
 """bias_filter in IHP SG13G2: the kit's PCells, placed and joined by straight metal."""
 
-import pathlib
 import sys
 
-import klayout.db as db
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
-from layout import pcells  # noqa: E402
+import primitives
 
 # BUS HEIGHTS
 # Phase lines run on Metal2 below the row of devices, signal lines above it, so no phase line
@@ -28,63 +23,14 @@ CAP_Y = 9.0
 RPPD_Y = 8.0
 
 
-class Block:
+class Block(primitives.Drawing):
+    """The bias_filter cell with the row's own helpers: gate drops to phase lines and strip risers."""
+
     def __init__(self):
-        pcells.library()
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("bias_filter")
-
-    def box(self, name, x1, y1, x2, y2):
-        self.top.shapes(pcells.layer(self.layout, name)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def place(self, name, x, y, rotation=0, **parameters):
-        cell = pcells.variant(self.layout, name, **parameters)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
-        return cell
-
-    def label(self, metal, text, x, y):
-        self.box(metal + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.top.shapes(pcells.layer(self.layout, metal + ".text")).insert(db.DText(text, db.DTrans(x, y)))
-
-    # VIAS
-
-    def via(self, lower, x, y, height=0.29):
-        """One cut from Metal(lower) to Metal(lower + 1), with square landings of 0.05 margin."""
-        cut = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}[lower]
-        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal, tall in ((lower, 0.29), (lower + 1, height)):
-            self.box(f"Metal{metal}", x - 0.145, y - tall / 2, x + 0.145, y + tall / 2)
-
-    def stack(self, x, y, lower, upper):
-        for level in range(lower, upper):
-            # lone middle landings need Metal2/3/4 area above 0.144 um2
-            self.via(level, x, y, 0.29 if level + 1 == upper else 0.6)
-
-    def top_via(self, x, y):
-        """2 x 2 TopVia1 from a Metal5 island to TopMetal1."""
-        for dx in (-0.42, 0.42):
-            for dy in (-0.42, 0.42):
-                self.box("TopVia1", x + dx - 0.21, y + dy - 0.21, x + dx + 0.21, y + dy + 0.21)
-        self.box("Metal5", x - 0.75, y - 0.75, x + 0.75, y + 0.75)
-        self.box("TopMetal1", x - 1.1, y - 1.1, x + 1.1, y + 1.1)
-
-    # DEVICES
+        super().__init__("bias_filter")
 
     def transistor(self, kind, x, width, fingers=1):
-        """A MOS PCell at (x, 0) with its gates joined below the channel to a contact.
-
-        Returns the x of each source/drain strip, the strip top and the gate contact's x."""
-        self.place(kind, x, 0, w=f"{width:g}u", l="0.13u", ng=str(fingers))
-        height = width / fingers
-        strips = [x + 0.15 + 0.51 * k for k in range(fingers + 1)]
-        gates = [x + 0.34 + 0.51 * k for k in range(fingers)]
-        centre = (gates[0] + gates[-1] + 0.13) / 2
-        self.box("GatPoly", min(gates[0], centre - 0.15), -0.70, max(gates[-1] + 0.13, centre + 0.15), -0.18)
-        self.box("Cont", centre - 0.08, -0.56, centre + 0.08, -0.40)
-        self.box("Metal1", centre - 0.08, -0.61, centre + 0.08, -0.35)
-        return strips, height, centre
+        return self.mos(kind, x, 0, width, fingers)
 
     def gate_to(self, centre, net):
         y = PHASE_Y[net]
@@ -100,10 +46,10 @@ class Block:
             self.via(1, strip, y)
 
     def line(self, metal, y, x1, x2):
-        self.box(metal, x1, y - LINE / 2, x2, y + LINE / 2)
+        self.hline(metal, y, x1, x2, LINE)
 
     def ntap(self, x, y):
-        self.place("ntap1", x, y, w="1u", l="1u")
+        self.device("ntap1", x, y, w="1u", l="1u")
         return x + 0.5
 
 
@@ -198,7 +144,7 @@ def build(path):
     # FILTER RESISTOR
     # Its terminals face down onto the a and b lines; the hold capacitor covers its body.
     resistor = tap_in + 2.5
-    block.place("rppd", resistor, RPPD_Y, w="0.5u", l="48.5u", b="11")
+    block.device("rppd", resistor, RPPD_Y, w="0.5u", l="48.5u", b="11")
     ends = {"a": (resistor + 0.25, RPPD_Y - 0.28), "b": (resistor + 7.73, RPPD_Y - 0.32)}
     for x_end, y_end in ends.values():
         block.box("Metal1", x_end - 0.15, y_end - 0.15, x_end + 0.15, y_end + 0.15)
@@ -248,10 +194,7 @@ def build(path):
 
     # SUBSTRATE TIES
     block.box("Metal1", 0.3, VSS_RAIL[0], drop, VSS_RAIL[1])
-    x = 1.0
-    while x < drop:
-        block.place("ptap1", x, VSS_RAIL[0] - 0.1, w="1u", l="1u")
-        x += TAP_PITCH
+    primitives.tie_row(block, 1.0, drop, VSS_RAIL[0] - 0.1, TAP_PITCH)
     block.label("Metal1", "vss", 0.45, sum(VSS_RAIL) / 2)
 
     # HOLD CAPACITOR
@@ -259,7 +202,7 @@ def build(path):
     pitch_x, pitch_y = CAP_W + 2 * CAP_MARGIN, CAP_L + 2 * CAP_MARGIN
     for column in range(CAP_COLUMNS):
         for row in range(CAP_ROWS):
-            block.place("cmim", CAP_MARGIN + column * pitch_x, CAP_Y + row * pitch_y, w=f"{CAP_W:g}u", l=f"{CAP_L:g}u")
+            block.device("cmim", CAP_MARGIN + column * pitch_x, CAP_Y + row * pitch_y, w=f"{CAP_W:g}u", l=f"{CAP_L:g}u")
     middle_y = [CAP_Y + row * pitch_y + CAP_L / 2 for row in range(CAP_ROWS)]
     for column in range(CAP_COLUMNS - 1):
         right = CAP_MARGIN + (column + 1) * pitch_x
@@ -271,9 +214,7 @@ def build(path):
 
     if drop > CAP_MARGIN + CAP_COLUMNS * pitch_x - 3.0:
         raise ValueError("the row is wider than the capacitor array")
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False  # the same script gives the same bytes
-    block.layout.write(path, options)
+    block.write(path)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ layout: $(LAYOUT_GDS)
 build/layout:
 	mkdir -p $@
 
-build/layout/%.gds: layout/%.py layout/pcells.py $(LAYOUT_MK) | build/layout
+build/layout/%.gds: layout/%.py layout/pcells.py layout/primitives.py $(LAYOUT_MK) | build/layout
 	$(PYTHON) layout/$*.py $@.tmp.gds
 	mv $@.tmp.gds $@
 
