@@ -15,7 +15,7 @@ Rrange0 range0 0 1k
 Rpd pd 0 1k
 
 Xbias vdd 0 pgate pgate vbn vcn range0 range1 pd cascode_bias
-Xdut 0 vbn vcn iout0 iout1 iout2 iout3 output_mirrors
+Xdut vdd 0 vbn vcn pd iout0 iout1 iout2 iout3 output_mirrors
 
 * OUTPUTS AT 0.4 V
 Vout0 iout0 0 0.4

@@ -111,7 +111,7 @@ Vslope_range0 slope_range0_source 0 0
 Rslope_range0 slope_range0_source slope_range0 1k
 Rslope_pd slope_pd 0 1k
 Xslope_cascode vdd 0 slope_pgate slope_hold slope_vbn slope_vcn slope_range0 slope_range1 slope_pd cascode_bias
-Xslope_mirrors 0 slope_vbn slope_vcn slope0 slope1 slope2 slope3 output_mirrors
+Xslope_mirrors vdd 0 slope_vbn slope_vcn slope_pd slope0 slope1 slope2 slope3 output_mirrors
 {chr(10).join(f"Vslope{index} slope{index} 0 {vout:g}" for index in range(4))}
 
 .control

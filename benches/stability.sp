@@ -29,7 +29,7 @@ Xref vdd_ref 0 trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
 Xstart vdd 0 trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xfilter vdd 0 refresh bypass pgate pgate_hold bias_filter
 Xcascode vdd 0 pgate pgate_hold vbn vcn range0 range1 pd cascode_bias
-Xmirrors 0 vbn vcn iout0 iout1 iout2 iout3 output_mirrors
+Xmirrors vdd 0 vbn vcn pd iout0 iout1 iout2 iout3 output_mirrors
 Cw_pgate pgate 0 15f
 Cw_hold pgate_hold 0 8f
 Cw_vbn vbn 0 20f

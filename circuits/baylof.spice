@@ -5,7 +5,7 @@ Xref vdd vss trim0 trim1 trim2 trim3 pgate ngate pd beta_multiplier
 Xstart vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok pd startup
 Xfilter vdd vss refresh bypass pgate pgate_hold bias_filter
 Xcascode vdd vss pgate pgate_hold vbn vcn range0 range1 pd cascode_bias
-Xmirrors vss vbn vcn iout0 iout1 iout2 iout3 output_mirrors
+Xmirrors vdd vss vbn vcn pd iout0 iout1 iout2 iout3 output_mirrors
 Xwatch vdd vss clk pgate pd clk_lost clock_watch
 
 * ESTIMATED WIRE LOADS

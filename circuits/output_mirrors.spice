@@ -1,4 +1,4 @@
-.subckt output_mirrors vss vbn vcn iout0 iout1 iout2 iout3
+.subckt output_mirrors vdd vss vbn vcn pd iout0 iout1 iout2 iout3
 
 * SINKS
 * Four units of 252 um2 an output. W/L of 0.19 sets gm/Id near 7 at 10 uA, so each output and the
@@ -29,6 +29,20 @@ XK0 iout0 vcn n0 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96
 XK1 iout1 vcn n1 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 XK2 iout2 vcn n2 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 XK3 iout3 vcn n3 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+
+* POWER-DOWN
+* The units still leak about 14 nA each at Vgs = 0 and ff_hot, whatever vbn is. In pd each source
+* node is pulled to vdd, so the cascode, its gate at vss, blocks the output and the leakage comes
+* from vdd. On, a switch holds its node within 3 mV of vdd against 55 nA at ff_hot. It is long so
+* that, off, it leaks under 0.2 nA into its output at ff_hot (0.002% of 10 uA).
+XS0 n0 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS1 n1 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS2 n2 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS3 n3 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* pd_n = not pd
+XIN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as long as XIP, which leaves its source room to pass the gate contact to vss in the layout
+XIP pd_n pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long, since it leaks from vdd all through pd and drives only four small gates
 
 * DUMMIES
 * One at each end of both unit rows.

@@ -24,6 +24,16 @@ ROW_LEFT = -39.5
 TIE_LEFT = -40.5
 TIE_WIDTH = 81.0
 
+# POWER-DOWN SWITCHES
+# They sit left of the cascode row in one n-well with the inverter's PMOS, and reach the cascode
+# source risers on Metal3 lines laid over the upper unit row.
+SWITCH_ROW = 86.0  # Activ bottom of the switches and the inverter
+SWITCH_LENGTH = 1.0
+INVERTER_LENGTH = 0.5
+INVERTER_NMOS = -38.0
+SWITCHES = [("n2", -32.0, 76.0), ("n3", -29.0, 77.0), ("n0", -26.0, 78.0), ("n1", -23.0, 79.0)]  # net, x, Metal3 line
+WELL_TAP = -20.0
+
 
 def draw():
     drawing = primitives.Drawing("output_mirrors")
@@ -151,9 +161,71 @@ def draw():
     drawing.vline("Metal2", 0.0, cascode_row - 0.9, block_top)
     drawing.pin("Metal2", "vcn", -0.15, block_top - 0.6, 0.15, block_top)
 
+    draw_power_down(drawing, bottom_row, top_tie)
+
     # VSS
     drawing.pin("Metal1", "vss", -41.6, bottom_row - TIE_GAP - 0.92, -39.6, bottom_row - TIE_GAP - 0.08)
     return drawing
+
+
+def draw_power_down(drawing, bottom_row, top_tie):
+    y = SWITCH_ROW
+    edge = -41.6
+    risers = {NETS[name]: edge_x + (-0.15 if mirrored else 0.15) for name, edge_x, mirrored in CASCODES}
+
+    # INVERTER
+    # The drains meet above the pair, and the output drops between them to the pd_n line.
+    nmos_strips, height, nmos_gate = drawing.mos("nmos", INVERTER_NMOS, y, 0.3, length=INVERTER_LENGTH)
+    pmos_x = INVERTER_NMOS + 1.18 + 2.0
+    pmos_strips, _, pmos_gate = drawing.mos("pmos", pmos_x, y, 0.3, length=INVERTER_LENGTH)
+    joint = y + height + 0.45
+    for strip in (nmos_strips[1], pmos_strips[0]):
+        drawing.vline("Metal1", strip, y + height - 0.1, joint + 0.15, 0.16)
+    drawing.hline("Metal1", joint, nmos_strips[1] - 0.08, pmos_strips[0] + 0.08)
+    drop = INVERTER_NMOS + 1.18 + 1.0
+    drawing.vline("Metal1", drop, y - 0.9, joint, 0.16)
+    drawing.via(1, drop, y - 0.9)
+
+    # source onto the top row's source strap
+    drawing.vline("Metal1", nmos_strips[0], top_tie + 0.74, y + height - 0.1, 0.16)
+
+    # pd to both gates
+    for gate in (nmos_gate, pmos_gate):
+        drawing.vline("Metal1", gate, y - 2.4, y - 0.35, 0.16)
+        drawing.via(1, gate, y - 2.4)
+    drawing.hline("Metal2", y - 2.4, edge, pmos_gate + 0.15)
+    drawing.pin("Metal2", "pd", edge, y - 2.55, edge + 0.6, y - 2.25)
+
+    # SWITCHES
+    # Each drain drops on Metal3 to its own line, which runs to its cascode's source riser. A switch
+    # further right has a higher line, so no drop meets another switch's line.
+    sources = [pmos_strips[1]]
+    for net, x, line_y in SWITCHES:
+        strips, _, gate = drawing.mos("pmos", x, y, 0.3, length=SWITCH_LENGTH)
+        sources.append(strips[0])
+
+        # gate onto pd_n
+        drawing.vline("Metal1", gate, y - 0.9, y - 0.35, 0.16)
+        drawing.via(1, gate, y - 0.9)
+
+        # drain to the cascode's source
+        drain = strips[1]
+        drawing.vline("Metal1", drain, y - 1.6, y + 0.1, 0.16)
+        drawing.stack(drain, y - 1.6, 1, 3)
+        drawing.vline("Metal3", drain, line_y - 0.15, y - 1.6)
+        drawing.hline("Metal3", line_y, drain - 0.15, risers[net] + 0.15)
+        drawing.via(2, risers[net], line_y)
+    drawing.hline("Metal2", y - 0.9, drop - 0.15, gate + 0.15)
+
+    # WELL AND VDD
+    drawing.device("ntap1", WELL_TAP, y - 0.35, w="1u", l="1u")
+    drawing.box("NWell", pmos_x - 0.31, y - 0.6, WELL_TAP + 1.24, y + 0.9)
+    rail = y + 1.4
+    for strip in sources:
+        drawing.vline("Metal1", strip, y + height - 0.1, rail, 0.16)
+    drawing.vline("Metal1", WELL_TAP + 0.5, y + 0.5, rail, 0.3)
+    drawing.hline("Metal1", rail, edge, WELL_TAP + 0.65)
+    drawing.pin("Metal1", "vdd", edge, rail - 0.15, edge + 0.6, rail + 0.15)
 
 
 def main():

@@ -73,17 +73,18 @@ class Drawing:
         self.place(cell, db.DCplxTrans(1, rotation, False, x, y))
         return cell
 
-    def mos(self, kind, x, y, width, fingers=1):
-        """A MOS of 0.13 um length at (x, y) with its gates joined below the channel to a contact.
+    def mos(self, kind, x, y, width, fingers=1, length=0.13):
+        """A MOS at (x, y), channel along x, with its gates joined below the channel to a contact.
 
         Returns the x of each source/drain strip, the strip top above y and the gate contact's x.
         The contact's Metal1 spans y - 0.61 to y - 0.35."""
-        self.device(kind, x, y, w=f"{width:g}u", l="0.13u", ng=str(fingers))
+        self.device(kind, x, y, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
         height = width / fingers
-        strips = [x + 0.15 + 0.51 * k for k in range(fingers + 1)]
-        gates = [x + 0.34 + 0.51 * k for k in range(fingers)]
-        centre = (gates[0] + gates[-1] + 0.13) / 2
-        self.box("GatPoly", min(gates[0], centre - 0.15), y - 0.70, max(gates[-1] + 0.13, centre + 0.15), y - 0.18)
+        pitch = length + 0.38
+        strips = [x + 0.15 + pitch * k for k in range(fingers + 1)]
+        gates = [x + 0.34 + pitch * k for k in range(fingers)]
+        centre = (gates[0] + gates[-1] + length) / 2
+        self.box("GatPoly", min(gates[0], centre - 0.15), y - 0.70, max(gates[-1] + length, centre + 0.15), y - 0.18)
         self.box("Cont", centre - 0.08, y - 0.56, centre + 0.08, y - 0.40)
         self.box("Metal1", centre - 0.08, y - 0.61, centre + 0.08, y - 0.35)
         return strips, height, centre
