@@ -1,5 +1,6 @@
 """Power-down bench: supply and output currents with pd high, sequencer as the kit's standard cells."""
 
+import os
 import pathlib
 import re
 import sys
@@ -10,7 +11,7 @@ from benches import circuit  # noqa: E402
 from measure import ngspice  # noqa: E402
 
 MID_CODE = 0b1000
-VOUT = 1.0
+VOUT = 1.0  # where the row sets no output voltage
 STOPPED_RUN = 20e-6
 STOPPED_FROM = 10e-6
 CLOCKED_RUN = 3e-6
@@ -64,9 +65,36 @@ def split_supply(top_text):
     return text, supplies
 
 
+# OUTPUTS
+
+def output_voltage(setting, vdd):
+    """The outputs' voltage from SIGNOFF_VOUT, the string written in the row, or VOUT if unset."""
+    if setting is None:
+        return VOUT
+    try:
+        vout = float(setting)
+    except ValueError:
+        raise PowerDownError(f"SIGNOFF_VOUT is not a voltage: {setting!r}") from None
+    if not 0 <= vout <= vdd:
+        raise PowerDownError(f"SIGNOFF_VOUT {setting!r} lies outside 0 V to the supply")
+    return vout
+
+
+def output_currents(values):
+    """(magnitude, sunk) of each output's current in amperes, from the ammeters' mean currents.
+
+    In pd an output held low can source current from vdd through its cascode, so the sunk
+    current may be negative, and the limit applies to its magnitude."""
+    currents = []
+    for index in range(4):
+        sunk = -values[f"o{index}"]
+        currents.append((abs(sunk), sunk))
+    return currents
+
+
 # DECK
 
-def deck(split_file, split_text, supplies, clocked, stop, average_from):
+def deck(split_file, split_text, supplies, clocked, stop, average_from, vout):
     """Whole circuit with pd high, each block and the sequencer on an ammeter of its own.
 
     The clock, stopped low or running at 8 MHz, reaches the sequencer through the kit's input buffer,
@@ -112,7 +140,7 @@ Xbuf_refresh refresh refresh_q vdd_sequencer 0 sg13g2_buf_2
 Xbuf_bypass bypass bypass_q vdd_sequencer 0 sg13g2_buf_2
 Cready ready 0 5f
 {instance}
-{circuit.outputs(VOUT)}
+{circuit.outputs(vout)}
 .control
 set num_threads=1
 save i(Vsupply) i(Vvdd_sequencer) i(Vvdd_pins) {" ".join(f"i(V{supply})" for supply in supplies.values())} {" ".join(f"i(Vout{index})" for index in range(4))} {" ".join(f"v(xdut.{node})" for node in levels)} {" ".join(f"v({node})" for node in state)}
@@ -123,7 +151,7 @@ print {" ".join(printed)}
 """
 
 
-def run(env, split_text, supplies, clocked):
+def run(env, split_text, supplies, clocked, vout):
     folder = pathlib.Path(env["dir"])
     split_file = folder / "baylof_split.spice"
     split_file.write_text(split_text)
@@ -131,7 +159,7 @@ def run(env, split_text, supplies, clocked):
         raise PowerDownError(f"{CELLS_SPICE} is not built (make cells)")
     name = "clocked" if clocked else "stopped"
     stop, average_from = (CLOCKED_RUN, CLOCKED_FROM) if clocked else (STOPPED_RUN, STOPPED_FROM)
-    body = deck(split_file, split_text, supplies, clocked, stop, average_from)
+    body = deck(split_file, split_text, supplies, clocked, stop, average_from, vout)
     log = ngspice.run(folder, f"power_down_{name}", f"Baylof in power-down, clock {name}",
                       ngspice.header(env["header"]), env["netlist"], body)
     names = ["supply", "sequencer", "pins", *supplies, "o0", "o1", "o2", "o3", "pgate", "pgate_hold", "ngate", "vbn", "vcn"]
@@ -169,10 +197,11 @@ def check_parts(values, supplies):
 def main():
     env = ngspice.corner()
     vdd = env["vdd"]
+    vout = output_voltage(os.environ.get("SIGNOFF_VOUT"), vdd)
     split_text, supplies = split_supply(TOP.read_text())
 
     # CLOCK STOPPED
-    stopped = run(env, split_text, supplies, clocked=False)
+    stopped = run(env, split_text, supplies, clocked=False, vout=vout)
     check_state(stopped, vdd)
     check_parts(stopped, supplies)
     print(f"pd_supply_na = {-stopped['supply'] * 1e9:.4f}")
@@ -180,11 +209,13 @@ def main():
     print(f"pd_pins_na = {stopped['pins'] * 1e9:.4f}")
     for name in supplies:
         print(f"pd_{name}_na = {stopped[name] * 1e9:.4f}")
-    for index in range(4):
-        print(f"pd_output_na = {-stopped[f'o{index}'] * 1e9:.4f}")
+    print(f"vout_v = {vout:g}")
+    for magnitude, sunk in output_currents(stopped):
+        print(f"pd_output_na = {magnitude * 1e9:.4f}")
+        print(f"pd_output_sunk_na = {sunk * 1e9:.4f}")
 
     # CLOCK RUNNING
-    clocked = run(env, split_text, supplies, clocked=True)
+    clocked = run(env, split_text, supplies, clocked=True, vout=vout)
     check_state(clocked, vdd)
     check_parts(clocked, supplies)
     print(f"pd_supply_clocked_ua = {-clocked['supply'] * 1e6:.4f}")
