@@ -161,14 +161,14 @@ def draw():
     drawing.vline("Metal2", 0.0, cascode_row - 0.9, block_top)
     drawing.pin("Metal2", "vcn", -0.15, block_top - 0.6, 0.15, block_top)
 
-    draw_power_down(drawing, bottom_row, top_tie)
+    draw_power_down(drawing, top_tie)
 
     # VSS
     drawing.pin("Metal1", "vss", -41.6, bottom_row - TIE_GAP - 0.92, -39.6, bottom_row - TIE_GAP - 0.08)
     return drawing
 
 
-def draw_power_down(drawing, bottom_row, top_tie):
+def draw_power_down(drawing, top_tie):
     y = SWITCH_ROW
     edge = -41.6
     risers = {NETS[name]: edge_x + (-0.15 if mirrored else 0.15) for name, edge_x, mirrored in CASCODES}
