@@ -19,8 +19,8 @@ Block diagram
 
 ::
 
-    trim[3:0], pd                                        range[1:0], pd
-        |                                                      |
+    trim[3:0], pd                                        range[1:0], pd                    pd
+        |                                                      |                           |
    +----v------------+ pgate  +-------------+ pgate_hold +--------------+ vbn, vcn +----------------+
    | beta_multiplier |------->| bias_filter |----------->| cascode_bias |--------->| output_mirrors |--> iout0..iout3
    +----^------------+   |    +--^------^---+            +------^-------+          +----------------+
@@ -273,10 +273,12 @@ Power-down
 pd is asynchronous and may rise at any moment, also in start-up or the settle phase, with or
 without the clock. In pd the reference's gates go to the rails, the start-up's kick and supply
 comparator are cut off and its run latch is cleared, vbn and vcn are pulled to vss, and the clock
-watch's timers are emptied. pd resets the sequencer at once, and its release is synchronised to
-clk, so a clock must run for Baylof to wake. Every wake is a cold start, as after a supply ramp.
+watch's timers are emptied. In output_mirrors a small PMOS pulls each cascode's source to vdd, so
+the cascode, its gate at vss, blocks its output, and the output units' leakage is drawn from vdd.
+pd resets the sequencer at once, and its release is synchronised to clk, so a clock must run for
+Baylof to wake. Every wake is a cold start, as after a supply ramp.
 
-.. list-table:: Power-down, each corner (power_down and pd_wake benches in the sign-off run)
+.. list-table:: Power-down, each corner (power_down bench, signoff sim on revision 03ae0ed; pd_wake bench in CI's run of 2242ed7)
    :header-rows: 1
 
    * - Quantity
@@ -284,24 +286,31 @@ clk, so a clock must run for Baylof to wake. Every wake is a cold start, as afte
      - ss_cold
      - ff_hot
    * - supply current, clock stopped (pd_supply, at most 100 nA at tt)
-     - 50.0 nA
-     - 3.8 nA
-     - 1,797 nA
+     - 62.2 nA
+     - 4.4 nA
+     - 2,091 nA
    * - supply current, clock running
-     - 2.82 uA
+     - 2.84 uA
      - 2.33 uA
-     - 5.71 uA
-   * - current into each output at 1.0 V (pd_output, at most 10 nA)
-     - 2.15 nA
-     - 0.10 nA
-     - 54.9 nA, missed
+     - 6.00 uA
+   * - current at each output at 1.0 V (pd_output, at most 10 nA)
+     - 0.017 nA
+     - 0.003 nA
+     - 0.144 nA
+   * - current at each output at 0.4 V (pd_output, at most 10 nA)
+     - 0.001 nA
+     - 0.0001 nA
+     - 0.004 nA, sourced
    * - wake, to within 1% of the refresh value (pd_wake, at most 100 us)
      - 25 us
      - 43 us
      - 19 us
 
-With the clock running, nearly all of the current in pd is the sequencer's clock tree. The miss
-at ff_hot stays on the pending list, with its cause in the failure notes.
+With the clock running, nearly all of the current in pd is the sequencer's clock tree. pd_output
+is the magnitude of the current, because in pd an output can source current as well as sink it.
+An output that a powered-down load drags below about 0.2 V sources current from vdd through its
+cascode. At tt it sources 0.05 nA at 0.2 V, 2.0 nA at 0.1 V and 79 nA at 0 V (power_down bench
+with the output at each voltage, signoff sim at tt on revision 03ae0ed).
 
 Clock-loss hold
 ~~~~~~~~~~~~~~~
@@ -345,8 +354,9 @@ What was not run
   They show the static current, not the refresh steady state.
 - Each range's compliance, supply current and noise were run at tt alone (make range-records).
   range_mid_code runs at tt, range_trimmed and range_mismatch at every corner.
-- pd_output misses its 10 nA at ff_hot, where the output units at Vgs = 0 leak about 50 nA, and
-  stays on the pending list. pd_supply is a row at tt alone and is printed at the other corners.
+- The power-down figures with the switches in output_mirrors come from runs of the power-down
+  bench alone, not yet from a CI run. pd_wake was not rerun at ss_cold or ff_hot after they
+  were added. pd_supply is a row at tt alone and is printed at the other corners.
 - pd_wake was run with one chain of pulses a corner: 1, 10 and 100 us and 1 ms, and 10 us with
   the clock stopped on the edge where pd rises. Other widths and clock phases were not run.
 - The clock-stop runs stop the clock once, for 1 ms, high or low, starting from the refresh fixed

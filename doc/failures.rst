@@ -397,9 +397,56 @@ vbn at 35 mV and vcn at 4 mV. Three attempts were recorded, each by the same ben
 
 With ideal 0 V sources on vbn and vcn in the first revision's deck, the output took 50.0 nA at
 ff_hot. That is the leakage of an output's four 7u/36u units at Vgs = 0, which the cascode above
-them passes, so no gate voltage that cascode_bias can give brings it near 10 nA. A lower figure
-needs a change in output_mirrors, a switch in the output path or one that lifts the units' common
-source in pd, and that block is drawn. The row stays on the pending list with 54.87 nA.
+them passes, so no gate voltage that cascode_bias can give brings it near 10 nA.
+
+The fix is in output_mirrors. In pd a PMOS of 0.3u/1u pulls each cascode's source node to vdd,
+its gate on pd_n from an inverter inside the block, which gained vdd and pd ports. The cascode,
+its gate at vss, then blocks the output, and the units' leakage is drawn from vdd. pd_output is
+now held at 0.4 and 1.0 V.
+Before is revision a0ee0e3 and after is revision 03ae0ed, both by
+``signoff sim signoff/baylof.toml power_down`` at each corner. The runs of a0ee0e3 at 0.4 V used
+the bench of 03ae0ed, which takes the output voltage from the row, on the circuit of a0ee0e3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pd_output at 1.0 V, before
+     - 2.15 nA
+     - 0.10 nA
+     - 54.87 nA
+   * - pd_output at 1.0 V, after
+     - 0.017 nA
+     - 0.003 nA
+     - 0.144 nA
+   * - pd_output at 0.4 V, before
+     - 2.11 nA
+     - 0.10 nA
+     - 54.25 nA
+   * - pd_output at 0.4 V, after
+     - 0.001 nA
+     - 0.0001 nA
+     - 0.004 nA, sourced
+   * - pd_supply, before
+     - 50.0 nA
+     - 3.8 nA
+     - 1,797 nA
+   * - pd_supply, after
+     - 62.2 nA
+     - 4.4 nA
+     - 2,091 nA
+
+pd_supply rises by the units' leakage, which now comes from vdd, and stays within its 100 nA at
+tt. The rows that run with pd low did not move. On revision a0ee0e3 and then 03ae0ed at the same
+settings, iout_mid_code gave 9.979663 and 9.979662 uA (dc, tt), and noise_integrated 1.7016 nA
+rms both times with noise_reduction at 6.999 dB (noise, ss_cold). output_mismatch gave 0.112%
+and 0.128% (mismatch, tt), and range_mismatch at 11b 0.084% and 0.097% (range_mismatch, tt).
+The six new devices take mismatch draws of their own, so most of each sample's draws fall on
+other devices, and the two runs' samples correlate only by 0.28. A sigma taken from 50 samples
+scatters by about 10%, and both shifts lie within that of the difference of two such runs.
 
 Operating points with both switches closed at ff_hot
 ----------------------------------------------------

@@ -10,8 +10,8 @@ Two static pins scale the outputs to 2.5, 5, 10 or 20 uA, a pd pin turns the IP 
 clock watch holds the filter closed when the clock stops.
 
 ```
- trim[3:0], pd                                        range[1:0], pd
-     |                                                      |
+ trim[3:0], pd                                        range[1:0], pd                    pd
+     |                                                      |                           |
 +----v------------+ pgate  +-------------+ pgate_hold +--------------+ vbn, vcn +----------------+
 | beta_multiplier |------->| bias_filter |----------->| cascode_bias |--------->| output_mirrors |--> iout0..iout3
 +----^------------+   |    +--^------^---+            +------^-------+          +----------------+
@@ -30,8 +30,10 @@ clock watch holds the filter closed when the clock stops.
 The figures come from CI's sign-off run of revision 2242ed7 on a clean clone (`.ci/run`, 46
 minutes on 8 cores). Its verdicts are SIGNOFF PASS for bias_filter and output_mirrors and
 SIGNOFF OPEN for baylof, where only pd_output fails, a row on the pending list. Every row of the
-Baylof specification is met. One mode row and CI's time are missed and stay on the pending list
-(see Modes and CI time).
+Baylof specification is met. One mode row and CI's time were missed there (see Modes and CI
+time). The mode row, pd_output, has since been met by power-down switches in output_mirrors, in
+runs of the power-down bench alone (Power-down), and has left the pending list. CI has not run
+that revision yet.
 bias_filter and output_mirrors are drawn, and every bench of the whole circuit simulates them as
 extracted from their layouts (Magic, capacitance only). The other blocks are simulated as
 schematics with junction areas and estimated wire loads, and so are the nets of the top level.
@@ -98,6 +100,10 @@ of the run above it has 82 cells and 1,520 um2 of cells on a 120 by 120 um die.
 Both are clean in the kit's DRC deck and match their schematics in LVS in that run. The project's
 own rule script (layout/rules.py) also measures LU.b and the wide-metal spacing rules of the
 Baylof specification on each GDS, because the kit's LU.b check does not cover every N+ point.
+The power-down switches and their inverter sit left of the cascode row of output_mirrors, inside
+its former outline, so its size is unchanged. `signoff run signoff/output_mirrors.toml` on
+revision 03ae0ed gave SIGNOFF PASS with them: clean in DRC, matched in LVS, mirror_mismatch at
+most 0.166% (ss_cold, 50 samples) and the layout fault caught.
 
 ### CI time
 
@@ -122,7 +128,7 @@ as ci_time.
 | pd | in | power-down, active high, asynchronous; every wake is a cold start |
 | clk | in | 8 MHz clock for the sequencer and the clock watch |
 | rst_n | in | asynchronous reset of the sequencer, active low |
-| iout0..iout3 | out | sinks of 2.5 uA x 2^range, 0.4 to 1.0 V |
+| iout0..iout3 | out | sinks of 2.5 uA x 2^range, 0.4 to 1.0 V; in pd at most 10 nA either way, and below about 0.2 V they source current from vdd |
 | clk_lost | out | high while the clock watch sees no clock edge; refresh is then held closed |
 | ready | out | high once the filter has settled and refresh is running |
 | bias_ok | out | reference running and supply above its trip point (0.78 to 0.96 V over the corners and 30 samples) |
@@ -162,21 +168,28 @@ The compliance is the least output voltage at which the current lies within 1% o
 
 pd high turns Baylof off at any moment, with or without the clock. pgate goes to vdd and ngate
 to vss, the start-up's kick is held off, its supply comparator's foot opens and its run latch is
-cleared, vbn and vcn are pulled to vss, and the clock watch's timers are emptied. pd also resets
-the sequencer asynchronously, so refresh and bypass close and ready falls at once, and its
-release passes the two-stage synchroniser. Every wake is a cold start: kick, bias_ok, 512 settle
-clocks, refresh.
+cleared, vbn and vcn are pulled to vss, and the clock watch's timers are emptied. In
+output_mirrors a PMOS pulls each cascode's source to vdd, so the cascode, its gate at vss, blocks
+its output. pd also resets the sequencer asynchronously, so refresh and bypass close and ready
+falls at once, and its release passes the two-stage synchroniser. Every wake is a cold start:
+kick, bias_ok, 512 settle clocks, refresh.
+
+The power-down figures below come from `signoff sim signoff/baylof.toml power_down` on revision
+03ae0ed at each corner, and pd_wake from the CI run named under Results.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| pd_supply, clock stopped | at most 100 nA at tt | 50.0 nA | 3.8 nA | 1,797 nA | met (row at tt) |
-| supply in pd, clock running | printed | 2.82 uA | 2.33 uA | 5.71 uA | sequencer's share 2.76, 2.31 and 4.78 uA |
-| pd_output at 1.0 V | at most 10 nA | 2.15 nA | 0.10 nA | 54.9 nA | missed at ff_hot, pending |
+| pd_supply, clock stopped | at most 100 nA at tt | 62.2 nA | 4.4 nA | 2,091 nA | met (row at tt) |
+| supply in pd, clock running | printed | 2.84 uA | 2.33 uA | 6.00 uA | sequencer's share 2.76, 2.31 and 4.78 uA |
+| pd_output at 1.0 V | at most 10 nA | 0.017 nA | 0.003 nA | 0.144 nA | met |
+| pd_output at 0.4 V | at most 10 nA | 0.001 nA | 0.0001 nA | 0.004 nA, sourced | met |
 | pd_wake | at most 100 us | 25 us | 43 us | 19 us | met |
 
-At ff_hot each output's four units leak about 50 nA at Vgs = 0, which no gate voltage from
-cascode_bias can remove, so pd_output needs a switch in output_mirrors (doc/failures.rst). The
-wake is slowest at ss_cold, where pgate settles with the hold capacitor on it for about 40 us
+Each output's four units still leak about 55 nA at Vgs = 0 at ff_hot, but that leakage now comes
+from vdd through the switches, and the cascode keeps it off the output (doc/failures.rst).
+pd_output is the magnitude of the current, because an output held low in pd sources current from
+vdd through its cascode: at tt 0.05 nA at 0.2 V, 2.0 nA at 0.1 V and 79 nA at 0 V (power_down
+with the output at each voltage, revision 03ae0ed). The wake is slowest at ss_cold, where pgate settles with the hold capacitor on it for about 40 us
 after pd falls. The 512 clocks of the settle phase cover that, so the bypass opens on a settled
 hold node (DR24).
 
@@ -239,7 +252,7 @@ Other targets:
 | benches/ | ngspice decks and Python command benches, one per bench of the configuration |
 | measure/ | measurements in Python |
 | tests/ | pytest, with planted circuit, layout and logic faults in tests/faults/ |
-| layout/ | klayout.db scripts of the drawn blocks, the rule script and the plot script |
+| layout/ | klayout.db scripts of the drawn blocks, the module of drawing primitives that they share, the rule script and the plot script |
 | crossings/ | the corner crossings and their record script |
 | datasheet/ | the configuration of the datasheet's sweeps |
 | model/ | the real-number model |
