@@ -41,8 +41,8 @@ XS2 n2 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.2
 XS3 n3 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * pd_n = not pd
-XIN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as long as XIP, which leaves its source room to pass the gate contact to vss in the layout
-XIP pd_n pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long, since it leaks from vdd all through pd and drives only four small gates
+XIN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long, which leaves its source room to pass the gate contact to vss in the layout
+XIP pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; at 0.3u/0.5u it gave way to the solver's gmin, and the refresh runs' operating point went unsolved
 
 * DUMMIES
 * One at each end of both unit rows.

@@ -29,7 +29,8 @@ TIE_WIDTH = 81.0
 # source risers on Metal3 lines laid over the upper unit row.
 SWITCH_ROW = 86.0  # Activ bottom of the switches and the inverter
 SWITCH_LENGTH = 1.0
-INVERTER_LENGTH = 0.5
+INVERTER_NMOS_LENGTH = 0.5
+INVERTER_PMOS_WIDTH = 1.0
 INVERTER_NMOS = -38.0
 SWITCHES = [("n2", -32.0, 76.0), ("n3", -29.0, 77.0), ("n0", -26.0, 78.0), ("n1", -23.0, 79.0)]  # net, x, Metal3 line
 WELL_TAP = -20.0
@@ -175,9 +176,9 @@ def draw_power_down(drawing, top_tie):
 
     # INVERTER
     # The drains meet above the pair, and the output drops between them to the pd_n line.
-    nmos_strips, height, nmos_gate = drawing.mos("nmos", INVERTER_NMOS, y, 0.3, length=INVERTER_LENGTH)
+    nmos_strips, height, nmos_gate = drawing.mos("nmos", INVERTER_NMOS, y, 0.3, length=INVERTER_NMOS_LENGTH)
     pmos_x = INVERTER_NMOS + 1.18 + 2.0
-    pmos_strips, _, pmos_gate = drawing.mos("pmos", pmos_x, y, 0.3, length=INVERTER_LENGTH)
+    pmos_strips, _, pmos_gate = drawing.mos("pmos", pmos_x, y, INVERTER_PMOS_WIDTH)
     joint = y + height + 0.45
     for strip in (nmos_strips[1], pmos_strips[0]):
         drawing.vline("Metal1", strip, y + height - 0.1, joint + 0.15, 0.16)
