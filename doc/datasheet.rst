@@ -278,7 +278,7 @@ the cascode, its gate at vss, blocks its output, and the output units' leakage i
 pd resets the sequencer at once, and its release is synchronised to clk, so a clock must run for
 Baylof to wake. Every wake is a cold start, as after a supply ramp.
 
-.. list-table:: Power-down, each corner (power_down bench, signoff sim on revision 03ae0ed; pd_wake bench in CI's run of 2242ed7)
+.. list-table:: Power-down, each corner (power_down bench, signoff sim on revision 4fdc1e5; pd_wake bench in CI's run of 2242ed7)
    :header-rows: 1
 
    * - Quantity
@@ -286,13 +286,13 @@ Baylof to wake. Every wake is a cold start, as after a supply ramp.
      - ss_cold
      - ff_hot
    * - supply current, clock stopped (pd_supply, at most 100 nA at tt)
-     - 62.2 nA
+     - 62.3 nA
      - 4.4 nA
-     - 2,091 nA
+     - 2,099 nA
    * - supply current, clock running
      - 2.84 uA
      - 2.33 uA
-     - 6.00 uA
+     - 6.01 uA
    * - current at each output at 1.0 V (pd_output, at most 10 nA)
      - 0.017 nA
      - 0.003 nA
@@ -310,7 +310,7 @@ With the clock running, nearly all of the current in pd is the sequencer's clock
 is the magnitude of the current, because in pd an output can source current as well as sink it.
 An output that a powered-down load drags below about 0.2 V sources current from vdd through its
 cascode. At tt it sources 0.05 nA at 0.2 V, 2.0 nA at 0.1 V and 79 nA at 0 V (power_down bench
-with the output at each voltage, signoff sim at tt on revision 03ae0ed).
+with the output at each voltage, signoff sim at tt on revision 4fdc1e5).
 
 Clock-loss hold
 ~~~~~~~~~~~~~~~

@@ -403,9 +403,9 @@ The fix is in output_mirrors. In pd a PMOS of 0.3u/1u pulls each cascode's sourc
 its gate on pd_n from an inverter inside the block, which gained vdd and pd ports. The cascode,
 its gate at vss, then blocks the output, and the units' leakage is drawn from vdd. pd_output is
 now held at 0.4 and 1.0 V.
-Before is revision a0ee0e3 and after is revision 03ae0ed, both by
+Before is revision a0ee0e3 and after is revision 4fdc1e5, both by
 ``signoff sim signoff/baylof.toml power_down`` at each corner. The runs of a0ee0e3 at 0.4 V used
-the bench of 03ae0ed, which takes the output voltage from the row, on the circuit of a0ee0e3:
+the bench of 4fdc1e5, which takes the output voltage from the row, on the circuit of a0ee0e3:
 
 .. list-table::
    :header-rows: 1
@@ -435,18 +435,31 @@ the bench of 03ae0ed, which takes the output voltage from the row, on the circui
      - 3.8 nA
      - 1,797 nA
    * - pd_supply, after
-     - 62.2 nA
+     - 62.3 nA
      - 4.4 nA
-     - 2,091 nA
+     - 2,099 nA
 
 pd_supply rises by the units' leakage, which now comes from vdd, and stays within its 100 nA at
 tt. The rows that run with pd low did not move. On revision a0ee0e3 and then 03ae0ed at the same
-settings, iout_mid_code gave 9.979663 and 9.979662 uA (dc, tt), and noise_integrated 1.7016 nA
-rms both times with noise_reduction at 6.999 dB (noise, ss_cold). output_mismatch gave 0.112%
+settings, iout_mid_code gave 9.979663 and 9.979662 uA (dc, tt, and 9.979662 uA again on
+4fdc1e5), and noise_integrated 1.7016 nA rms both times with noise_reduction at 6.999 dB (noise,
+ss_cold). Revision 03ae0ed has the switches with the first inverter, described below. output_mismatch gave 0.112%
 and 0.128% (mismatch, tt), and range_mismatch at 11b 0.084% and 0.097% (range_mismatch, tt).
 The six new devices take mismatch draws of their own, so most of each sample's draws fall on
 other devices, and the two runs' samples correlate only by 0.28. A sigma taken from 50 samples
 scatters by about 10%, and both shifts lie within that of the difference of two such runs.
+
+Operating point of the refresh runs with the power-down inverter
+----------------------------------------------------------------
+
+With the first inverter of the power-down switches, whose PMOS was 0.3u/0.5u, the operating point
+of the refresh runs went unsolved at tt. gmin and source stepping both failed, and the wake bench
+stopped at its first shooting run (signoff sim pd_wake at tt, revision 03ae0ed). Its deck, cut to
+the operating point, solved by gmin stepping with the switches' gates tied straight to vdd and
+failed with them on pd_n, at switch lengths of 0.13 and 1 um alike. Under gmin stepping the
+weak PMOS let pd_n fall, which turned the switches on. A 1u/0.13u PMOS holds pd_n, and the same
+deck solves by gmin stepping. The wake bench then solved all its shooting runs at tt
+(revision 4fdc1e5).
 
 Operating points with both switches closed at ff_hot
 ----------------------------------------------------

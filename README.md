@@ -102,7 +102,7 @@ own rule script (layout/rules.py) also measures LU.b and the wide-metal spacing 
 Baylof specification on each GDS, because the kit's LU.b check does not cover every N+ point.
 The power-down switches and their inverter sit left of the cascode row of output_mirrors, inside
 its former outline, so its size is unchanged. `signoff run signoff/output_mirrors.toml` on
-revision 03ae0ed gave SIGNOFF PASS with them: clean in DRC, matched in LVS, mirror_mismatch at
+revision 2bda028 gave SIGNOFF PASS with them: clean in DRC, matched in LVS, mirror_mismatch at
 most 0.166% (ss_cold, 50 samples) and the layout fault caught.
 
 ### CI time
@@ -175,12 +175,12 @@ falls at once, and its release passes the two-stage synchroniser. Every wake is 
 kick, bias_ok, 512 settle clocks, refresh.
 
 The power-down figures below come from `signoff sim signoff/baylof.toml power_down` on revision
-03ae0ed at each corner, and pd_wake from the CI run named under Results.
+4fdc1e5 at each corner, and pd_wake from the CI run named under Results.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| pd_supply, clock stopped | at most 100 nA at tt | 62.2 nA | 4.4 nA | 2,091 nA | met (row at tt) |
-| supply in pd, clock running | printed | 2.84 uA | 2.33 uA | 6.00 uA | sequencer's share 2.76, 2.31 and 4.78 uA |
+| pd_supply, clock stopped | at most 100 nA at tt | 62.3 nA | 4.4 nA | 2,099 nA | met (row at tt) |
+| supply in pd, clock running | printed | 2.84 uA | 2.33 uA | 6.01 uA | sequencer's share 2.76, 2.31 and 4.78 uA |
 | pd_output at 1.0 V | at most 10 nA | 0.017 nA | 0.003 nA | 0.144 nA | met |
 | pd_output at 0.4 V | at most 10 nA | 0.001 nA | 0.0001 nA | 0.004 nA, sourced | met |
 | pd_wake | at most 100 us | 25 us | 43 us | 19 us | met |
@@ -189,9 +189,12 @@ Each output's four units still leak about 55 nA at Vgs = 0 at ff_hot, but that l
 from vdd through the switches, and the cascode keeps it off the output (doc/failures.rst).
 pd_output is the magnitude of the current, because an output held low in pd sources current from
 vdd through its cascode: at tt 0.05 nA at 0.2 V, 2.0 nA at 0.1 V and 79 nA at 0 V (power_down
-with the output at each voltage, revision 03ae0ed). The wake is slowest at ss_cold, where pgate settles with the hold capacitor on it for about 40 us
+with the output at each voltage, revision 4fdc1e5).
+
+The wake is slowest at ss_cold, where pgate settles with the hold capacitor on it for about 40 us
 after pd falls. The 512 clocks of the settle phase cover that, so the bypass opens on a settled
-hold node (DR24).
+hold node (DR24). With the switches, pd_wake at tt is 25 us as before (signoff sim pd_wake at tt,
+revision 4fdc1e5).
 
 ### Clock-loss hold
 
