@@ -33,7 +33,7 @@ XK3 iout3 vcn n3 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96
 * POWER-DOWN
 * The units still leak about 14 nA each at Vgs = 0 and ff_hot, whatever vbn is. In pd each source
 * node is pulled to vdd, so the cascode, its gate at vss, blocks the output and the leakage comes
-* from vdd. On, a switch holds its node within 3 mV of vdd against 50 nA at ff_hot. It is long so
+* from vdd. On, a switch holds its node within 3 mV of vdd against the four units at ff_hot. It is long so
 * that, off, it leaks under 0.2 nA into its output at ff_hot (0.002% of 10 uA).
 XS0 n0 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XS1 n1 pd_n vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
