@@ -278,7 +278,7 @@ the cascode, its gate at vss, blocks its output, and the output units' leakage i
 pd resets the sequencer at once, and its release is synchronised to clk, so a clock must run for
 Baylof to wake. Every wake is a cold start, as after a supply ramp.
 
-.. list-table:: Power-down, each corner (power_down bench, signoff sim on revision 4fdc1e5; pd_wake bench in CI's run of 2242ed7)
+.. list-table:: Power-down, each corner (power_down and pd_wake benches, signoff sim on revision 4fdc1e5)
    :header-rows: 1
 
    * - Quantity
@@ -355,8 +355,8 @@ What was not run
 - Each range's compliance, supply current and noise were run at tt alone (make range-records).
   range_mid_code runs at tt, range_trimmed and range_mismatch at every corner.
 - The power-down figures with the switches in output_mirrors come from runs of the power-down
-  bench alone, not yet from a CI run. pd_wake was not rerun at ss_cold or ff_hot after they
-  were added. pd_supply is a row at tt alone and is printed at the other corners.
+  and wake benches alone, not yet from a CI run. pd_supply is a row at tt alone and is printed at
+  the other corners.
 - pd_wake was run with one chain of pulses a corner: 1, 10 and 100 us and 1 ms, and 10 us with
   the clock stopped on the edge where pd rises. Other widths and clock phases were not run.
 - The clock-stop runs stop the clock once, for 1 ms, high or low, starting from the refresh fixed

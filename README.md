@@ -174,8 +174,8 @@ its output. pd also resets the sequencer asynchronously, so refresh and bypass c
 falls at once, and its release passes the two-stage synchroniser. Every wake is a cold start:
 kick, bias_ok, 512 settle clocks, refresh.
 
-The power-down figures below come from `signoff sim signoff/baylof.toml power_down` on revision
-4fdc1e5 at each corner, and pd_wake from the CI run named under Results.
+The power-down figures below come from `signoff sim signoff/baylof.toml power_down` and
+`pd_wake` on revision 4fdc1e5 at each corner, outside CI.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -193,8 +193,8 @@ with the output at each voltage, revision 4fdc1e5).
 
 The wake is slowest at ss_cold, where pgate settles with the hold capacitor on it for about 40 us
 after pd falls. The 512 clocks of the settle phase cover that, so the bypass opens on a settled
-hold node (DR24). With the switches, pd_wake at tt is 25 us as before (signoff sim pd_wake at tt,
-revision 4fdc1e5).
+hold node (DR24). The switches left pd_wake as it was in the CI run named under Results at all
+three corners.
 
 ### Clock-loss hold
 
