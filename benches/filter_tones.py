@@ -26,7 +26,12 @@ FOLD_BINS = {8: 4, -8: 6, 7: 7, -7: 9, 6: 10, -6: 11, 5: 12, -5: 14, 4: 15, -4: 
              2: 19, -2: 20, 1: 22, -1: 23}
 TONE_AMPLITUDE = 1e-3  # at vin, each tone
 TONE_SEED = 11
-MAX_STEP = 2e-9
+# The buffers' edges take most of the run's time points, and reltol 1e-5 doubled them against the
+# header's 1e-4. A 5 ns step keeps 25 points a cycle of the k = 8 tones, whose fold ratio a 10 ns
+# step made four times too large.
+MAX_STEP = 5e-9
+TONE_RELTOL = 1e-4
+SAMPLE_STEP = 1e-9  # uniform grid of the tone analysis
 
 # BLOCK RUNS
 DRIFT_STEP = 10e-3
@@ -217,10 +222,12 @@ def tone_run(folder, header_text, netlist, hold_start, source_resistance=SOURCE_
     body = fixture(source_resistance, (1 / REFRESH_HZ, DUTY / REFRESH_HZ),
                    tones=source_tones(plan(), source_resistance, amplitude)) + f"""
 .ic v(hold)={hold_start:.9f}
-.options reltol=1e-5
+.options reltol={TONE_RELTOL:g}
 .control
+set num_threads=1
 save v(vin) v(hold)
 tran 1n {length * 1.0001:g} 0 {MAX_STEP:g}
+rusage all
 wrdata {record} v(vin) v(hold)
 .endc
 """
@@ -233,8 +240,8 @@ def analyse(time, vin, hold, decay_guess_s):
     """Transfers, pole fit and fold ratios of one tone run."""
     tones = plan()
     length = 1 / RESOLUTION_HZ
-    grid, vin_uniform = transfer.uniform(time, vin, length, MAX_STEP / 2)
-    _, hold_uniform = transfer.uniform(time, hold, length, MAX_STEP / 2)
+    grid, vin_uniform = transfer.uniform(time, vin, length, SAMPLE_STEP)
+    _, hold_uniform = transfer.uniform(time, hold, length, SAMPLE_STEP)
     inputs = transfer.phasors(grid, vin_uniform, [source for _, _, source in tones], length)
     decay = decay_guess_s
     for _ in range(3):
