@@ -1,9 +1,8 @@
-Baylof output mismatch at mid trim code, reset held
+Baylof output mismatch at mid trim code, operating point with the sequencer's pins in reset
 .include $ROOT/circuits/baylof.spice
 
-* SUPPLY, 10 US RAMP
-Vsupply vsrc 0 pwl(0 0 10u {vdd})
-Rsupply vsrc vdd 1
+* SUPPLY
+Vsupply vdd 0 {vdd}
 
 * MID CODE 1000B
 Rtrim3 trim3 vdd 1k
@@ -19,13 +18,13 @@ Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 
-* MODES: POWERED, RANGE 10B, CLOCK PIN LOW
+* MODES: POWERED, RANGE 10B, CLOCK PIN HIGH
 Rpd pd 0 1k
 Rrange1 range1 vdd 1k
 Rrange0 range0 0 1k
-Rclk clk 0 1k
-* the clock watch rests tripped with the clock low, a latch on nA nodes
-.nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd} v(xdut.xwatch.nbias)=0.25 v(xdut.xwatch.nand_mid)={vdd-0.18} v(xdut.xwatch.low_foot)=0 v(xdut.xwatch.high_foot)=0
+* The clock pin is held high, where the clock watch's NAND has a defined inner node (range mismatch bench).
+Rclk clk vdd 1k
+.options rshunt=1e12
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 
 Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof
@@ -36,19 +35,24 @@ Vout1 iout1 0 0.4
 Vout2 iout2 0 0.4
 Vout3 iout3 0 0.4
 
+* OPERATING POINT
+* The settled currents come from an operating point, where a 40 us transient from a supply ramp was
+* still 1.7% short at ss_cold. pgate starts near vdd less the mirror's Vsg, and a run counts only
+* with bias_ok high, so that the start-up latch did not settle in its off state.
+.nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}
+.options itl1=1000
+.csparam half_vdd={vdd/2}
 .control
 set num_threads=1
-save i(Vout0) i(Vout1) i(Vout2) i(Vout3)
-tran 20n 40u
-meas tran i0 avg i(Vout0) from=35u to=40u
-meas tran i1 avg i(Vout1) from=35u to=40u
-meas tran i2 avg i(Vout2) from=35u to=40u
-meas tran i3 avg i(Vout3) from=35u to=40u
-if (i0 lt 0) & (i1 lt 0)
+op
+let i0 = -i(Vout0)
+let i1 = -i(Vout1)
+let ok = v(bias_ok)
+if (i0 gt 0) & (i1 gt 0) & (ok gt half_vdd)
   let delta_pct = 200*(i0 - i1)/(i0 + i1)
   print delta_pct
 else
-  echo "error: an output current is missing or of the wrong sign"
+  echo "error: bias_ok is low or an output current is missing or of the wrong sign"
 end
 rusage time
 .endc
