@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import filter_tones
 from measure import filter_transfer as transfer
 from measure.raw import RawError, read_columns
 
@@ -205,6 +206,22 @@ def test_repeated_breakpoint_is_accepted():
     grid, uniform = transfer.uniform(time, value, LENGTH, STEP)
     found = transfer.phasors(grid, uniform, [1e3], LENGTH)
     assert found[0] == pytest.approx(1e-3 * np.exp(0.4j), abs=2e-7)
+
+
+def test_longest_step_keeps_the_highest_fold_tone():
+    # an input tone of k = 8 recorded at the tone run's longest step, resampled on its analysis grid
+    frequency = 8.004e6
+    expected = 1e-3 * np.exp(0.3j)
+
+    def found(step):
+        time = np.arange(0, LENGTH * 1.0001, step)
+        value = 0.55 + np.real(expected * np.exp(2j * np.pi * frequency * time))
+        grid, uniform = transfer.uniform(time, value, LENGTH, filter_tones.SAMPLE_STEP)
+        return transfer.phasors(grid, uniform, [frequency], LENGTH)[0]
+
+    assert found(filter_tones.MAX_STEP) == pytest.approx(expected, rel=0.01)
+    # a step four times longer loses 8% of the tone
+    assert abs(found(4 * filter_tones.MAX_STEP)) < 0.95 * abs(expected)
 
 
 def test_off_bin_frequency_fails():
