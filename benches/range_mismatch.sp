@@ -16,7 +16,7 @@ Xbuf_refresh refresh hi vdd 0 sg13g2_buf_2
 Xbuf_bypass bypass hi vdd 0 sg13g2_buf_2
 Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 
-* MODES: POWERED, RANGE FROM THE ROW, CLOCK PIN HIGH
+* MODES: POWERED, RANGE FROM THE ROW, CLOCK PIN LOW
 .param range_bit1={floor(range/2)}
 .param range_bit0={range-2*floor(range/2)}
 Rpd pd 0 1k
@@ -24,10 +24,13 @@ Vrange1 range1_src 0 {vdd*range_bit1}
 Rrange1 range1 range1_src 1k
 Vrange0 range0_src 0 {vdd*range_bit0}
 Rrange0 range0 range0_src 1k
-* The clock pin is held high. With it low, the watch's NAND rests with its lower NMOS off, and its
-* inner node carried only leakage, so some samples solved only by ngspice's transient fallback.
-Rclk clk vdd 1k
-.options rshunt=1e12
+Rclk clk 0 1k
+* the clock watch rests tripped with the clock low, a latch on nA nodes
+.nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd} v(xdut.xwatch.nbias)=0.25 v(xdut.xwatch.nand_mid)={vdd-0.18} v(xdut.xwatch.low_foot)=0 v(xdut.xwatch.high_foot)=0
+* 100 GOhm from every node to ground, at most about 13 pA. With 1 TOhm, 3 of 300 samples solved only
+* by ngspice's transient fallback, which left pgate and the hold node up to 9 mV unsettled and a
+* floating metal piece of the drawn filter at 50 mV.
+.options rshunt=1e11
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 
 Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof
