@@ -25,8 +25,7 @@ Rrange0 range0 0 1k
 Rclk clk 0 1k
 * the clock watch rests tripped with the clock low, a latch on nA nodes
 .nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd} v(xdut.xwatch.nbias)=0.25 v(xdut.xwatch.nand_mid)={vdd-0.18} v(xdut.xwatch.low_foot)=0 v(xdut.xwatch.high_foot)=0
-* 100 GOhm from every node to ground, as in the range mismatch bench
-.options rshunt=1e11
+.options rshunt=1e12
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 
 Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof
@@ -42,6 +41,8 @@ Vout3 iout3 0 0.4
 * still 1.7% short at ss_cold. pgate starts near vdd less the mirror's Vsg, and a run counts only
 * with bias_ok high, so that the start-up latch did not settle in its off state.
 .nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}
+* the start-up's running state, as in the range mismatch bench
+.nodeset v(xdut.xstart.k)={vdd-0.1} v(xdut.xstart.kb)=0 v(xdut.xstart.kl)=0 v(xdut.xstart.run)={vdd} v(xdut.xstart.km)=0 v(xdut.xstart.nand)=0 v(xdut.xstart.vok)={vdd}
 .options itl1=1000
 .csparam half_vdd={vdd/2}
 .control
