@@ -25,7 +25,8 @@ Rrange0 range0 0 1k
 Rclk clk 0 1k
 * the clock watch rests tripped with the clock low, a latch on nA nodes
 .nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet)=0 v(xdut.xwatch.ok)=0 v(xdut.xwatch.low_timer)={vdd} v(xdut.xwatch.high_quiet)={vdd} v(xdut.xwatch.lost)={vdd} v(xdut.xwatch.clk_n)={vdd} v(clk_lost)={vdd} v(xdut.xwatch.nbias)=0.25 v(xdut.xwatch.nand_mid)={vdd-0.18} v(xdut.xwatch.low_foot)=0 v(xdut.xwatch.high_foot)=0
-.options rshunt=1e12
+* 100 GOhm from every node to ground, as in the range mismatch bench
+.options rshunt=1e11
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 
 Xdut vdd 0 pd range1 range0 trim0 trim1 trim2 trim3 clk refresh bypass clk_lost bias_ok iout0 iout1 iout2 iout3 baylof
