@@ -41,8 +41,7 @@ Vout2 iout2 0 0.4
 Vout3 iout3 0 0.4
 
 * OPERATING POINT
-* An operating point in place of the mismatch bench's 40 us transient keeps 100 samples a corner
-* within budget. Without a first guess for pgate, 4 of 50 samples at ss_cold found no operating
+* An operating point in place of a transient keeps 100 samples a corner within budget. Without a first guess for pgate, 4 of 50 samples at ss_cold found no operating
 * point, so pgate starts near vdd less the mirror's Vsg. A run counts only with bias_ok high, so
 * that the start-up latch did not settle in its off state.
 .nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}

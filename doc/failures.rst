@@ -543,3 +543,239 @@ order, and it was stopped. With the rows of the wake and clock-stop runs first a
 project's own, they began 19 and 20 minutes in, and CI's run of revision 2242ed7 took 46 minutes
 with 337 CPU minutes, with every row's figure as in the run of bfc5943. The miss stays on the
 pending list as ci_time.
+
+The noise bench's multitone run
+-------------------------------
+
+The noise bench took about 14 CPU minutes a corner, most of them in the 1 ms multitone run of
+bias_filter at a 2 ns longest step and reltol 1e-5 (867 CPU seconds at ss_cold and 857 s at
+ff_hot, signoff sim noise on revision a0ee0e3). At ss_cold that run wrote 658,691 time points.
+495,643 of them were 2 ns steps, and about 70 more sat at each of the 2,000 edges of refresh,
+where the kit's buffers switch the transmission gates in steps of 30 ps and less. The run's own deck
+was rerun at ss_cold with other settings and ngspice's counters (rusage all):
+
+.. list-table::
+   :header-rows: 1
+
+   * - longest step, reltol
+     - time points accepted
+     - rejected
+     - analysis time
+     - fold ratio at k = +8
+     - fold gain
+   * - 2 ns, 1e-5 (as before)
+     - 658,691
+     - not counted
+     - about 780 s
+     - 0.0083
+     - 6.369
+   * - 10 ns, 1e-5
+     - 259,758
+     - 50,958
+     - 470 s
+     - 0.0320
+     - 6.410
+   * - 20 ns, 1e-5
+     - 234,662
+     - 86,125
+     - 494 s
+     - 0.0664
+     - 6.271
+   * - 10 ns, 1e-4
+     - 183,021
+     - 28,047
+     - 289 s
+     - 0.0304
+     - 6.394
+   * - 5 ns, 1e-4
+     - 281,301
+     - 27,988
+     - 364 s
+     - 0.0088
+     - 6.360
+
+The first row's analysis time is the bench's CPU time less that of its other runs. At 10 and
+20 ns the folds next to the on-window's null (k = 7 and 8) grew up to eight times, because the
+125 ns on-window then holds too few points of an 8 MHz cycle. The 2 ns record resampled at 10 ns
+moved them by under 5%, so the simulation and not the analysis made that error. reltol 1e-4,
+the header's own, halves the points at the edges. The multitone run now takes a 5 ns longest step
+at reltol 1e-4, and the analysis resamples each record on its own 1 ns grid, where it used half
+the longest step before.
+
+The figures before (revision a0ee0e3) and after (revision a09e460), each from signoff sim noise at
+the corner named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - noise_integrated (at most 5 nA rms)
+     - 1.7016 nA
+     - 1.7016 nA
+     - 2.1681 nA
+     - 2.1680 nA
+   * - noise_reduction (at least 6 dB)
+     - 6.999 dB
+     - 6.999 dB
+     - 7.871 dB
+     - 7.871 dB
+   * - fitted corner (G/(2 pi C))
+     - 931.11 Hz (971.10)
+     - 931.18 Hz (971.10)
+     - 1379.60 Hz (1414.34)
+     - 1379.52 Hz (1414.34)
+   * - dc gain of the fit
+     - 1.03682
+     - 1.03680
+     - 1.01392
+     - 1.01389
+   * - kT/C check (1 +- 0.2)
+     - 1.1178
+     - 1.1178
+     - 1.0727
+     - 1.0726
+   * - fold gain, k up to 8
+     - 6.3690
+     - 6.3599
+     - 6.4106
+     - 6.4007
+   * - CPU time of the bench
+     - 867 s
+     - 456 s
+     - 857 s
+     - 473 s
+
+A tenth of the margins is 0.1 dB for noise_reduction at ss_cold and 0.28 nA for noise_integrated
+at ff_hot, and neither figure moved by more than 0.0001 of its unit. No fold ratio moved by more
+than 0.0012 (k = -3 and +3, 0.2% of their value), and every baseband gain kept its value within
+0.015% and its phase within 0.003 degrees.
+
+Mismatch samples from an operating point
+----------------------------------------
+
+Each of the mismatch bench's 150 samples ran a 40 us transient of the whole circuit from a 10 us
+supply ramp, 2,162 time points. ngspice's analysis time for the 50 samples was 333 s at ss_cold
+and 335 s at tt, and one sample at ss_cold took 7.6 CPU seconds with its netlist load (signoff sim
+mismatch with 50 samples, revision a09e460). The bench now takes an operating point of the whole
+circuit with the sequencer's pins in reset, as the range mismatch bench does, at range 10b and
+with the first guesses and shunts of the next note. Every one of the 150 samples solves without
+ngspice's transient fallback, 22 of them by source stepping (19 at ff_hot). The 40 us transient
+was still 1.7% short of the operating point at ss_cold, so the samples differ a little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, before
+     - ss_cold, after
+     - tt, before
+     - tt, after
+     - ff_hot, after
+   * - output_mismatch, sigma of 50 samples (at most 1%)
+     - 0.1473%
+     - 0.1443%
+     - 0.1116%
+     - 0.1113%
+     - 0.0768%
+   * - difference sample by sample, rms (largest)
+     -
+     - 0.0034 (0.0083) points
+     -
+     - 0.0003 (0.0009) points
+     -
+   * - analysis time of the 50 samples
+     - 333 s
+     - 95 s
+     - 335 s
+     - 74 s
+     - 184 s
+
+After is revision aa10494. A tenth of the margin is 0.085 points at ss_cold and 0.089 at tt, and
+the sigma moved by 0.003 and 0.0003 points. The same sample at ss_cold now takes 2.9 CPU seconds
+with its netlist load. The transient was not run at ff_hot.
+
+Operating points that fell back on a transient
+----------------------------------------------
+
+signoff notes when an operating point converged only by ngspice's transient fallback. In the
+range mismatch bench at tt, ss_cold and ff_hot and ranges 00b and 11b (signoff sim range_mismatch
+with 50 samples, revision a09e460), that happened to 3 of 300 samples: sample 12 at ff_hot and
+00b, sample 6 at ff_hot and 11b and sample 44 at ss_cold and 11b. Their decks were rerun by hand
+with every node printed. The fallback at ff_hot had left the start-up's latch node k 11 mV and
+pgate and the hold node 9 mV off the operating point that the deck finds by gmin or source
+stepping once helped, and its delta_pct was 0.0041 points high. The other two were 0.0026 and 0.0029 points off.
+
+No single node was to blame. Besides the clock watch's nodes with the clock low, the start-up's
+run latch is bistable and had no first guess, and the kick's inner node km sits between two NMOS
+that are off in operation, so it rests on their leakage. Each change below was tried on the
+samples that had failed so far, from their own decks, and then in full runs of both mismatch
+benches (450 samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - clock pin high, no first guess for the watch (revisions ddd898e and 37e8f13)
+     - the three samples solve; in full runs (the range run stopped at 207 of 300 samples) sample
+       16 at ss_cold (00b and 11b) and sample 13 of the mismatch bench at ss_cold fell back
+   * - the same and km at 0 V as a first guess
+     - sample 13 solves; sample 16 at ss_cold failed outright
+   * - clock pin low, 100 MOhm from one watch node (the NAND's inner node or a detector's foot)
+       to vss
+     - the three samples solve (only these were run)
+   * - clock pin low, rshunt 1e11 in place of 1e12 (revision 2ee599b)
+     - the six samples solve; in full runs, stopped at 293 of 450 samples, sample 10 of the
+       mismatch bench at ff_hot fell back
+   * - clock pin low, rshunt 1e12, the start-up's running state as a first guess (k near vdd,
+       kb, kl, km and its NAND's output at vss, run and vok at vdd; revision ea94698)
+     - the seven samples solve; in full runs, stopped at 332 of 450 samples, sample 14 of the
+       mismatch bench at ff_hot fell back and sample 3 at ss_cold and 11b failed outright
+   * - both, rshunt 1e11 and the start-up's first guess (revision aa10494)
+     - the nine samples solve, by gmin or by source stepping; full runs below
+
+The shunt adds at most about 13 pA to a node, and it moved delta_pct of the seven samples by
+under 1e-5 points. Both mismatch benches now keep the clock pin low with the watch's first guess,
+and add the start-up's first guess and 100 GOhm shunts. In the full runs of revision aa10494 every
+sample of both benches solves without the fallback, 48 of the 300 range samples by source
+stepping. No log holds ngspice's line "Transient op finished", on which signoff bases its note. The range mismatch figures, before (revision a09e460) and
+after (revision aa10494):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and range
+     - sigma before
+     - sigma after
+     - difference sample by sample, rms (largest)
+   * - tt, 00b
+     - 0.18909%
+     - 0.18908%
+     - 0.00001 (0.00002) points
+   * - tt, 11b
+     - 0.08419%
+     - 0.08419%
+     - under 0.00001 (0.00001) points
+   * - ss_cold, 00b
+     - 0.24381%
+     - 0.24380%
+     - 0.00001 (0.00003) points
+   * - ss_cold, 11b
+     - 0.10896%
+     - 0.10886%
+     - 0.00041 (0.00291, sample 44) points
+   * - ff_hot, 00b
+     - 0.12957%
+     - 0.12946%
+     - 0.00058 (0.00413, sample 12) points
+   * - ff_hot, 11b
+     - 0.05681%
+     - 0.05679%
+     - 0.00036 (0.00257, sample 6) points
+
+Only the three samples that had fallen back moved by more than 0.0001 points. ngspice's analysis
+time for the 300 samples was 706 s before and 729 s after.
