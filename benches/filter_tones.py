@@ -27,10 +27,11 @@ FOLD_BINS = {8: 4, -8: 6, 7: 7, -7: 9, 6: 10, -6: 11, 5: 12, -5: 14, 4: 15, -4: 
 TONE_AMPLITUDE = 1e-3  # at vin, each tone
 TONE_SEED = 11
 # The buffers' edges take most of the run's time points, and reltol 1e-5 doubled them against the
-# header's 1e-4. A 5 ns step keeps 25 points a cycle of the k = 8 tones, whose fold ratio a 10 ns
-# step made four times too large.
-MAX_STEP = 5e-9
+# header's 1e-4. At a 10 ns step gear made the fold ratios of the k = 8 tones four times too large,
+# and trapezoidal integration, which keeps a tone's amplitude, holds them.
+MAX_STEP = 10e-9
 TONE_RELTOL = 1e-4
+TONE_METHOD = "trap"
 SAMPLE_STEP = 1e-9  # uniform grid of the tone analysis
 
 # BLOCK RUNS
@@ -222,7 +223,7 @@ def tone_run(folder, header_text, netlist, hold_start, source_resistance=SOURCE_
     body = fixture(source_resistance, (1 / REFRESH_HZ, DUTY / REFRESH_HZ),
                    tones=source_tones(plan(), source_resistance, amplitude)) + f"""
 .ic v(hold)={hold_start:.9f}
-.options reltol={TONE_RELTOL:g}
+.options reltol={TONE_RELTOL:g} method={TONE_METHOD}
 .control
 set num_threads=1
 save v(vin) v(hold)

@@ -219,9 +219,10 @@ def test_longest_step_keeps_the_highest_fold_tone():
         grid, uniform = transfer.uniform(time, value, LENGTH, filter_tones.SAMPLE_STEP)
         return transfer.phasors(grid, uniform, [frequency], LENGTH)[0]
 
-    assert found(filter_tones.MAX_STEP) == pytest.approx(expected, rel=0.01)
-    # a step four times longer loses 8% of the tone
-    assert abs(found(4 * filter_tones.MAX_STEP)) < 0.95 * abs(expected)
+    # linear interpolation loses sinc^2 of the step in cycles, 2% at 10 ns
+    assert found(filter_tones.MAX_STEP) == pytest.approx(expected, rel=0.03)
+    # a step four times longer loses 30% of the tone
+    assert abs(found(4 * filter_tones.MAX_STEP)) < 0.8 * abs(expected)
 
 
 def test_off_bin_frequency_fails():
