@@ -557,7 +557,7 @@ was rerun at ss_cold with other settings and ngspice's counters (rusage all):
 .. list-table::
    :header-rows: 1
 
-   * - longest step, reltol
+   * - longest step, reltol (gear unless named)
      - time points accepted
      - rejected
      - analysis time
@@ -593,16 +593,31 @@ was rerun at ss_cold with other settings and ngspice's counters (rusage all):
      - 364 s
      - 0.0088
      - 6.360
+   * - 10 ns, 1e-4, trapezoidal
+     - 161,940
+     - 13,315
+     - 240 s
+     - 0.0082
+     - 6.375
+   * - 20 ns, 1e-4, trapezoidal
+     - 114,034
+     - 13,083
+     - 183 s
+     - 0.0348
+     - 6.548
 
-The first row's analysis time is the bench's CPU time less that of its other runs. At 10 and
-20 ns the folds next to the on-window's null (k = 7 and 8) grew up to eight times, because the
-125 ns on-window then holds too few points of an 8 MHz cycle. The 2 ns record resampled at 10 ns
-moved them by under 5%, so the simulation and not the analysis made that error. reltol 1e-4,
-the header's own, halves the points at the edges. The multitone run now takes a 5 ns longest step
-at reltol 1e-4, and the analysis resamples each record on its own 1 ns grid, where it used half
-the longest step before.
+The first row's analysis time is the bench's CPU time less that of its other runs. With the
+header's gear integration the folds next to the on-window's null (k = 7 and 8) grew four times at
+10 ns and eight times at 20 ns. The 2 ns record resampled at 10 ns moved them by under 5%, so the
+simulation and not the analysis made that error. Gear damps a tone that has few points a cycle,
+and trapezoidal integration does not, so it holds those folds at 10 ns, though not at 20 ns.
+reltol 1e-4, the header's own, halves the points at the edges. The multitone run now takes a
+10 ns longest step at reltol 1e-4 with trapezoidal integration, and the analysis resamples each
+record on its own 1 ns grid, where it used half the longest step before. Linear interpolation
+between 10 ns points reads an 8 MHz tone 2% low, which the figures below include. A first cut at
+5 ns with gear (revision a09e460) gave the same noise figures with 456 and 473 CPU seconds.
 
-The figures before (revision a0ee0e3) and after (revision a09e460), each from signoff sim noise at
+The figures before (revision a0ee0e3) and after (revision 32bcfc2), each from signoff sim noise at
 the corner named:
 
 .. list-table::
@@ -615,9 +630,9 @@ the corner named:
      - ff_hot, after
    * - noise_integrated (at most 5 nA rms)
      - 1.7016 nA
-     - 1.7016 nA
+     - 1.7017 nA
      - 2.1681 nA
-     - 2.1680 nA
+     - 2.1681 nA
    * - noise_reduction (at least 6 dB)
      - 6.999 dB
      - 6.999 dB
@@ -625,34 +640,35 @@ the corner named:
      - 7.871 dB
    * - fitted corner (G/(2 pi C))
      - 931.11 Hz (971.10)
-     - 931.18 Hz (971.10)
+     - 931.29 Hz (971.10)
      - 1379.60 Hz (1414.34)
-     - 1379.52 Hz (1414.34)
+     - 1379.87 Hz (1414.34)
    * - dc gain of the fit
      - 1.03682
      - 1.03680
      - 1.01392
-     - 1.01389
+     - 1.01390
    * - kT/C check (1 +- 0.2)
      - 1.1178
-     - 1.1178
+     - 1.1180
      - 1.0727
-     - 1.0726
+     - 1.0729
    * - fold gain, k up to 8
      - 6.3690
-     - 6.3599
+     - 6.3752
      - 6.4106
-     - 6.4007
+     - 6.4212
    * - CPU time of the bench
      - 867 s
-     - 456 s
+     - 323 s
      - 857 s
-     - 473 s
+     - 351 s
 
 A tenth of the margins is 0.1 dB for noise_reduction at ss_cold and 0.28 nA for noise_integrated
 at ff_hot, and neither figure moved by more than 0.0001 of its unit. No fold ratio moved by more
-than 0.0012 (k = -3 and +3, 0.2% of their value), and every baseband gain kept its value within
-0.015% and its phase within 0.003 degrees.
+than 0.0017 (k = +4 at ff_hot, 0.5% of its value), and every baseband gain kept its value within
+0.025% and its phase within 0.005 degrees. ngspice's analysis time of the multitone run was
+235 s at ss_cold and 249 s at ff_hot.
 
 Mismatch samples from an operating point
 ----------------------------------------
