@@ -1,46 +1,61 @@
 .subckt startup vdd vss trim0 trim1 trim2 trim3 pgate ngate bias_ok pd
 
-* RUN DETECT
+* KICK COMPARATOR
 * k compares a PMOS copy of the reference current with a degenerated NMOS replica on ngate. The
 * replica grows more slowly than the copy, so k rises once the reference carries most of its final
-* current. The replica's resistor is the reference's own source resistor scaled by 26 and trimmed by
+* current. The replica's resistor is the reference's own source resistor scaled by 18 and trimmed by
 * the same code, so the threshold is the same share of the final current at every code. While kl is
-* high, XMRH joins the replica and raises the threshold, which gives the run latch its hysteresis.
+* high, XMRH joins the replica and raises the threshold, which gives the kick latch its hysteresis.
 XMC2 k pgate vdd vdd sg13_lv_pmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1/16 of the mirror unit, long for matching
-XMR k ngate rr vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1/16 of XM2
-
-* REPLICA RESISTOR, 26 TIMES THAT OF THE REFERENCE
-* The ratio sets when the kick hands over, and at ss_cold the cold start needs it late. At 27 and 28
-* times the outputs reached only 89% 20 us after the ramp at ss_cold. At 24 times the run latch
-* needed 15 us after the ramp at ss_cold and code 15. From 30 times up it latches on the kick's first
-* overshoot at ss_cold, and the sequencer opens the bypass with the outputs still 2% short.
-XRR rr rt0 vss rppd w=0.5u l=183.28u b=5 ; 567 kOhm, 26 times XR0
-XRS0 rt0 rt1 vss rppd w=0.5u l=30.70u b=0 ; scaled from XRT0
-XRS1 rt1 rt2 vss rppd w=0.5u l=64.92u b=0 ; scaled from XRT1
-XRS2 rt2 rt3 vss rppd w=0.5u l=66.67u b=1 ; scaled from XRT2
-XRS3 rt3 vss vss rppd w=0.5u l=67.55u b=3 ; scaled from XRT3
-XMS0 rt0 trim0_n rt1 vss sg13_lv_nmos w=2.46u l=0.13u ad=0.84p as=0.84p pd=5.6u ps=5.6u ; 1/26 of XMT0, so the on-resistance scales with the segment
-XMS1 rt1 trim1_n rt2 vss sg13_lv_nmos w=1.23u l=0.13u ad=0.42p as=0.42p pd=3.14u ps=3.14u ; 1/26 of XMT1
-XMS2 rt2 trim2_n rt3 vss sg13_lv_nmos w=0.62u l=0.13u ad=0.21p as=0.21p pd=1.92u ps=1.92u ; 1/26 of XMT2
-XMS3 rt3 trim3_n vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.105p as=0.105p pd=1.3u ps=1.3u ; 1/26 of XMT3
-
-* TRIM INVERTERS
-XMIN0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMIP0 trim0_n trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMIN1 trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMIP1 trim1_n trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMIN2 trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMIP2 trim2_n trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMIN3 trim3_n trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMIP3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-
-* HYSTERESIS AND HOLD-OFF
+XMR k ngate rk vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1/16 of XM2
 XMRS k kl kh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMRH kh ngate rr vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; upper threshold, wide so that the kick hands over late
+XMRH kh ngate rk vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; upper threshold
 XML k vss vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; off-state leak above that of XMC2, holds k low before ngate rises
-XMKC0 k pd kc vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clears the run latch in pd
+XMKC0 k pd kc vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clears the kick latch in pd
 XMKC1 kc pd vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; a long stack adds a tenth to the leak of XML at ff_hot
 XCK vss k vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gate capacitor, holds k low on a fast ramp
+XMKLN kl k vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMKLP kl k vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* KICK REPLICA RESISTOR, 18 TIMES THAT OF THE REFERENCE
+* Eighteen strips equal to XR0 and each trim segment scaled by 18 in strips of about the same
+* length, all at the reference's 1 um width without bends, so the ratio tracks XR0 and XRT0 to XRT3.
+* At 18 times the upper threshold lies near the final current at ff_hot, so XMH0 pushes the loop
+* over it, and at ss_cold the kick holds on until the outputs are close to final.
+XRK0 rk rk1 vss rppd w=1u l=84.167u b=0
+XRK1 rk1 rk2 vss rppd w=1u l=84.167u b=0
+XRK2 rk2 rk3 vss rppd w=1u l=84.167u b=0
+XRK3 rk3 rk4 vss rppd w=1u l=84.167u b=0
+XRK4 rk4 rk5 vss rppd w=1u l=84.167u b=0
+XRK5 rk5 rk6 vss rppd w=1u l=84.167u b=0
+XRK6 rk6 rk7 vss rppd w=1u l=84.167u b=0
+XRK7 rk7 rk8 vss rppd w=1u l=84.167u b=0
+XRK8 rk8 rk9 vss rppd w=1u l=84.167u b=0
+XRK9 rk9 rk10 vss rppd w=1u l=84.167u b=0
+XRK10 rk10 rk11 vss rppd w=1u l=84.167u b=0
+XRK11 rk11 rk12 vss rppd w=1u l=84.167u b=0
+XRK12 rk12 rk13 vss rppd w=1u l=84.167u b=0
+XRK13 rk13 rk14 vss rppd w=1u l=84.167u b=0
+XRK14 rk14 rk15 vss rppd w=1u l=84.167u b=0
+XRK15 rk15 rk16 vss rppd w=1u l=84.167u b=0
+XRK16 rk16 rk17 vss rppd w=1u l=84.167u b=0
+XRK17 rk17 rkt0 vss rppd w=1u l=84.167u b=0
+
+XRKS0_0 rkt0 rkt1 vss rppd w=1u l=46.904u b=0
+XMKT0 rkt0 trim0_n rkt1 vss sg13_lv_nmos w=3.56u l=0.13u ad=1.21p as=1.21p pd=7.8u ps=7.8u
+XRKS1_0 rkt1 rkt1_1 vss rppd w=1u l=46.888u b=0
+XRKS1_1 rkt1_1 rkt2 vss rppd w=1u l=46.888u b=0
+XMKT1 rkt1 trim1_n rkt2 vss sg13_lv_nmos w=1.78u l=0.13u ad=0.605p as=0.605p pd=4.24u ps=4.24u
+XRKS2_0 rkt2 rkt2_1 vss rppd w=1u l=62.590u b=0
+XRKS2_1 rkt2_1 rkt2_2 vss rppd w=1u l=62.590u b=0
+XRKS2_2 rkt2_2 rkt3 vss rppd w=1u l=62.590u b=0
+XMKT2 rkt2 trim2_n rkt3 vss sg13_lv_nmos w=0.89u l=0.13u ad=0.303p as=0.303p pd=2.46u ps=2.46u
+XRKS3_0 rkt3 rkt3_1 vss rppd w=1u l=75.156u b=0
+XRKS3_1 rkt3_1 rkt3_2 vss rppd w=1u l=75.156u b=0
+XRKS3_2 rkt3_2 rkt3_3 vss rppd w=1u l=75.156u b=0
+XRKS3_3 rkt3_3 rkt3_4 vss rppd w=1u l=75.156u b=0
+XRKS3_4 rkt3_4 vss vss rppd w=1u l=75.156u b=0
+XMKT3 rkt3 trim3_n vss vss sg13_lv_nmos w=0.44u l=0.13u ad=0.15p as=0.15p pd=1.56u ps=1.56u
 
 * KICK
 * The inverter trips low, so the kick pulls hard only while k sits near vss and fades as the copy
@@ -53,12 +68,85 @@ XMKO kb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1
 XMK0 pgate kb km vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMK1 km kb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* RUN LOGIC
-* kl trips high, so run stays low while the kick regulates k near the lower trip.
-XMLN kl k vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMLP kl k vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMRN run kl vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMRP run kl vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* HOLD-ON CURRENT
+* A weak pull on pgate stays on from the kick's fade until k latches. It drives the hold capacitor
+* while k sits between its trips, and lifts the loop past the upper threshold where that lies
+* above the final current, so the kick latch always releases.
+XMH0 pgate kl kha vss sg13_lv_nmos w=0.3u l=30u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMH1 kha pd_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; off in pd
+
+* RUN COMPARATOR
+* A second copy and replica, on a replica resistor of 26 times, raise run at a lower share of the
+* final current than the kick latch, so bias_ok does not wait for the kick's release.
+XMC3 r pgate vdd vdd sg13_lv_pmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMC2
+XMO r ngate rr vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as XMR
+XMOS r rl rh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMOH rh ngate rr vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; hysteresis of the run latch
+XMOL r vss vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XML
+XMOC0 r pd rc vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clears the run latch in pd
+XMOC1 rc pd vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCR vss r vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as XCK
+XMLN rl r vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMLP rl r vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRN run rl vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRP run rl vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* RUN REPLICA RESISTOR, 26 TIMES THAT OF THE REFERENCE
+XRR0 rr rr1 vss rppd w=1u l=84.167u b=0
+XRR1 rr1 rr2 vss rppd w=1u l=84.167u b=0
+XRR2 rr2 rr3 vss rppd w=1u l=84.167u b=0
+XRR3 rr3 rr4 vss rppd w=1u l=84.167u b=0
+XRR4 rr4 rr5 vss rppd w=1u l=84.167u b=0
+XRR5 rr5 rr6 vss rppd w=1u l=84.167u b=0
+XRR6 rr6 rr7 vss rppd w=1u l=84.167u b=0
+XRR7 rr7 rr8 vss rppd w=1u l=84.167u b=0
+XRR8 rr8 rr9 vss rppd w=1u l=84.167u b=0
+XRR9 rr9 rr10 vss rppd w=1u l=84.167u b=0
+XRR10 rr10 rr11 vss rppd w=1u l=84.167u b=0
+XRR11 rr11 rr12 vss rppd w=1u l=84.167u b=0
+XRR12 rr12 rr13 vss rppd w=1u l=84.167u b=0
+XRR13 rr13 rr14 vss rppd w=1u l=84.167u b=0
+XRR14 rr14 rr15 vss rppd w=1u l=84.167u b=0
+XRR15 rr15 rr16 vss rppd w=1u l=84.167u b=0
+XRR16 rr16 rr17 vss rppd w=1u l=84.167u b=0
+XRR17 rr17 rr18 vss rppd w=1u l=84.167u b=0
+XRR18 rr18 rr19 vss rppd w=1u l=84.167u b=0
+XRR19 rr19 rr20 vss rppd w=1u l=84.167u b=0
+XRR20 rr20 rr21 vss rppd w=1u l=84.167u b=0
+XRR21 rr21 rr22 vss rppd w=1u l=84.167u b=0
+XRR22 rr22 rr23 vss rppd w=1u l=84.167u b=0
+XRR23 rr23 rr24 vss rppd w=1u l=84.167u b=0
+XRR24 rr24 rr25 vss rppd w=1u l=84.167u b=0
+XRR25 rr25 rrt0 vss rppd w=1u l=84.167u b=0
+
+XRRS0_0 rrt0 rrt1 vss rppd w=1u l=67.871u b=0
+XMRT0 rrt0 trim0_n rrt1 vss sg13_lv_nmos w=2.46u l=0.13u ad=0.836p as=0.836p pd=5.6u ps=5.6u
+XRRS1_0 rrt1 rrt1_1 vss rppd w=1u l=67.847u b=0
+XRRS1_1 rrt1_1 rrt2 vss rppd w=1u l=67.847u b=0
+XMRT1 rrt1 trim1_n rrt2 vss sg13_lv_nmos w=1.23u l=0.13u ad=0.418p as=0.418p pd=3.14u ps=3.14u
+XRRS2_0 rrt2 rrt2_1 vss rppd w=1u l=67.829u b=0
+XRRS2_1 rrt2_1 rrt2_2 vss rppd w=1u l=67.829u b=0
+XRRS2_2 rrt2_2 rrt2_3 vss rppd w=1u l=67.829u b=0
+XRRS2_3 rrt2_3 rrt3 vss rppd w=1u l=67.829u b=0
+XMRT2 rrt2 trim2_n rrt3 vss sg13_lv_nmos w=0.62u l=0.13u ad=0.211p as=0.211p pd=1.92u ps=1.92u
+XRRS3_0 rrt3 rrt3_1 vss rppd w=1u l=77.550u b=0
+XRRS3_1 rrt3_1 rrt3_2 vss rppd w=1u l=77.550u b=0
+XRRS3_2 rrt3_2 rrt3_3 vss rppd w=1u l=77.550u b=0
+XRRS3_3 rrt3_3 rrt3_4 vss rppd w=1u l=77.550u b=0
+XRRS3_4 rrt3_4 rrt3_5 vss rppd w=1u l=77.550u b=0
+XRRS3_5 rrt3_5 rrt3_6 vss rppd w=1u l=77.550u b=0
+XRRS3_6 rrt3_6 vss vss rppd w=1u l=77.550u b=0
+XMRT3 rrt3 trim3_n vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.105p as=0.105p pd=1.3u ps=1.3u
+
+* TRIM INVERTERS
+XMIN0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP0 trim0_n trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMIN1 trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP1 trim1_n trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMIN2 trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP2 trim2_n trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMIN3 trim3_n trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMIP3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * SUPPLY COMPARATOR
 * w2 falls once pgate, at vdd less the mirror's Vsg, can drive XMQ above the XMC4 copy of about
@@ -85,11 +173,14 @@ XMPDN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 XMPDP pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ESTIMATED WIRE LOADS
-* The run latch regenerates within a few ns, and without the wiring's own capacitance one mismatch
-* draw stopped a run with a time step too small on its edge.
-Cw_k k vss 2f
-Cw_kl kl vss 2f
-Cw_kb kb vss 2f
-Cw_run run vss 2f
+* Both latches regenerate within a few ns. Without the wiring's own capacitance one mismatch draw
+* stopped a run with a time step too small on such an edge, and with 2 fF a node a cold start at
+* ss_cold did, so each latch node carries 4 fF.
+Cw_k k vss 4f
+Cw_kl kl vss 4f
+Cw_kb kb vss 4f
+Cw_r r vss 4f
+Cw_rl rl vss 4f
+Cw_run run vss 4f
 
 .ends startup
