@@ -173,14 +173,16 @@ XMPDN pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 XMPDP pd_n pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ESTIMATED WIRE LOADS
-* Both latches regenerate within a few ns. Without the wiring's own capacitance one mismatch draw
-* stopped a run with a time step too small on such an edge, and with 2 fF a node a cold start at
-* ss_cold did, so each latch node carries 4 fF.
+* Both latches and the output gate switch within a few ns. Without the wiring's own capacitance
+* one mismatch draw stopped with a time step too small on such an edge, and so did cold starts at
+* ss_cold with 2 fF on the latch nodes or none on vok and nand. Each carries 4 fF.
 Cw_k k vss 4f
 Cw_kl kl vss 4f
 Cw_kb kb vss 4f
 Cw_r r vss 4f
 Cw_rl rl vss 4f
 Cw_run run vss 4f
+Cw_vok vok vss 4f
+Cw_nand nand vss 4f
 
 .ends startup
