@@ -3,7 +3,7 @@
 * KICK COMPARATOR
 * k compares a PMOS copy of the reference current with a degenerated NMOS replica on ngate. The
 * replica grows more slowly than the copy, so k rises once the reference carries most of its final
-* current. The replica's resistor is the reference's own source resistor scaled by 18 and trimmed by
+* current. The replica's resistor is the reference's own source resistor scaled by 20 and trimmed by
 * the same code, so the threshold is the same share of the final current at every code. While kl is
 * high, XMRH joins the replica and raises the threshold, which gives the kick latch its hysteresis.
 XMC2 k pgate vdd vdd sg13_lv_pmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1/16 of the mirror unit, long for matching
@@ -17,11 +17,12 @@ XCK vss k vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; g
 XMKLN kl k vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKLP kl k vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* KICK REPLICA RESISTOR, 18 TIMES THAT OF THE REFERENCE
-* Eighteen strips equal to XR0 and each trim segment scaled by 18 in strips of about the same
-* length, all at the reference's 1 um width without bends, so the ratio tracks XR0 and XRT0 to XRT3.
-* At 18 times the upper threshold lies near the final current at ff_hot, so XMH0 pushes the loop
-* over it, and at ss_cold the kick holds on until the outputs are close to final.
+* KICK REPLICA RESISTOR, 20 TIMES THAT OF THE REFERENCE
+* Twenty strips equal to XR0 and each trim segment scaled by 20 in strips no longer than XR0,
+* all at the reference's 1 um width without bends, so the ratio tracks XR0 and XRT0 to XRT3. At 20
+* times the upper threshold lies above the final current at ff_hot, so XMH0 pushes the loop over
+* it, and at ss_cold the kick holds on until the outputs are close to final. At 18 times the
+* operating point of a refresh run at ss_cold failed even with source stepping.
 XRK0 rk rk1 vss rppd w=1u l=84.167u b=0
 XRK1 rk1 rk2 vss rppd w=1u l=84.167u b=0
 XRK2 rk2 rk3 vss rppd w=1u l=84.167u b=0
@@ -39,23 +40,25 @@ XRK13 rk13 rk14 vss rppd w=1u l=84.167u b=0
 XRK14 rk14 rk15 vss rppd w=1u l=84.167u b=0
 XRK15 rk15 rk16 vss rppd w=1u l=84.167u b=0
 XRK16 rk16 rk17 vss rppd w=1u l=84.167u b=0
-XRK17 rk17 rkt0 vss rppd w=1u l=84.167u b=0
+XRK17 rk17 rk18 vss rppd w=1u l=84.167u b=0
+XRK18 rk18 rk19 vss rppd w=1u l=84.167u b=0
+XRK19 rk19 rkt0 vss rppd w=1u l=84.167u b=0
 
-XRKS0_0 rkt0 rkt1 vss rppd w=1u l=46.904u b=0
-XMKT0 rkt0 trim0_n rkt1 vss sg13_lv_nmos w=3.56u l=0.13u ad=1.21p as=1.21p pd=7.8u ps=7.8u
-XRKS1_0 rkt1 rkt1_1 vss rppd w=1u l=46.888u b=0
-XRKS1_1 rkt1_1 rkt2 vss rppd w=1u l=46.888u b=0
-XMKT1 rkt1 trim1_n rkt2 vss sg13_lv_nmos w=1.78u l=0.13u ad=0.605p as=0.605p pd=4.24u ps=4.24u
-XRKS2_0 rkt2 rkt2_1 vss rppd w=1u l=62.590u b=0
-XRKS2_1 rkt2_1 rkt2_2 vss rppd w=1u l=62.590u b=0
-XRKS2_2 rkt2_2 rkt3 vss rppd w=1u l=62.590u b=0
-XMKT2 rkt2 trim2_n rkt3 vss sg13_lv_nmos w=0.89u l=0.13u ad=0.303p as=0.303p pd=2.46u ps=2.46u
-XRKS3_0 rkt3 rkt3_1 vss rppd w=1u l=75.156u b=0
-XRKS3_1 rkt3_1 rkt3_2 vss rppd w=1u l=75.156u b=0
-XRKS3_2 rkt3_2 rkt3_3 vss rppd w=1u l=75.156u b=0
-XRKS3_3 rkt3_3 rkt3_4 vss rppd w=1u l=75.156u b=0
-XRKS3_4 rkt3_4 vss vss rppd w=1u l=75.156u b=0
-XMKT3 rkt3 trim3_n vss vss sg13_lv_nmos w=0.44u l=0.13u ad=0.15p as=0.15p pd=1.56u ps=1.56u
+XRKS0_0 rkt0 rkt1 vss rppd w=1u l=52.146u b=0
+XMKT0 rkt0 trim0_n rkt1 vss sg13_lv_nmos w=3.2u l=0.13u ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XRKS1_0 rkt1 rkt1_1 vss rppd w=1u l=52.128u b=0
+XRKS1_1 rkt1_1 rkt2 vss rppd w=1u l=52.128u b=0
+XMKT1 rkt1 trim1_n rkt2 vss sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XRKS2_0 rkt2 rkt2_1 vss rppd w=1u l=69.575u b=0
+XRKS2_1 rkt2_1 rkt2_2 vss rppd w=1u l=69.575u b=0
+XRKS2_2 rkt2_2 rkt3 vss rppd w=1u l=69.575u b=0
+XMKT2 rkt2 trim2_n rkt3 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XRKS3_0 rkt3 rkt3_1 vss rppd w=1u l=83.537u b=0
+XRKS3_1 rkt3_1 rkt3_2 vss rppd w=1u l=83.537u b=0
+XRKS3_2 rkt3_2 rkt3_3 vss rppd w=1u l=83.537u b=0
+XRKS3_3 rkt3_3 rkt3_4 vss rppd w=1u l=83.537u b=0
+XRKS3_4 rkt3_4 vss vss rppd w=1u l=83.537u b=0
+XMKT3 rkt3 trim3_n vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * KICK
 * The inverter trips low, so the kick pulls hard only while k sits near vss and fades as the copy

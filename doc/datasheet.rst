@@ -272,7 +272,7 @@ Power-down
 
 pd is asynchronous and may rise at any moment, also in start-up or the settle phase, with or
 without the clock. In pd the reference's gates go to the rails, the start-up's kick and supply
-comparator are cut off and its run latch is cleared, vbn and vcn are pulled to vss, and the clock
+comparator are cut off and its kick and run latches are cleared, vbn and vcn are pulled to vss, and the clock
 watch's timers are emptied. pd resets the sequencer at once, and its release is synchronised to
 clk, so a clock must run for Baylof to wake. Every wake is a cold start, as after a supply ramp.
 

@@ -161,8 +161,8 @@ The compliance is the least output voltage at which the current lies within 1% o
 ### Power-down
 
 pd high turns Baylof off at any moment, with or without the clock. pgate goes to vdd and ngate
-to vss, the start-up's kick is held off, its supply comparator's foot opens and its run latch is
-cleared, vbn and vcn are pulled to vss, and the clock watch's timers are emptied. pd also resets
+to vss, the start-up's kick is held off, its supply comparator's foot opens and its kick and run
+latches are cleared, vbn and vcn are pulled to vss, and the clock watch's timers are emptied. pd also resets
 the sequencer asynchronously, so refresh and bypass close and ready falls at once, and its
 release passes the two-stage synchroniser. Every wake is a cold start: kick, bias_ok, 512 settle
 clocks, refresh.
