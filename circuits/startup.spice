@@ -188,4 +188,10 @@ Cw_run run vss 4f
 Cw_vok vok vss 4f
 Cw_nand nand vss 4f
 
+* LATCHED FIRST GUESS
+* Operating points at full supply start from both latches set. Without it the refresh runs' operating
+* point failed at tt even with source stepping, since the kick and the hold-on pull close two fast
+* loops through k. A guess does not hold a node, so pd and a cold start still clear both latches.
+.nodeset v(k)=1 v(kl)=0 v(r)=1 v(rl)=0
+
 .ends startup

@@ -26,7 +26,7 @@ crossings-bias_filter: all
 	$(call crossing_runs,bias_filter,filter)
 
 # BIAS_OK AT EVERY TRIM CODE
-# The sign-off row holds codes 0 and 15; this sweep shows the codes between, outside CI.
+# The sign-off row holds codes 0, 8 and 15 and the slowest code that this sweep finds, outside CI.
 .PHONY: bias-ok-codes
 
 bias-ok-codes: all
