@@ -3,7 +3,7 @@
 * KICK COMPARATOR
 * k compares a PMOS copy of the reference current with a degenerated NMOS replica on ngate. The
 * replica grows more slowly than the copy, so k rises once the reference carries most of its final
-* current. The replica's resistor is the reference's own source resistor scaled by 20 and trimmed by
+* current. The replica's resistor is the reference's own source resistor scaled by 24 and trimmed by
 * the same code, so the threshold is the same share of the final current at every code. While kl is
 * high, XMRH joins the replica and raises the threshold, which gives the kick latch its hysteresis.
 XMC2 k pgate vdd vdd sg13_lv_pmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1/16 of the mirror unit, long for matching
@@ -17,12 +17,11 @@ XCK vss k vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; g
 XMKLN kl k vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKLP kl k vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* KICK REPLICA RESISTOR, 20 TIMES THAT OF THE REFERENCE
-* Twenty strips equal to XR0 and each trim segment scaled by 20 in strips no longer than XR0,
-* all at the reference's 1 um width without bends, so the ratio tracks XR0 and XRT0 to XRT3. At 20
-* times the upper threshold lies above the final current at ff_hot, so XMH0 pushes the loop over
-* it, and at ss_cold the kick holds on until the outputs are close to final. At 18 times the
-* operating point of a refresh run at ss_cold failed even with source stepping.
+* KICK REPLICA RESISTOR, 24 TIMES THAT OF THE REFERENCE
+* Twenty-four strips equal to XR0 and each trim segment scaled by 24 in strips no longer than XR0,
+* all at the reference's 1 um width without bends, so the ratio tracks XR0 and XRT0 to XRT3. A lower
+* ratio holds the kick on longer at ss_cold, but at 22 times the latch took 14 us after the ramp at
+* ff_hot and code 15, and at 20 times it never fired there.
 XRK0 rk rk1 vss rppd w=1u l=84.167u b=0
 XRK1 rk1 rk2 vss rppd w=1u l=84.167u b=0
 XRK2 rk2 rk3 vss rppd w=1u l=84.167u b=0
@@ -42,23 +41,28 @@ XRK15 rk15 rk16 vss rppd w=1u l=84.167u b=0
 XRK16 rk16 rk17 vss rppd w=1u l=84.167u b=0
 XRK17 rk17 rk18 vss rppd w=1u l=84.167u b=0
 XRK18 rk18 rk19 vss rppd w=1u l=84.167u b=0
-XRK19 rk19 rkt0 vss rppd w=1u l=84.167u b=0
+XRK19 rk19 rk20 vss rppd w=1u l=84.167u b=0
+XRK20 rk20 rk21 vss rppd w=1u l=84.167u b=0
+XRK21 rk21 rk22 vss rppd w=1u l=84.167u b=0
+XRK22 rk22 rk23 vss rppd w=1u l=84.167u b=0
+XRK23 rk23 rkt0 vss rppd w=1u l=84.167u b=0
 
-XRKS0_0 rkt0 rkt1 vss rppd w=1u l=52.146u b=0
-XMKT0 rkt0 trim0_n rkt1 vss sg13_lv_nmos w=3.2u l=0.13u ad=1.09p as=1.09p pd=7.08u ps=7.08u
-XRKS1_0 rkt1 rkt1_1 vss rppd w=1u l=52.128u b=0
-XRKS1_1 rkt1_1 rkt2 vss rppd w=1u l=52.128u b=0
-XMKT1 rkt1 trim1_n rkt2 vss sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XRKS2_0 rkt2 rkt2_1 vss rppd w=1u l=69.575u b=0
-XRKS2_1 rkt2_1 rkt2_2 vss rppd w=1u l=69.575u b=0
-XRKS2_2 rkt2_2 rkt3 vss rppd w=1u l=69.575u b=0
-XMKT2 rkt2 trim2_n rkt3 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XRKS0_0 rkt0 rkt1 vss rppd w=1u l=62.629u b=0
+XMKT0 rkt0 trim0_n rkt1 vss sg13_lv_nmos w=2.67u l=0.13u ad=0.908p as=0.908p pd=6.02u ps=6.02u
+XRKS1_0 rkt1 rkt1_1 vss rppd w=1u l=62.607u b=0
+XRKS1_1 rkt1_1 rkt2 vss rppd w=1u l=62.607u b=0
+XMKT1 rkt1 trim1_n rkt2 vss sg13_lv_nmos w=1.33u l=0.13u ad=0.452p as=0.452p pd=3.34u ps=3.34u
+XRKS2_0 rkt2 rkt2_1 vss rppd w=1u l=83.544u b=0
+XRKS2_1 rkt2_1 rkt2_2 vss rppd w=1u l=83.544u b=0
+XRKS2_2 rkt2_2 rkt3 vss rppd w=1u l=83.544u b=0
+XMKT2 rkt2 trim2_n rkt3 vss sg13_lv_nmos w=0.67u l=0.13u ad=0.228p as=0.228p pd=2.02u ps=2.02u
 XRKS3_0 rkt3 rkt3_1 vss rppd w=1u l=83.537u b=0
 XRKS3_1 rkt3_1 rkt3_2 vss rppd w=1u l=83.537u b=0
 XRKS3_2 rkt3_2 rkt3_3 vss rppd w=1u l=83.537u b=0
 XRKS3_3 rkt3_3 rkt3_4 vss rppd w=1u l=83.537u b=0
-XRKS3_4 rkt3_4 vss vss rppd w=1u l=83.537u b=0
-XMKT3 rkt3 trim3_n vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XRKS3_4 rkt3_4 rkt3_5 vss rppd w=1u l=83.537u b=0
+XRKS3_5 rkt3_5 vss vss rppd w=1u l=83.537u b=0
+XMKT3 rkt3 trim3_n vss vss sg13_lv_nmos w=0.33u l=0.13u ad=0.112p as=0.112p pd=1.34u ps=1.34u
 
 * KICK
 * The inverter trips low, so the kick pulls hard only while k sits near vss and fades as the copy
@@ -70,13 +74,6 @@ XMKO kb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1
 * A stack of two keeps the off-state leakage into pgate under 10 nA at ff_hot.
 XMK0 pgate kb km vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMK1 km kb vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* HOLD-ON CURRENT
-* A weak pull on pgate stays on from the kick's fade until k latches. It drives the hold capacitor
-* while k sits between its trips, and lifts the loop past the upper threshold where that lies
-* above the final current, so the kick latch always releases.
-XMH0 pgate kl kha vss sg13_lv_nmos w=0.3u l=30u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMH1 kha pd_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; off in pd
 
 * RUN COMPARATOR
 * A second copy and replica, on a replica resistor of 26 times, raise run at a lower share of the
@@ -187,11 +184,5 @@ Cw_rl rl vss 4f
 Cw_run run vss 4f
 Cw_vok vok vss 4f
 Cw_nand nand vss 4f
-
-* LATCHED FIRST GUESS
-* Operating points at full supply start from both latches set. Without it the refresh runs' operating
-* point failed at tt even with source stepping, since the kick and the hold-on pull close two fast
-* loops through k. A guess does not hold a node, so pd and a cold start still clear both latches.
-.nodeset v(k)=1 v(kl)=0 v(r)=1 v(rl)=0
 
 .ends startup
