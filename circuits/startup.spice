@@ -185,4 +185,10 @@ Cw_run run vss 4f
 Cw_vok vok vss 4f
 Cw_nand nand vss 4f
 
+* LATCHED FIRST GUESS
+* Operating points at full supply start from both latches set. Without it two of the model
+* bench's sixteen trim-code operating points at -20 C failed even with source stepping. A guess
+* holds no node, so pd and a cold start from 0 V still clear both latches.
+.nodeset v(k)=1 v(kl)=0 v(r)=1 v(rl)=0
+
 .ends startup
