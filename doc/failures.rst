@@ -543,3 +543,81 @@ order, and it was stopped. With the rows of the wake and clock-stop runs first a
 project's own, they began 19 and 20 minutes in, and CI's run of revision 2242ed7 took 46 minutes
 with 337 CPU minutes, with every row's figure as in the run of bfc5943. The miss stays on the
 pending list as ci_time.
+
+Start-up margin with separate kick and run latches
+--------------------------------------------------
+
+One run latch used to release the kick and raise bias_ok, so one replica ratio of 26 set both:
+90.2% of the final current 20 us after a 10 us ramp at ss_cold against the startup row's 90%,
+and bias_ok 10.2 to 12.0 us after the ramp at ss_cold for codes 6 to 13. The start-up now has two
+comparators, each a copy of the reference current against a replica on ngate with a trimmed
+replica resistor and a hysteresis device of its own. The kick latch (node k) releases the kick at
+24 times the reference's source resistor. The run latch (node r) raises run at 26 times with a
+smaller hysteresis device, so bias_ok no longer waits for the kick. Both are cleared in pd, where
+the kick stays held off. The replica resistors are straight strips at the reference's 1 um width:
+24 and 26 strips equal to XR0, and each trim segment scaled by its ratio in strips no longer than
+XR0.
+
+The candidates were sized in reset-held runs of the whole circuit outside signoff (10 us ramp,
+refresh and bypass held high, the outputs' mean 20 us after the ramp against their mean 120 us
+after it). These read within 0.2% of the settle bench. Three attempts at 95% at ss_cold were
+recorded:
+
+- Kick latch at 20 times with the old hysteresis device: 95.9 to 96.6% at ss_cold (codes 0, 8
+  and 15), but at ff_hot the kick latch never fired within 120 us, because its upper threshold
+  lies above the final current there. A smaller hysteresis device (3 or 1.5 um) let it fire at
+  every corner and gave 82 to 91% at ss_cold.
+- A weak pull on pgate from kl (0.3u/30u) until the kick latch fires, which lifts the loop past
+  the upper threshold. At 18 times it gave 97.4 to 100.4% at ss_cold over five codes and fired
+  within 5 us at every corner, but the settle bench's refresh runs found no operating point at
+  ss_cold. At 20 times (revision 2fd4351) the settle bench gave 97.5% at ss_cold on the 10 us ramp
+  and 99.8% on the 1 ms ramp, and pd_wake 40 us, but its refresh runs at tt found no operating
+  point even with source stepping, and also with both latches set as the first guess (revision
+  ac38a71). The pull and the kick close two fast loops through k, and without the pull gmin
+  stepping alone solves them.
+- Without the pull, 22 times gave 95.2% at ss_cold at the trimmed code 4 but 91.5% at code 15,
+  and its kick latch fired 14 us after the ramp at ff_hot and code 15, close to its threshold.
+  24 times is kept. Its kick latch fired 5.3 to 12.1 us after the ramp in the runs at ss_cold and
+  ff_hot (codes 4 and 15) and at tt (code 4).
+
+The 95% budget is missed and stays on the pending list with the figure below.
+
+.. list-table:: Before and after
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - startup, 10 us ramp, ss_cold
+     - 90.2%
+     - 92.8%
+   * - startup, 10 us ramp, tt
+     - 98.1%
+     - 98.5%
+   * - startup, 10 us ramp, ff_hot
+     - 99.7%
+     - 99.8%
+   * - startup, 1 ms ramp
+     - 99.8 to 100% over the corners
+     - 99.8% at ss_cold
+   * - bias_ok after a 10 us ramp
+     - 10.2 to 12.0 us at ss_cold, codes 6 to 13
+     - 0 to 2.8 us, every code and corner (slowest code 3 at ss_cold)
+   * - pd_wake, ss_cold
+     - 43 us
+     - 41 us
+   * - bias_ok_trip, 30 samples
+     - 0.78 to 0.96 V
+     - 0.78 to 0.96 V (0.780 to 0.803 V at ff_hot, 0.942 to 0.962 V at ss_cold)
+
+The figures before come from CI's run of revision 2242ed7, and those of bias_ok from make
+bias-ok-codes on revision eadd074 (the bias_ok bench on revision a0ee0e3 gave 10.9 us at ss_cold,
+6.5 us at tt and 4.9 us at ff_hot, all at code 8). The figures after come from ``signoff sim
+signoff/baylof.toml BENCH --corner C`` (settle with ``--at ramp=10u``, and ``ramp=1m`` at ss_cold)
+and from make bias-ok-codes, on revision 97de016. The 1 ms ramp was not run at tt or ff_hot.
+bias_ok now rises while the ramp is still running at tt and ff_hot, at the supply comparator's
+trip, and the 512 settle clocks cover the reference's settling that follows.
+
+The latched state is the operating point's first guess in the start-up's own netlist, because two
+of the model bench's sixteen trim-code operating points at -20 C failed without it, even with
+source stepping. A guess holds no node, so pd and a cold start still clear both latches.
