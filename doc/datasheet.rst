@@ -272,11 +272,11 @@ Power-down
 
 pd is asynchronous and may rise at any moment, also in start-up or the settle phase, with or
 without the clock. In pd the reference's gates go to the rails, the start-up's kick and supply
-comparator are cut off and its run latch is cleared, vbn and vcn are pulled to vss, and the clock
-watch's timers are emptied. In output_mirrors a small PMOS pulls each cascode's source to vdd, so
-the cascode, its gate at vss, blocks its output, and the output units' leakage is drawn from vdd.
-pd resets the sequencer at once, and its release is synchronised to clk, so a clock must run for
-Baylof to wake. Every wake is a cold start, as after a supply ramp.
+comparator are cut off and its kick and run latches are cleared, vbn and vcn are pulled to vss, and
+the clock watch's timers are emptied. In output_mirrors a small PMOS pulls each cascode's source to
+vdd, so the cascode, its gate at vss, blocks its output, and the output units' leakage is drawn from
+vdd. pd resets the sequencer at once, and its release is synchronised to clk, so a clock must run
+for Baylof to wake. Every wake is a cold start, as after a supply ramp.
 
 .. list-table:: Power-down, each corner (power_down and pd_wake benches, signoff sim on revision 4fdc1e5)
    :header-rows: 1
