@@ -99,14 +99,13 @@ def main():
     # A slow ramp starts from the operating point at its middle, where the supply lies below every
     # trip and the circuit has followed the ramp quasi-statically. Its run takes a looser reltol and
     # a longest step of 25 ns, because from 0 V at 1e-4 and 5 ns it took about half an hour, and
-    # the clock edges, which are breakpoints, set most of the steps. It also takes xtrtol 7, which
-    # cut its CPU time by 30% at ss_cold with every figure within 0.001%. The 10 us ramp keeps the
-    # header's settings.
+    # the clock edges, which are breakpoints, set most of the steps. Both ramps take xtrtol 7, which
+    # cut their CPU time by 27 to 30% at ss_cold and tt with every figure within 0.002%.
     slow = ramp > FAST_RAMP
     skip = ramp / 2 if slow else 0.0
     circuit.link_sequencer(env["dir"])
     body = circuit.powered_up(code, VOUT, ramp, stop, record, reltol=1e-3 if slow else None,
-                              longest=SLOW_STEP if slow else None, skip=skip, xspice_trtol=slow)
+                              longest=SLOW_STEP if slow else None, skip=skip, xspice_trtol=True)
     ngspice.run(env["dir"], "powered_up", "Baylof, supply ramp", ngspice.header(env["header"]), env["netlist"], body)
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 20))
     time = data[:, 0] + skip

@@ -612,8 +612,9 @@ than 15 minutes, so that a machine of 2 cores finishes within CI's 120 minutes. 
 trtol from 7 to 1 in any run that holds an XSPICE device, which d_cosim and its bridges are, and
 that is why trtol 20 changed nothing in the attempts above. ``.options xtrtol=7`` gives those
 runs their trtol of 7 again. Each change below was judged at the tightest corner of its rows
-against a run of revision a0ee0e3's benches at the same corner, and kept because no figure moved
-by more than a tenth of its row's margin.
+against a run at the earlier settings at the same corner (revision a0ee0e3's benches, and for the
+10 us ramp the start-up with separate latches), and kept because no figure moved by more than a
+tenth of its row's margin. The 10 us ramp kept its settings until the start-up had its margin.
 
 .. list-table::
    :header-rows: 1
@@ -659,6 +660,31 @@ by more than a tenth of its row's margin.
      - CPU time
      - 1,486 s
      - 1,036 s
+   * - settle at ss_cold on the 10 us ramp: xtrtol 7, on the start-up with separate latches
+       (revision 317557a against the same revision with xtrtol)
+     - settled_pct
+     - 92.855 to 92.856%
+     - 92.857%
+   * -
+     - iout_ua, settle_us
+     - 8.3325 uA, 37 us
+     - 8.3325 uA, 37 us
+   * -
+     - bypass_open_error_mv
+     - 0.0770
+     - 0.0787
+   * -
+     - CPU time
+     - 1,037 s
+     - 757 s
+   * - settle at tt on the 10 us ramp, as above
+     - settled_pct, iout_ua, settle_us
+     - 98.461%, 9.9801 uA, 23 us
+     - 98.462%, 9.9801 uA, 23 us
+   * -
+     - CPU time
+     - 1,020 s
+     - 742 s
 
 All runs were ``signoff sim`` of one bench at one corner on this machine while other runs shared
 its cores. The merged clock-stop run re-enters the refresh fixed point 2 us after the first stop's
