@@ -560,8 +560,8 @@ XR0.
 
 The candidates were sized in reset-held runs of the whole circuit outside signoff (10 us ramp,
 refresh and bypass held high, the outputs' mean 20 us after the ramp against their mean 120 us
-after it). These read within 0.2% of the settle bench. Three attempts at 95% at ss_cold were
-recorded:
+after it). Where both were run, these read 0.1 to 0.2% above the settle bench. Three attempts at
+95% at ss_cold were recorded:
 
 - Kick latch at 20 times with the old hysteresis device: 95.9 to 96.6% at ss_cold (codes 0, 8
   and 15), but at ff_hot the kick latch never fired within 120 us, because its upper threshold
@@ -614,10 +614,23 @@ The figures before come from CI's run of revision 2242ed7, and those of bias_ok 
 bias-ok-codes on revision eadd074 (the bias_ok bench on revision a0ee0e3 gave 10.9 us at ss_cold,
 6.5 us at tt and 4.9 us at ff_hot, all at code 8). The figures after come from ``signoff sim
 signoff/baylof.toml BENCH --corner C`` (settle with ``--at ramp=10u``, and ``ramp=1m`` at ss_cold)
-and from make bias-ok-codes, on revision 97de016. The 1 ms ramp was not run at tt or ff_hot.
+and from make bias-ok-codes, on revision 97de016. The settle run at ss_cold on the 10 us ramp
+gave 92.8% again on revision fb616c9, which adds only the first guess below. The 1 ms ramp was not
+run at tt or ff_hot.
 bias_ok now rises while the ramp is still running at tt and ff_hot, at the supply comparator's
 trip, and the 512 settle clocks cover the reference's settling that follows.
 
 The latched state is the operating point's first guess in the start-up's own netlist, because two
 of the model bench's sixteen trim-code operating points at -20 C failed without it, even with
 source stepping. A guess holds no node, so pd and a cold start still clear both latches.
+
+The start-up's static current at mid code, in a block run of the reference and start-up outside
+signoff 70 to 80 us after a 10 us ramp, is 0.43 uA at tt, 0.29 uA at ss_cold and 0.84 uA at
+ff_hot (0.30, 0.21 and 0.57 uA with the single latch), since each latch has its own copy.
+
+With 30% more capacitance on every internal node of the start-up and on pgate and ngate (3.1 pF
+and 0.55 pF), a stand-in for the wiring of the drawn block, estimated from device geometry and
+added in a scratch copy of revision fb616c9, the settle bench at ss_cold on the 10 us ramp gave
+91.2% for the startup row and a settle time of 40 us, and the bias_ok bench at ss_cold gave
+0.31 us at code 3 and 0.69 us at code 8. The drawn start-up's wiring can take most of the row's
+2.8% of margin, so its extracted figures must be checked before its layout is signed off.
