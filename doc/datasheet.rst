@@ -204,7 +204,7 @@ bias_ok and ready
 
 bias_ok rises once the reference's loop carries current and the supply is above the trip point,
 which lies below 1.08 V at every corner (bias_ok_trip). The time from the end of the supply ramp
-to bias_ok is listed as bias_ok_rise for trim codes 0 and 15. ready follows bias_ok by the 512
+to bias_ok is listed as bias_ok_rise for trim codes 0, 3, 8 and 15. ready follows bias_ok by the 512
 clocks of the settle phase and the synchronisers.
 
 Output range
@@ -351,6 +351,7 @@ What was not run
   the clock stopped on the edge where pd rises. Other widths and clock phases were not run.
 - The clock-stop runs stop the clock once, for 1 ms, high or low, starting from the refresh fixed
   point. Stops of other lengths and a clock that stops during the settle phase were not run.
-- bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the middle trim codes 6 to 13,
-  past the 10 us start-up budget, which stays on the pending list (``make bias-ok-codes`` on
-  revision eadd074). The sign-off row holds codes 0 and 15 alone.
+- The outputs reach 92.8% of their final value 20 us after a 10 us ramp at ss_cold, against the
+  startup row's 90% and short of the 95% start-up budget, which stays on the pending list (settle
+  bench on revision 97de016). bias_ok rises within 2.8 us of the ramp's end at every trim code and
+  corner (``make bias-ok-codes`` on revision 97de016). The sign-off row holds codes 0, 3, 8 and 15.

@@ -70,8 +70,10 @@ The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of
 Two budgets of the architecture are missed as well and stay on the pending list, although the
 rows that they serve hold:
 
-- bias_ok rises 10.2 to 12.0 us after a 10 us ramp at ss_cold for the trim codes 6 to 13, past
-  the 10 us start-up budget (`make bias-ok-codes`, outside CI).
+- The outputs reach 92.8% of their final value 20 us after a 10 us ramp at ss_cold, short of the
+  95% start-up budget, although the startup row's 90% holds (`signoff sim` of the settle bench on
+  revision 97de016). The start-up's kick and run latches are separate, so bias_ok rises within
+  2.8 us of the ramp's end at every trim code and corner (`make bias-ok-codes`, outside CI).
 - The leakage into the hold node is about 370 pA at ff_hot (6.84 mV/ms in the model bench's
   run with both switches open), past the 260 pA budget. The hold offset that the budget protects
   is 0.43 mV against 0.6 mV (model_refresh_offset).
