@@ -265,8 +265,7 @@ corners. The cases below were found. No limit of the specification was eased.
      - serious
      - The run latch's node k is cleared in pd (XMKC0 and XMKC1 in startup) and the kick is held
        off (XMKO, XMKS), so every wake is a cold start. Since the kick and run latches were
-       separated, both nodes, k and r, are cleared in pd (XMKC0, XMKC1, XMOC0 and XMOC1), and the
-       hold-on pull is off (XMH1).
+       separated, both nodes, k and r, are cleared in pd (XMKC0, XMKC1, XMOC0 and XMOC1).
      - row pd_wake after pd pulses of 1, 10 and 100 us and 1 ms, at every corner
    * - DR24
      - After a fall of pd, bias_ok rises within 0.4 to 6 us, so with 256 settle clocks the bypass
