@@ -42,8 +42,11 @@ Vout3 iout3 0 0.4
 * still 1.7% short at ss_cold. pgate starts near vdd less the mirror's Vsg, and a run counts only
 * with bias_ok high, so that the start-up latch did not settle in its off state.
 .nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}
-* the start-up's running state, as in the range mismatch bench
+* The start-up's running state with both latches set. The fuller guess of the range mismatch
+* bench, with the comparator and the stacks' inner nodes, sent three of these samples at ff_hot
+* to ngspice's transient fallback.
 .nodeset v(xdut.xstart.k)={vdd-0.1} v(xdut.xstart.kb)=0 v(xdut.xstart.kl)=0 v(xdut.xstart.run)={vdd} v(xdut.xstart.km)=0 v(xdut.xstart.nand)=0 v(xdut.xstart.vok)={vdd}
++ v(xdut.xstart.r)={vdd-0.1} v(xdut.xstart.rl)=0 v(xdut.xstart.kh)=0 v(xdut.xstart.rh)=0
 .options itl1=1000
 .csparam half_vdd={vdd/2}
 .control

@@ -1034,3 +1034,16 @@ added in a scratch copy of revision fb616c9, the settle bench at ss_cold on the 
 91.2% for the startup row and a settle time of 40 us, and the bias_ok bench at ss_cold gave
 0.31 us at code 3 and 0.69 us at code 8. The drawn start-up's wiring can take most of the row's
 2.8% of margin, so its extracted figures must be checked before its layout is signed off.
+
+Operating points after the start-up's second latch
+--------------------------------------------------
+
+With the start-up's separate kick and run latches and the power-down switches merged, the first
+guesses above no longer solved every sample (signoff sim range_mismatch mismatch at every corner,
+revision e53d3eb): three range mismatch samples and one mismatch sample fell back on a transient
+operating point. A guess for the run latch (r, rl), the comparator (w2, wq) and the stacks' inner
+nodes solved all 300 range mismatch samples. In the mismatch bench the same guess left three
+samples at ff_hot (14, 40 and 42) to the fallback, the guess of both latches alone left one
+(sample 18), and the fuller guess with a 10 GOhm shunt left one other (sample 37). The mismatch
+bench keeps the guess of both latches, and its one sample stays on the pending list. The row's
+sigma moved by less than 0.001 points between these variants (0.1906 and 0.1907% at ss_cold).

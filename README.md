@@ -243,7 +243,8 @@ Other targets:
 | `make crossings` | each block's shortest bench at every corner crossing, recorded in doc/crossings.csv |
 | `make bias-ok-codes` | bias_ok after a 10 us ramp at every trim code, at tt, ss_cold and ff_hot |
 | `make model-records` | the model's records too long for CI: trim transfer, ramps, a supply drop and a stopped clock, and its settle time against the settle bench's at tt, ss_cold and ff_hot (doc/model.rst); run it with `make -j6` |
-| `make range-records` | each output range's compliance, supply current and noise estimate at tt, written to doc/range_records.csv |
+| `make range-records` | each output range's compliance, supply current and noise estimate at tt, ss_cold and ff_hot, written to doc/range_records.csv; run it with `make -j3` |
+| `make cosim-check` | the sequencer through d_cosim and the kit's buffers with its clock counts checked (tb/sequencer_cosim_tb.sp; CI runs it) |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow |
 | `make datasheet` | regenerates doc/electrical_table.rst from the sign-off run in `$(CI_RUN)` (default build) |
 | `make datasheet-curves` | runs the datasheet's sweeps under build/datasheet and redraws its curves (matplotlib) |
