@@ -24,6 +24,14 @@ CLOCK_LOW_START = (".nodeset v(xdut.xwatch.high_timer)=0 v(xdut.xwatch.low_quiet
 # Vsg. Without it the model bench's table at ff_hot and -20 C found no operating point.
 PGATE_NODESET = ".nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}"
 
+# The start-up's running state: both latches set, the comparator low and the stacks' inner nodes
+# at their rails. The trim table at -20 C lost an operating point at tt without it.
+START_LATCHED = (".nodeset v(xdut.xstart.k)={vdd-0.1} v(xdut.xstart.kb)=0 v(xdut.xstart.kl)=0 v(xdut.xstart.run)={vdd} "
+                 "v(xdut.xstart.km)=0 v(xdut.xstart.nand)=0 v(xdut.xstart.vok)={vdd}\n"
+                 "+ v(xdut.xstart.r)={vdd-0.1} v(xdut.xstart.rl)=0 v(xdut.xstart.kh)=0 v(xdut.xstart.rh)=0 "
+                 "v(xdut.xstart.w2)=0 v(xdut.xstart.wq)=0\n"
+                 "+ v(xdut.xstart.na1)=0 v(xdut.xstart.kc)=0 v(xdut.xstart.rc)=0 v(xdut.xstart.kbs)={vdd}")
+
 
 def outputs(vout):
     return "\n".join(f"Vout{index} iout{index} 0 {vout:g}" for index in range(4))
@@ -302,8 +310,10 @@ Cready ready 0 5f
 {chr(10).join(initial)}
 .csparam half_vdd={{vdd/2}}
 * The cells' clock edges set the run time. KLU, reltol 3e-4 and a 20 ns longest step halve it,
-* and moved the mean supply current by 0.1%.
-.options klu reltol=3e-4
+* and moved the mean supply current by 0.1%. Trapezoidal integration, because with gear the run
+* stopped with a time step too small on clk_pad at the first clock edges after the start-up and
+* power-down switches changed (supply bench at tt, revision 28598ab).
+.options klu reltol=3e-4 method=trap
 .control
 set num_threads=1
 save i(Vsupply) i(Vout0) i(Vout1) i(Vout2) i(Vout3) v(refresh) v(ready) v(bypass)

@@ -96,6 +96,7 @@ Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Rclk clk 0 1k
 {circuit.CLOCK_LOW_START}
 {circuit.PGATE_NODESET}
+{circuit.START_LATCHED}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(vout)}
