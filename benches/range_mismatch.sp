@@ -48,8 +48,8 @@ Vout3 iout3 0 0.4
 * The start-up's latches and the kick's inner node, between two off NMOS, rest on leakage. Without
 * their running state as a first guess, 3 of 300 samples solved only by ngspice's transient
 * fallback, which left the latch's node k 11 mV and pgate 9 mV off their operating point. With
-* separate kick and run latches, both latches, the comparator and the stacks' inner nodes are
-* needed.
+* separate kick and run latches the guess takes both latches, the comparator and the stacks' inner
+* nodes, and one sample at ff_hot still falls back.
 .nodeset v(xdut.xstart.k)={vdd-0.1} v(xdut.xstart.kb)=0 v(xdut.xstart.kl)=0 v(xdut.xstart.run)={vdd} v(xdut.xstart.km)=0 v(xdut.xstart.nand)=0 v(xdut.xstart.vok)={vdd}
 + v(xdut.xstart.r)={vdd-0.1} v(xdut.xstart.rl)=0 v(xdut.xstart.kh)=0 v(xdut.xstart.rh)=0 v(xdut.xstart.w2)=0 v(xdut.xstart.wq)=0
 + v(xdut.xstart.na1)=0 v(xdut.xstart.kc)=0 v(xdut.xstart.rc)=0 v(xdut.xstart.kbs)={vdd}

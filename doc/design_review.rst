@@ -337,5 +337,6 @@ corners. The cases below were found. No limit of the specification was eased.
      - The range mismatch bench's operating point converged only by ngspice's transient fallback.
      - moderate
      - The start-up's latched state is a first guess in the mismatch decks, with 100 GOhm shunts
-       on every node (doc/failures.rst).
-     - the note gone from the bench's output at every corner
+       on every node (doc/failures.rst). With the start-up's second latch one sample of each
+       mismatch bench at ff_hot still falls back, which stays on the pending list.
+     - signoff's note on the fallback, still printed for one sample of each bench

@@ -1042,8 +1042,10 @@ With the start-up's separate kick and run latches and the power-down switches me
 guesses above no longer solved every sample (signoff sim range_mismatch mismatch at every corner,
 revision e53d3eb): three range mismatch samples and one mismatch sample fell back on a transient
 operating point. A guess for the run latch (r, rl), the comparator (w2, wq) and the stacks' inner
-nodes solved all 300 range mismatch samples. In the mismatch bench the same guess left three
-samples at ff_hot (14, 40 and 42) to the fallback, the guess of both latches alone left one
-(sample 18), and the fuller guess with a 10 GOhm shunt left one other (sample 37). The mismatch
-bench keeps the guess of both latches, and its one sample stays on the pending list. The row's
-sigma moved by less than 0.001 points between these variants (0.1906 and 0.1907% at ss_cold).
+nodes solved the three range mismatch samples, but in the full run one other sample fell back
+(ff_hot, range 11b, sample 16). In the mismatch bench the same guess left three samples at
+ff_hot (14, 40 and 42) to the fallback, the guess of both latches alone left one (sample 18), and
+the fuller guess with a 10 GOhm shunt left one other (sample 37). The mismatch bench keeps the
+guess of both latches. One sample of each bench stays on the pending list, and signoff still
+notes a fallback for both benches. The row's sigma moved by less than 0.001 points between these
+variants (0.1906 and 0.1907% at ss_cold).
