@@ -692,6 +692,14 @@ window ends. Without it the second stop would start from the first one's residue
 at ff_hot by the refresh time constant (0.27% decaying with 137 us over 200 us), a quarter of the
 row's margin.
 
+With these changes, the noise and mismatch cuts and the new start-up, CI's clean-clone run of
+revision 28598ab took 46 minutes on 8 cores with 302 CPU minutes of benches, against 337 in the run
+of 2242ed7. The savings above were measured one bench at a time while the machine was partly
+loaded. Under CI's full load the same runs took up to 20% more CPU time (the 1 ms ramp runs 20.6
+to 21.1 minutes each, the wake runs 14.2 to 15.5 and the clock-stop runs 12.8 to 13.5), and the
+wake and clock-stop runs, whose rows come after the locked ones, started 15 to 25 minutes into
+the sign-off. ci_time stays on the pending list.
+
 The noise bench's multitone run
 -------------------------------
 

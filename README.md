@@ -109,16 +109,33 @@ most 0.166% (ss_cold, 50 samples) and the layout fault caught.
 
 ### CI time
 
-The three configurations run side by side. CI's run above took 46 minutes on 8 cores, with 337
-CPU minutes of benches (one thread a run), past the 30 minutes that CI is held to. The clocked
-runs of the whole circuit set it. The settle runs on the 1 ms ramp take 23 to 26 CPU minutes a
-corner, the wake runs 16 to 21, the noise bench and the settle runs on the 10 us ramp 13 to 14,
-and the six clock-stop runs 8 to 9 minutes each. The mode runs take about 130 CPU minutes
-against the architecture's 40. The clock edges set most of the steps of these runs, about 30
-time points an edge, and neither KLU nor a looser truncation error removes them
-(doc/failures.rst). signoff starts the benches in the order of their first row, so the rows of
-the wake and clock-stop runs come first among the project's own. The miss is on the pending list
-as ci_time.
+CI is held to 200 CPU minutes of benches and 30 minutes on 8 cores, with no single run over 15
+minutes, so that a machine of 2 cores also finishes within CI's 120 minutes. It misses all three
+and stays on the pending list as ci_time. CI prints the CPU time of every run and bench from the
+runs' own logs (measure/cpu_table.py). In CI's clean-clone run of revision 28598ab on 8 cores the
+benches took 302 CPU minutes and CI 46 minutes, against 337 and 46.5 in the run of 2242ed7:
+
+| bench | runs | CPU minutes, 28598ab | longest run | CPU minutes, 2242ed7 |
+|---|---|---|---|---|
+| settle | 6, both ramps at 3 corners | 100.3 | 21.1 (ff_hot, 1 ms ramp) | 112 |
+| pd_wake | 3 | 44.6 | 15.5 (ff_hot) | 54 |
+| clock_stop | 3, both stop levels in one run | 39.4 | 13.5 (ff_hot) | 53 (6 runs) |
+| noise | 3 | 19.6 | 6.7 | 41 |
+| range_mismatch | 300 operating points | 19.2 | under 0.1 | |
+| power_down | 3, 6 for pd_output, and 8 for two faults | 15.4 | 1.4 | |
+| range_trim, model, trim, mismatch | 6, 3, 6 and 150 | 11.4, 10.9, 9.9 and 9.6 | 6.6 (model at ff_hot) | |
+| the other eleven benches | | 21.0 | 1.1 | |
+
+The clocked runs of the whole circuit take xtrtol 7, the two clock-stop levels share one run, the
+noise multitone steps at 10 ns with trapezoidal integration and each mismatch sample is an
+operating point (doc/failures.rst, with each change judged at its rows' tightest corner). Run one
+bench at a time, each change saved 25 to 60% of its run's CPU time, but in CI the same runs took
+up to 20% more CPU time than in those single runs, and the clocked runs still set CI's time. The
+1 ms ramp settle runs take 21 minutes each. signoff starts
+the benches in the order of their first row, and the locked rows come first, so the wake and
+clock-stop runs start 15 to 25 minutes into the sign-off and end it. On 2 cores the benches'
+302 CPU minutes alone would take about 150 minutes, past CI's limit. A CI run pinned to 2 cores
+was not made.
 
 ## Ports
 
