@@ -46,7 +46,7 @@ MODEL_FILES = [ngspice.ROOT / "model" / "baylof_model.sv", ngspice.ROOT / "rtl" 
 
 # CURRENT TABLE AND SLOPE
 
-def table_body(vout):
+def table_body(vout, start_guess=circuit.START_LATCHED):
     """Whole circuit with refresh and bypass held closed, an operating point at every code.
 
     A second copy of cascode_bias and output_mirrors has its pgate, hold and range inputs on sources
@@ -96,7 +96,7 @@ Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Rclk clk 0 1k
 {circuit.CLOCK_LOW_START}
 {circuit.PGATE_NODESET}
-{circuit.START_LATCHED}
+{start_guess}
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {circuit.DUT}
 {circuit.outputs(vout)}
@@ -127,8 +127,15 @@ def current_table(env):
     values = {}
     for label, temp in model.TEMPERATURES.items():
         text = ngspice.header(env["header"], temp=temp)
-        log = ngspice.run(env["dir"], f"table_{label}", "Baylof current table, reset held", text, env["netlist"],
-                          table_body(VOUT))
+        # The start-up's running state as a first guess solved the table at -20 C at tt but left one
+        # of its operating points unsolved at ss_cold, where the table solves without it (CI runs
+        # of 28598ab and 91d6eb6). A guess does not move a solved operating point.
+        try:
+            log = ngspice.run(env["dir"], f"table_{label}", "Baylof current table, reset held", text, env["netlist"],
+                              table_body(VOUT))
+        except ngspice.SimulationError:
+            log = ngspice.run(env["dir"], f"table_{label}_unguessed", "Baylof current table, reset held", text,
+                              env["netlist"], table_body(VOUT, start_guess=""))
         for code in range(16):
             values[f"current_{label}_{code}"] = ngspice.value(log, f"current_{code}")
             values[f"pgate_{label}_{code}"] = ngspice.value(log, f"pgate_{code}")

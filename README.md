@@ -27,18 +27,23 @@ clock watch holds the filter closed when the clock stops.
 
 ## Results
 
-The figures come from CI's sign-off run of revision 2242ed7 on a clean clone (`.ci/run`, 46
-minutes on 8 cores). Its verdicts are SIGNOFF PASS for bias_filter and output_mirrors and
-SIGNOFF OPEN for baylof, where only pd_output fails, a row on the pending list. Every row of the
-Baylof specification is met. One mode row and CI's time were missed there (see Modes and CI
-time). The mode row, pd_output, has since been met by power-down switches in output_mirrors, in
-runs of the power-down bench alone (Power-down), and has left the pending list. CI has not run
-that revision yet.
+The last clean-clone run of CI (`.ci/run` on revision 91d6eb6, 48 minutes on 8 cores) gave
+SIGNOFF PASS for bias_filter and output_mirrors and SIGNOFF FAIL for baylof. The model bench at
+ss_cold lost one operating point of its current table at -20 C, so model_agreement,
+model_refresh_offset and model_settle had no value there, and the planted fault
+source_resistor_length_slip was not counted as caught, because the model bench at tt also lost
+that operating point under the fault. The model bench now retries its table without the
+start-up's first guess where the guess fails. That change was run by itself at the three corners
+(`signoff sim`), not in a whole CI run. Every other row of the Baylof specification and of the
+modes was met in that run. The table below gives the figures of the run before it (revision
+28598ab), which differs in the supply and model runs alone, and where that run lacked a figure,
+the run of 91d6eb6 or the bench run named.
 bias_filter and output_mirrors are drawn, and every bench of the whole circuit simulates them as
 extracted from their layouts (Magic, capacitance only). The other blocks are simulated as
 schematics with junction areas and estimated wire loads, and so are the nets of the top level.
 Noise figures are estimates that combine .noise with the filter's transfer measured in transient.
-The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of every row.
+The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of every row from
+the earlier CI run of 2242ed7; it was not regenerated.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -47,25 +52,25 @@ The datasheet (doc/datasheet.rst) gives the least, typical and greatest value of
 | noise_integrated | at most 5 nA rms | 2.17 nA rms | ff_hot | extracted core, estimate | met |
 | noise_integrated_stretch | at most 3 nA rms | 2.17 nA rms | ff_hot | extracted core, estimate | met |
 | noise_reduction | at least 6 dB | 7.00 dB | ss_cold | extracted core, estimate | met |
-| output_mismatch | sigma at most 1% | 0.147% | ss_cold, 50 samples a corner | extracted core | met |
-| refresh_spur | at most 0.2% | 0.148% | tt, 10 us ramp | extracted core | met |
-| settle_time | at most 100 us | 40 us | ss_cold, 10 us ramp | extracted core | met |
+| output_mismatch | sigma at most 1% | 0.191% | ss_cold, 50 samples a corner | extracted core | met |
+| refresh_spur | at most 0.2% | 0.152% | tt, 10 us ramp | extracted core | met |
+| settle_time | at most 100 us | 37 us | ss_cold, 10 us ramp | extracted core | met |
 | function_typical | 9.5 to 10.5 uA | 9.98 uA | tt, 1 ms ramp | extracted core | met |
 | function_corners | 6.5 to 16 uA | 8.33 uA (13.02 uA at the other end) | ss_cold, 10 us ramp | extracted core | met |
-| supply_current | at most 60 uA | 21.3 uA | tt | extracted core | met |
-| startup | at least 90% | 90.2% | ss_cold, 10 us ramp | extracted core | met |
+| supply_current | at most 60 uA | 21.4 uA | tt (run of 91d6eb6) | extracted core | met |
+| startup | at least 90% | 92.9% | ss_cold, 10 us ramp | extracted core | met |
 | reference_loop_gain | at most -3 dB | -7.41 dB | ff_hot | extracted core | met |
-| model_agreement | at most 2% | 0.122% | ss_cold | model against the extracted core | met |
+| model_agreement | at most 2% | 0.073% at tt, no value at ss_cold in either run | tt, ff_hot (run of 91d6eb6) | model against the extracted core | missed at ss_cold in CI |
 | logic_bench | 0 failures | 0 of 18,309 checks | | model with the sequencer's RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | model with the sequencer's RTL | met |
 | flow_setup_slack | at least 0 ns | 98.81 ns | slow and fast, 5% derate | routed sequencer | met |
 | flow_hold_slack | at least 0 ns | 0.098 ns | slow and fast, 5% derate | routed sequencer | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
-| bias_ok_rise (own row) | at most 10 us | 7.76 us | tt, code 15 | extracted core | met |
-| bias_ok_trip (own row) | at most 1.08 V | 0.957 V | ss_cold, 30 samples | schematic | met |
-| model_iout (own row) | 9.5 to 10.5 uA | 9.99 uA | tt | model | met |
-| model_refresh_offset (own row) | -0.9 to 0.9 mV | 0.435 mV | ff_hot | model | met |
-| model_settle (own row) | at most 100 us | 41.1 us | ss_cold | model | met |
+| bias_ok_rise (own row) | at most 10 us | 2.80 us | ss_cold, code 3 | extracted core | met |
+| bias_ok_trip (own row) | at most 1.08 V | 0.962 V | ss_cold, 30 samples | schematic | met |
+| model_iout (own row) | 9.5 to 10.5 uA | 9.99 uA | tt (run of 91d6eb6) | model | met |
+| model_refresh_offset (own row) | -0.9 to 0.9 mV | no value at ss_cold in CI | | model | missed at ss_cold in CI |
+| model_settle (own row) | at most 100 us | no value at ss_cold in CI | | model | missed at ss_cold in CI |
 | bias_filter: filter_reduction | at least 6 dB | 14.43 dB | ff_hot | extracted | met |
 | output_mirrors: mirror_mismatch | sigma at most 1% | 0.159% | ss_cold, 50 samples | extracted | met |
 
