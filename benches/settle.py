@@ -14,6 +14,7 @@ from measure.raw import drop_repeated_times, read_columns  # noqa: E402
 
 TARGET = 10e-6
 VOUT = 0.4
+SPUR_VOUTS = (0.4, 1.0)
 FAST_RAMP = 10e-6
 AFTER_RAMP = 160e-6
 COLD_START = 20e-6  # settled_pct is taken one refresh period from here on, after the ramp
@@ -36,12 +37,12 @@ def search(env):
     return code, current
 
 
-def shoot(env, code, hold, pgate, name):
+def shoot(env, code, hold, pgate, name, vout=VOUT):
     record = f"{name}.dat"
     text = ngspice.header(env["header"])
-    body = circuit.refresh_running(code, VOUT, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record)
+    body = circuit.refresh_running(code, vout, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record)
     ngspice.run(env["dir"], name, "Baylof, refresh running", text, env["netlist"], body)
-    data = read_columns(pathlib.Path(env["dir"]) / record, 16)
+    data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 16))
     columns = data[:, 1::2].copy()
     # the output sources see the sunk currents as negative
     columns[:, 2:6] *= -1
@@ -67,6 +68,29 @@ def steady_hold(env, code):
     return pgate, settle.fixed_point(starts[0], drifts[0], starts[1], drifts[1])
 
 
+def refresh_spurs(env, code, hold, pgate):
+    """Spur of each output in the last refresh period of a run from the fixed point, at each output voltage.
+
+    Prints spur_pct for every output at every voltage, and the ripple of the hold node, vbn and vcn
+    in the same period. Returns the record of the run at VOUT."""
+    last = (SHOOT_PERIODS - 1) * circuit.PERIOD
+    kept = None
+    for vout in SPUR_VOUTS:
+        time, columns = shoot(env, code, hold, pgate, f"shoot_final_{vout:g}V", vout=vout)
+        if vout == VOUT:
+            kept = time, columns
+        for index in range(4):
+            spur = settle.spur_percent(time, columns[:, 2 + index], circuit.PERIOD, last)
+            print(f"spur_pct = {spur:.4f}")
+            print(f"spur{index}_{vout * 10:02.0f}_pct = {spur:.4f}")
+        for label, column in (("hold", 0), ("vbn", 6), ("vcn", 7)):
+            window = columns[time >= last, column]
+            print(f"ripple_{label}_{vout * 10:02.0f}_uv = {(window.max() - window.min()) * 1e6:.2f}")
+    if kept is None:
+        raise ValueError("the spur voltages leave out the settle run's own output voltage")
+    return kept
+
+
 def main():
     ramp = ngspice.spice_number(os.environ.get("SIGNOFF_RAMP", ""))
     if not 1e-6 <= ramp <= 10e-3:
@@ -79,20 +103,13 @@ def main():
 
     # REFRESH STEADY STATE BY SHOOTING
     pgate, hold_final = steady_hold(env, code)
-    time, columns = shoot(env, code, hold_final, pgate, "shoot_final")
+    time, columns = refresh_spurs(env, code, hold_final, pgate)
     last = (SHOOT_PERIODS - 1) * circuit.PERIOD
     finals = [settle.period_means(time, columns[:, 2 + index], circuit.PERIOD, last)[1][0] for index in range(4)]
     residual = drift_per_refresh(time, columns[:, 0])
     print(f"hold_final_v = {hold_final:.6f}")
     print(f"hold_offset_mv = {(hold_final - pgate) * 1e3:.4f}")
     print(f"residual_drift_uv = {residual * 1e6:.3f}")
-
-    # SPUR AND ITS PARTS
-    for index in range(4):
-        print(f"spur_pct = {settle.spur_percent(time, columns[:, 2 + index], circuit.PERIOD, last):.4f}")
-    for label, column in (("hold", 0), ("vbn", 6), ("vcn", 7)):
-        window = columns[time >= last, column]
-        print(f"ripple_{label}_uv = {(window.max() - window.min()) * 1e6:.2f}")
 
     # WHOLE CIRCUIT FROM THE SUPPLY RAMP
     record = "powered_up.dat"

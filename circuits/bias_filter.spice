@@ -1,11 +1,17 @@
 .subckt bias_filter vdd vss refresh bypass vin vout
 
 * REFRESH PHASES
-* Each phase drives the gates of two 4 um switch halves and four 2 um dummies.
-XMI1N ref_n refresh vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMI1P ref_n refresh vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMI2N ref_p ref_n vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMI2P ref_p ref_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Each phase drives the gates of two 4 um switch halves and four 2 um dummies. Both drivers switch
+* on the refresh edge itself, ref_p's through the small XMI0, so neither phase waits for the
+* other's edge, and their long channels keep each edge between 0.25 and 1 ns over the corners.
+* Fast phase edges couple through the switches into pgate and the hold node, and from there reach
+* the outputs as a spur.
+XMI0N refresh_n refresh vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small and fast, loaded by XMI2's gates alone
+XMI0P refresh_n refresh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMI1N ref_n refresh vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, for slow edges
+XMI1P ref_n refresh vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMI2N ref_p refresh_n vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XMI1
+XMI2P ref_p refresh_n vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * BYPASS PHASES
 XMI3N byp_n bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -30,6 +30,16 @@ XK1 iout1 vcn n1 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96
 XK2 iout2 vcn n2 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 XK3 iout3 vcn n3 vss sg13_lv_nmos w=48u l=3u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 
+* SOURCE NODE CAPACITORS
+* A cascode's channel charge turns any fast step of its gate or source into output current, and
+* the source nodes pick up the refresh edges and the steps of the supply through vbn, vcn and the
+* power-down switches. 0.73 pF from each source node to vss takes that current in place of the
+* output. With the cascode's gm of about 0.3 mS its pole lies near 60 MHz, far above the noise band.
+XCN0 n0 vss cap_cmim w=22u l=22u
+XCN1 n1 vss cap_cmim w=22u l=22u
+XCN2 n2 vss cap_cmim w=22u l=22u
+XCN3 n3 vss cap_cmim w=22u l=22u
+
 * POWER-DOWN
 * The units still leak about 14 nA each at Vgs = 0 and ff_hot, whatever vbn is. In pd each source
 * node is pulled to vdd, so the cascode, its gate at vss, blocks the output and the leakage comes

@@ -7,13 +7,16 @@ import primitives
 # BUS HEIGHTS
 # Phase lines run on Metal2 below the row of devices, signal lines above it, so no phase line
 # crosses vin or the hold node.
-PHASE_Y = {"ref_n": -1.6, "ref_p": -2.4, "byp_n": -3.2, "byp_p": -4.0, "refresh": -4.8, "bypass": -5.6}
+# refresh_n runs only under the refresh drivers, left of where byp_n begins.
+PHASE_Y = {"ref_n": -1.6, "ref_p": -2.4, "byp_n": -3.2, "refresh_n": -3.2, "byp_p": -4.0, "refresh": -4.8,
+           "bypass": -5.6}
 VSS_RAIL = (-7.4, -6.6)
 LOWER_Y = 5.0  # vin, and vdd over the inverters
 UPPER_Y = 5.8  # a and b, and vss over the inverters
 HOLD_Y = 6.6  # Metal3
 LINE = 0.3
 TAP_PITCH = 8.0
+DRIVER_LENGTH = 0.5  # the refresh phase drivers, long for slow edges
 
 # HOLD CAPACITOR
 CAP_W, CAP_L = 50.0, 100.0
@@ -29,8 +32,8 @@ class Block(primitives.Drawing):
     def __init__(self):
         super().__init__("bias_filter")
 
-    def transistor(self, kind, x, width, fingers=1):
-        return self.mos(kind, x, 0, width, fingers)
+    def transistor(self, kind, x, width, fingers=1, length=0.13):
+        return self.mos(kind, x, 0, width, fingers, length)
 
     def gate_to(self, centre, net):
         y = PHASE_Y[net]
@@ -53,18 +56,24 @@ class Block(primitives.Drawing):
         return x + 0.5
 
 
-def inverter(block, x, n_width, p_width, source, target, mirrored=False):
+def extent(length):
+    """Activ length along x of a one-finger device, its two contact strips included."""
+    return 0.68 + length
+
+
+def inverter(block, x, n_width, p_width, source, target, mirrored=False, length=0.13):
     """NMOS and PMOS of one phase inverter, 2 um apart, drains joined between them and dropped to target.
 
     Unmirrored the NMOS is on the left; the drains face each other either way.
     Returns the right edge, the x of the output drop and the x of the PMOS."""
     gap = 2.0
+    size = extent(length)
     order = [("pmos", p_width), ("nmos", n_width)] if mirrored else [("nmos", n_width), ("pmos", p_width)]
     left_kind, left_width = order[0]
     right_kind, right_width = order[1]
-    left_strips, left_height, left_gate = block.transistor(left_kind, x, left_width)
-    right_x = x + 0.81 + gap
-    right_strips, right_height, right_gate = block.transistor(right_kind, right_x, right_width)
+    left_strips, left_height, left_gate = block.transistor(left_kind, x, left_width, length=length)
+    right_x = x + size + gap
+    right_strips, right_height, right_gate = block.transistor(right_kind, right_x, right_width, length=length)
     for centre in (left_gate, right_gate):
         block.gate_to(centre, source)
 
@@ -77,10 +86,10 @@ def inverter(block, x, n_width, p_width, source, target, mirrored=False):
     block.box("Metal1", left_strips[1] - 0.08, left_height - 0.1, left_strips[1] + 0.08, joint + 0.15)
     block.box("Metal1", right_strips[0] - 0.08, right_height - 0.1, right_strips[0] + 0.08, joint + 0.15)
     block.box("Metal1", left_strips[1] - 0.08, joint - 0.15, right_strips[0] + 0.08, joint + 0.15)
-    drop = x + 0.81 + gap / 2
+    drop = x + size + gap / 2
     block.box("Metal1", drop - 0.08, joint, drop + 0.08, PHASE_Y[target])
     block.via(1, drop, PHASE_Y[target])
-    return right_x + 0.81, drop, x if mirrored else right_x
+    return right_x + size, drop, x if mirrored else right_x
 
 
 def switch(block, x, kind, width, fingers, gate, nets):
@@ -97,20 +106,25 @@ def build(path):
     block = Block()
 
     # PHASE INVERTERS
-    # I1 and I2 make ref_n and ref_p from refresh, I3 and I4 make byp_n and byp_p from bypass.
-    # Each pair stands PMOS to PMOS in an n-well on vdd with a tap between them, and a bridge
-    # over the middle NMOS makes the two wells one.
-    x, drop_ref_n, pmos_1 = inverter(block, 3.0, 2, 4, "refresh", "ref_n")
-    x, drop_ref_p, pmos_2 = inverter(block, x + 2.5, 2, 4, "ref_n", "ref_p", mirrored=True)
+    # I0 makes refresh_n for I2. I1 and I2, the long drivers, make ref_n and ref_p, and I3 and I4
+    # make byp_n and byp_p from bypass. Each pair of drivers stands PMOS to PMOS in an n-well on
+    # vdd with a tap between them, and bridges over the NMOS make the wells one.
+    x, drop_refresh_n, pmos_0 = inverter(block, 3.0, 0.3, 0.6, "refresh", "refresh_n", mirrored=True)
+    x, drop_ref_n, pmos_1 = inverter(block, x + 1.5, 0.5, 1, "refresh", "ref_n", length=DRIVER_LENGTH)
+    x, drop_ref_p, pmos_2 = inverter(block, x + 2.5, 0.5, 1, "refresh_n", "ref_p", mirrored=True,
+                                     length=DRIVER_LENGTH)
     x, drop_byp_n, pmos_3 = inverter(block, x + 1.5, 0.5, 1, "bypass", "byp_n")
     x, drop_byp_p, pmos_4 = inverter(block, x + 2.5, 0.5, 1, "byp_n", "byp_p", mirrored=True)
     inverters_end = x
-    for left, right, tap_y in ((pmos_1, pmos_2, 1.5), (pmos_3, pmos_4, 0.0)):
-        tap = block.ntap(left + 0.81 + 0.75, tap_y)
+    driver = extent(DRIVER_LENGTH)
+    for left, right, size, tap_y in ((pmos_1, pmos_2, driver, 1.5), (pmos_3, pmos_4, extent(0.13), 0.0)):
+        tap = block.ntap(left + size + 0.75, tap_y)
         block.box("Metal1", tap - 0.08, tap_y + 0.9, tap + 0.08, LOWER_Y)
         block.via(1, tap, LOWER_Y)
-        block.box("NWell", left - 0.5, -0.8, right + 0.81 + 0.5, 4.8)
-    block.box("NWell", pmos_2 + 1.21, 3.3, pmos_3 - 0.4, 4.8)
+        block.box("NWell", left - 0.5, -0.8, right + size + 0.5, 4.8)
+    block.box("NWell", pmos_0 - 0.5, -0.8, pmos_0 + extent(0.13) + 0.5, 4.8)
+    block.box("NWell", pmos_0 + extent(0.13) + 0.4, 3.3, pmos_1 - 0.4, 4.8)
+    block.box("NWell", pmos_2 + driver + 0.4, 3.3, pmos_3 - 0.4, 4.8)
 
     # SUPPLIES OF THE INVERTERS
     block.line("Metal2", LOWER_Y, 1.0, inverters_end + 0.5)
@@ -123,6 +137,7 @@ def build(path):
 
     # INPUTS
     block.line("Metal2", PHASE_Y["refresh"], 0.8, drop_ref_n + 3.0)
+    block.line("Metal2", PHASE_Y["refresh_n"], drop_refresh_n - 0.15, drop_ref_p + 1.8)
     block.line("Metal2", PHASE_Y["bypass"], 0.8, drop_byp_n + 3.0)
     block.label("Metal2", "refresh", 1.0, PHASE_Y["refresh"])
     block.label("Metal2", "bypass", 1.0, PHASE_Y["bypass"])

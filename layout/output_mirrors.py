@@ -35,6 +35,16 @@ INVERTER_NMOS = -38.0
 SWITCHES = [("n2", -32.0, 76.0), ("n3", -29.0, 77.0), ("n0", -26.0, 78.0), ("n1", -23.0, 79.0)]  # net, x, Metal3 line
 WELL_TAP = -20.0
 
+# SOURCE NODE CAPACITORS
+# One MIM unit over each quarter of the unit rows, bottom plate on vss through a spine, top plate
+# down or up on TopMetal1 to a stack on its bus over the channel tie. Metal4 and above are free
+# here, so the units may lie over the rows.
+SOURCE_CAP = 22.0
+SOURCE_CAP_MARGIN = 0.6  # Metal5 beyond the MIM
+SOURCE_CAPS = [("n0", -1, "bottom", -33.0), ("n1", -1, "top", -24.0), ("n2", 1, "bottom", 33.0),
+               ("n3", 1, "top", 24.0)]  # net, side, row, x of its stack
+SOURCE_CAP_INNER = 17.6  # MIM edge nearest the middle
+
 
 def draw():
     drawing = primitives.Drawing("output_mirrors")
@@ -163,6 +173,7 @@ def draw():
     drawing.pin("Metal2", "vcn", -0.15, block_top - 0.6, 0.15, block_top)
 
     draw_power_down(drawing, top_tie)
+    draw_source_caps(drawing, bus_y, (bottom_row, top_row))
 
     # VSS
     drawing.pin("Metal1", "vss", -41.6, bottom_row - TIE_GAP - 0.92, -39.6, bottom_row - TIE_GAP - 0.08)
@@ -227,6 +238,28 @@ def draw_power_down(drawing, top_tie):
     drawing.vline("Metal1", WELL_TAP + 0.5, y + 0.5, rail, 0.3)
     drawing.hline("Metal1", rail, edge, WELL_TAP + 0.65)
     drawing.pin("Metal1", "vdd", edge, rail - 0.15, edge + 0.6, rail + 0.15)
+
+
+def draw_source_caps(drawing, bus_y, row_bottoms):
+    for net, side, row, stack_x in SOURCE_CAPS:
+        row_bottom = row_bottoms[0] if row == "bottom" else row_bottoms[1]
+        bottom = row_bottom + (UNIT_LENGTH - SOURCE_CAP) / 2
+        left = SOURCE_CAP_INNER if side > 0 else -SOURCE_CAP_INNER - SOURCE_CAP
+        drawing.device("cmim", left, bottom, w=f"{SOURCE_CAP:g}u", l=f"{SOURCE_CAP:g}u")
+        middle = bottom + SOURCE_CAP / 2
+
+        # bottom plate to the vss spine
+        spine = side * 41.2
+        outer = left - SOURCE_CAP_MARGIN if side < 0 else left + SOURCE_CAP + SOURCE_CAP_MARGIN
+        drawing.box("Metal5", spine, middle - 0.5, outer, middle + 0.5)
+        drawing.stack(spine, middle, 1, 5)
+
+        # top plate to the bus
+        y = bus_y[net]
+        drawing.stack(stack_x, y, 3, 5)
+        drawing.top_via(stack_x, y)
+        plate = bottom + SOURCE_CAP - 1.0 if row == "bottom" else bottom + 1.0
+        drawing.box("TopMetal1", stack_x - 1.1, plate, stack_x + 1.1, y)
 
 
 def main():

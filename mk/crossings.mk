@@ -1,29 +1,28 @@
 # CORNER CROSSINGS
-# Each block's shortest bench once at every crossing of crossings/corners.toml, outside CI.
-# A run that fails is recorded as failed, so the loop goes on past it.
+# Each block's shortest bench once at every crossing of crossings/corners.toml, and the spur bench
+# at every crossing, outside CI. Each configuration and crossing is a target of its own, so
+# make -j takes the crossings side by side. A run that fails is recorded as failed, so the runs go
+# on past it.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
 CROSSING_JOBS ?= 4
+CROSSING_BENCHES_baylof := trim stability bias_ok spur
+CROSSING_BENCHES_bias_filter := filter
+CROSSING_LOGS := $(foreach config,baylof bias_filter,$(CROSSINGS:%=build/crossings/$(config)/%.log))
 
-define crossing_runs
-	rm -rf build/crossings/$(1)
-	mkdir -p build/crossings/$(1)
-	for corner in $(CROSSINGS); do \
-	  signoff sim crossings/$(1).toml $(2) --corner $$corner -j $(CROSSING_JOBS) \
-	    --out build/crossings/$(1)/$$corner > build/crossings/$(1)/$$corner.log 2>&1; \
-	  echo "exit $$?" >> build/crossings/$(1)/$$corner.log; \
-	done
-endef
+.PHONY: crossings crossing-runs
 
-.PHONY: crossings crossings-baylof crossings-bias_filter
-
-crossings: crossings-baylof crossings-bias_filter
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) crossing-runs
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.csv
 
-crossings-baylof: all
-	$(call crossing_runs,baylof,trim stability bias_ok)
+crossing-runs: $(CROSSING_LOGS)
 
-crossings-bias_filter: all
-	$(call crossing_runs,bias_filter,filter)
+build/crossings/%.log:
+	mkdir -p $(@D)
+	signoff sim crossings/$(firstword $(subst /, ,$*)).toml \
+	  $(CROSSING_BENCHES_$(firstword $(subst /, ,$*))) --corner $(notdir $*) -j $(CROSSING_JOBS) \
+	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 # BIAS_OK AT EVERY TRIM CODE
 # The sign-off row holds codes 0, 8 and 15 and the slowest code that this sweep finds, outside CI.
