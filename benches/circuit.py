@@ -103,8 +103,10 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
-* Without this first guess the operating point of a refresh run at ss_cold went unsolved.
-.nodeset v(xdut.pgate)={pgate:.6f}
+* Without these first guesses the operating point of a refresh run went unsolved, at ss_cold for
+* pgate, and at ss, 1.32 V and -20 C for the filter resistor's ends, which float while the switches
+* are open.
+.nodeset v(xdut.pgate)={pgate:.6f} v(xdut.xfilter.a)={pgate:.6f} v(xdut.xfilter.b)={pgate:.6f}
 {CLOCK_LOW_START}
 .options reltol=1e-5
 .control
