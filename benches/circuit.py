@@ -78,10 +78,12 @@ print pgate
 """
 
 
-def refresh_running(code, vout, hold, pgate, stop, record, range_code=2):
+def refresh_running(code, vout, hold, pgate, stop, record, range_code=2, hold_ends=False):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
 
     pgate, the reference's gate with the switches closed, is the operating point's first guess there.
+    hold_ends also starts the filter resistor's ends at pgate, which float while the switches are
+    open; the first refresh pulse sets them, so the runs differ only in the first period.
 
     refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. The clock pin is
     held low, so the clock watch's output goes high and only loads its buffer. Writes the record
@@ -102,11 +104,9 @@ Xbuf_ok ok_seq bias_ok vdd 0 sg13g2_buf_1
 Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 {DUT}
 {outputs(vout)}
-.ic v(xdut.pgate_hold)={hold:.6f}
-* Without these first guesses the operating point of a refresh run went unsolved, at ss_cold for
-* pgate, and at ss, 1.32 V and -20 C for the filter resistor's ends, which float while the switches
-* are open.
-.nodeset v(xdut.pgate)={pgate:.6f} v(xdut.xfilter.a)={pgate:.6f} v(xdut.xfilter.b)={pgate:.6f}
+.ic v(xdut.pgate_hold)={hold:.6f}{f" v(xdut.xfilter.a)={pgate:.6f} v(xdut.xfilter.b)={pgate:.6f}" if hold_ends else ""}
+* Without this first guess the operating point of a refresh run at ss_cold went unsolved.
+.nodeset v(xdut.pgate)={pgate:.6f}
 {CLOCK_LOW_START}
 .options reltol=1e-5
 .control

@@ -4,7 +4,9 @@ Corner crossings
 The sign-off corners hold process, supply and temperature together: slow, 1.08 V and -20 C, and
 fast, 1.32 V and 105 C. Before the corners were counted as closed, we ran each block's shortest
 bench once at the crossings that the specification's ranges allow, where one of them turns
-against the others.
+against the others. The last eight lines of the table below cross supply and temperature for
+tt, ss and ff MOS, each with its own passives, because the refresh spur is largest where the
+switch edges are fastest, for fast MOS, cold and at high supply.
 
 .. list-table::
    :header-rows: 1
@@ -54,13 +56,56 @@ against the others.
      - 1.08
      - -20
      - bcs
+   * - ff_cold_high_bcs
+     - ff
+     - 1.32
+     - -20
+     - bcs
+   * - ff_cold_low_bcs
+     - ff
+     - 1.08
+     - -20
+     - bcs
+   * - ff_hot_low_bcs
+     - ff
+     - 1.08
+     - 105
+     - bcs
+   * - ss_cold_high_wcs
+     - ss
+     - 1.32
+     - -20
+     - wcs
+   * - ss_hot_low_wcs
+     - ss
+     - 1.08
+     - 105
+     - wcs
+   * - ss_hot_high_wcs
+     - ss
+     - 1.32
+     - 105
+     - wcs
+   * - tt_cold_low, tt_hot_low
+     - tt
+     - 1.08
+     - -20, 105
+     - typical
+   * - tt_cold_high, tt_hot_high
+     - tt
+     - 1.32
+     - -20, 105
+     - typical
 
 The benches are the shortest that exercise each block:
 
 - beta_multiplier: stability, the reference's loop gain.
-- startup: bias_ok, the rise of bias_ok after a 10 us ramp at trim codes 0 and 15.
+- startup: bias_ok, the rise of bias_ok after a 10 us ramp at trim codes 0, 3, 8 and 15.
 - cascode_bias and output_mirrors: trim, the trim search at 27 C and the outputs at 0.4 and 1.0 V.
 - bias_filter: filter, the 10 kHz reduction of the drawn filter alone.
+- bias_filter and the whole path to the outputs: spur, the refresh spur of each output at 0.4 and
+  1.0 V, trimmed at 27 C (the settle bench's trim search, shooting and spur alone), held to
+  0.2% by the row refresh_spur_crossings of crossings/baylof.toml.
 
 ``make crossings`` runs them through ``signoff sim`` with the corners of crossings/corners.toml,
 which CI never runs, and crossings/record.py writes the record crossings.csv from the runs' logs,

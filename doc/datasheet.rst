@@ -338,8 +338,9 @@ and stay schematic, so the area of the whole IP is not known yet.
 What was not run
 ----------------
 
-- The settle, noise and mismatch benches were not run at the corner crossings. They run at the
-  three sign-off corners only.
+- The settle bench's ramps and the noise and mismatch benches were not run at the corner
+  crossings. They run at the three sign-off corners only. The refresh spur runs at every
+  crossing through the spur bench (doc/crossings.rst).
 - beta_multiplier, startup and cascode_bias are not drawn, so every whole-circuit figure holds
   their schematics with estimated wire loads.
 - The drift with both switches open was simulated for tens of microseconds on transistors and

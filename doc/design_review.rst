@@ -340,3 +340,8 @@ corners. The cases below were found. No limit of the specification was eased.
        on every node (doc/failures.rst). With the start-up's second latch one sample of each
        mismatch bench at ff_hot still falls back, which stays on the pending list.
      - signoff's note on the fallback, still printed for one sample of each bench
+   * - DR32
+     - Refresh spur 0.35% at ff, 1.32 V, -20 C; the settle bench ran no crossing or 1.0 V output.
+     - serious
+     - Slow phase drivers switched by refresh; 0.73 pF on each cascode source.
+     - refresh_spur at 0.4 and 1.0 V; refresh_spur_crossings

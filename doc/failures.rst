@@ -1057,3 +1057,108 @@ the fuller guess with a 10 GOhm shunt left one other (sample 37). The mismatch b
 guess of both latches. One sample of each bench stays on the pending list, and signoff still
 notes a fallback for both benches. The row's sigma moved by less than 0.001 points between these
 variants (0.1906 and 0.1907% at ss_cold).
+
+Refresh spur at fast MOS, cold and at high supply
+-------------------------------------------------
+
+At ff MOS, 1.32 V and -20 C with the ff corner's passives, the refresh spur read 0.265% at 0.4 V
+and 0.273% at 1.0 V against the limit of 0.2%, in a run of the whole circuit outside the
+project. The settle bench ran the spur only at the three sign-off corners and with the outputs at
+0.4 V, and the crossings did not run it. At ff_hot it was 0.05% at 0.4 V but 0.19% at 1.0 V. The
+spur bench, which runs the settle bench's trim search, shooting and spur alone, gave 0.351% at
+that crossing (ff_cold_high_bcs) on revision 6a24592.
+
+The spur was a doublet of about 150 ps at each edge of the refresh switch, and it came by two
+paths:
+
+- bias_filter's phase inverters swung ref_n and ref_p across the supply in about 100 ps, and
+  ref_p was driven from ref_n, one stage behind it. The switches' channel and overlap charge kicked
+  pgate by about 0.7 mV within that time.
+- The bench's refresh driver, the kit's sg13g2_buf_2 on the IP's supply, drew about 0.56 mA for
+  a few tens of ps at each edge, which dipped vdd by 0.5 mV through the bench's 1 Ohm. With the
+  slow drivers below in place, an ac run gave 17 uS from vdd to iout0 at 5.5 GHz (about 0.5 fF),
+  and a 0.5 mV supply dip of 25 ps with refresh held left 0.19% on the outputs.
+
+Both paths end in the cascodes. Their channel charge turns a fast step of their gate (vcn) or
+source node into output current, and the source nodes follow vbn through the units' gate-drain
+charge, vcn, and vdd through the power-down switches.
+
+The attempts ran on scratch copies of the extracted netlist of the spur bench's run at
+ff_cold_high_bcs on revision 6a24592, from the refresh fixed point for 3 us, with the spur taken
+over the third refresh period, outside signoff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - spur
+   * - none
+     - 0.347%
+   * - phase inverters at a quarter of their width
+     - 0.253%
+   * - both refresh drivers switched by refresh itself, ref_p's through a small inverter, drivers
+       of 0.5 um length
+     - 0.171%
+   * - 1 pF from each cascode source node to vss, phase inverters unchanged
+     - 0.071% (0.5 pF 0.078%, 0.2 pF 0.160%)
+   * - the slow drivers and 1 pF
+     - 0.050%
+   * - the slow drivers and 0.75 pF
+     - 0.043%
+
+bias_filter now has the slow drivers (XMI0 to XMI2), whose edges take 0.26 to 0.93 ns at tt,
+ss_cold, ff_hot and ff_cold_high_bcs, and output_mirrors a 0.73 pF cap_cmim on each source node,
+drawn over the unit rows. The spur bench on revision 525b4f9, both blocks extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.4 V, before
+     - 1.0 V, before
+     - 0.4 V, after
+     - 1.0 V, after
+   * - ff_cold_high_bcs
+     - 0.351%
+     - 0.350%
+     - 0.032%
+     - 0.028%
+   * - tt
+     - 0.152%
+     - 0.173%
+     - 0.011%
+     - 0.009%
+   * - ss_cold
+     - 0.122%
+     - 0.117%
+     - 0.006%
+     - 0.006%
+   * - ff_hot
+     - 0.052%
+     - 0.190%
+     - 0.054%
+     - 0.012%
+
+The slower edges changed the switches' net charge from -3.1 to -2.5 uV a refresh at ff_hot, and
+that charge partly cancels the leakage there, so the refresh offset rose from 0.436 to 0.521 mV
+against 0.9 mV (model bench at ff_hot on revisions 6a24592 and 525b4f9). On revision 525b4f9,
+noise_reduction at ss_cold is 7.04 dB (7.00 dB before), startup at ss_cold on the 10 us ramp
+93.1%, settle_time there 37 us, pd_wake at ss_cold 40 us and pd_output at ff_hot 0.144 nA
+(``signoff sim`` of each bench at that corner). The settle bench now holds the outputs at 1.0 V as
+well as 0.4 V for the spur, and the crossings run the spur bench at every crossing.
+
+Shooting runs' operating point at the crossings
+-----------------------------------------------
+
+The first crossing run of the spur bench (make crossings on revision 525b4f9) lost the first
+shooting run at ss_cold_high: gmin and source stepping failed, and the transient operating point
+stopped with a time step too small. While refresh is low the ends of the filter resistor (a and
+b) float between two open switches, and the operating point is ill-conditioned. A first guess for
+the ends at pgate's guess (revision 14ec1cc) solved that run but lost two others, at
+ff_cold_high_bcs and ff_cold_low_bcs, to a failed source stepping. We then took the 64 shooting
+decks of those runs and of the sign-off corners and solved their operating points three ways:
+with pgate's guess alone, with the ends' guess as well, and with the ends held at pgate's guess by
+.ic. One, three and one decks failed, and the decks that failed with pgate's guess alone and with
+the ends held were not the same. A shooting run whose operating point fails is now run once more
+with the ends held. The first refresh pulse sets the ends, so the two runs differ only in the
+first of their 14 periods.
