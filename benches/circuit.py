@@ -78,12 +78,13 @@ print pgate
 """
 
 
-def refresh_running(code, vout, hold, pgate, stop, record, range_code=2, hold_ends=False):
+def refresh_running(code, vout, hold, pgate, stop, record, range_code=2, hold_ends=True):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
 
     pgate, the reference's gate with the switches closed, is the operating point's first guess there.
-    hold_ends also starts the filter resistor's ends at pgate, which float while the switches are
-    open; the first refresh pulse sets them, so the runs differ only in the first period.
+    hold_ends also starts the filter resistor's ends at pgate, near where refresh leaves them. They
+    float while the switches are open, and left to the operating point they sit a few hundred mV
+    away and dump their charge into the hold node at the first refresh pulse.
 
     refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. The clock pin is
     held low, so the clock watch's output goes high and only loads its buffer. Writes the record

@@ -198,7 +198,8 @@ def refresh_run(env, name, hold, pgate, periods):
     and the four sunk output currents."""
     record = f"{name}.dat"
     ngspice.run(env["dir"], name, "Baylof, refresh running", ngspice.header(env["header"]), env["netlist"],
-                circuit.refresh_running(MID_CODE, VOUT, hold, pgate, periods * circuit.PERIOD, record))
+                circuit.refresh_running(MID_CODE, VOUT, hold, pgate, periods * circuit.PERIOD, record,
+                                        hold_ends=False))
     data = read_columns(pathlib.Path(env["dir"]) / record, 16)
     return data[:, 0], data[:, 1], -data[:, 5:13:2]
 

@@ -41,16 +41,16 @@ def shoot(env, code, hold, pgate, name, vout=VOUT):
     record = f"{name}.dat"
     text = ngspice.header(env["header"])
     # The filter resistor's ends float while the switches are open, and the operating point is
-    # ill-conditioned. Of 64 runs of the crossings one went unsolved as it stands and another with
-    # the ends held at the start, never the same one, so a run that fails is run again held.
+    # ill-conditioned. Of 64 runs of the crossings one went unsolved with the ends held at the start
+    # and another with them left free, never the same one, so a run that fails is run again free.
     try:
         body = circuit.refresh_running(code, vout, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record)
         ngspice.run(env["dir"], name, "Baylof, refresh running", text, env["netlist"], body)
     except ngspice.SimulationError as error:
-        print(f"{name}: {error}; run again with the filter resistor's ends held at the start", file=sys.stderr)
+        print(f"{name}: {error}; run again with the filter resistor's ends free", file=sys.stderr)
         body = circuit.refresh_running(code, vout, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record,
-                                       hold_ends=True)
-        ngspice.run(env["dir"], f"{name}_ends_held", "Baylof, refresh running", text, env["netlist"], body)
+                                       hold_ends=False)
+        ngspice.run(env["dir"], f"{name}_ends_free", "Baylof, refresh running", text, env["netlist"], body)
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 16))
     columns = data[:, 1::2].copy()
     # the output sources see the sunk currents as negative
