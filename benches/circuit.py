@@ -78,13 +78,14 @@ print pgate
 """
 
 
-def refresh_running(code, vout, hold, pgate, stop, record, range_code=2, hold_ends=True):
+def refresh_running(code, vout, hold, pgate, stop, record, range_code=2, hold_ends=True, latched=True):
     """Whole circuit at its supply in the refresh state, hold node started at hold volts.
 
     pgate, the reference's gate with the switches closed, is the operating point's first guess there.
     hold_ends also starts the filter resistor's ends at pgate, near where refresh leaves them. They
     float while the switches are open, and left to the operating point they sit a few hundred mV
-    away and dump their charge into the hold node at the first refresh pulse.
+    away and dump their charge into the hold node at the first refresh pulse. latched adds the
+    start-up's running state to the first guess.
 
     refresh is one 8 MHz clock in eight through the kit's buffer, bypass is low. The clock pin is
     held low, so the clock watch's output goes high and only loads its buffer. Writes the record
@@ -108,6 +109,7 @@ Xbuf_lost lost_seq clk_lost vdd 0 sg13g2_buf_1
 .ic v(xdut.pgate_hold)={hold:.6f}{f" v(xdut.xfilter.a)={pgate:.6f} v(xdut.xfilter.b)={pgate:.6f}" if hold_ends else ""}
 * Without this first guess the operating point of a refresh run at ss_cold went unsolved.
 .nodeset v(xdut.pgate)={pgate:.6f}
+{START_LATCHED if latched else ""}
 {CLOCK_LOW_START}
 .options reltol=1e-5
 .control

@@ -199,7 +199,7 @@ def refresh_run(env, name, hold, pgate, periods):
     record = f"{name}.dat"
     ngspice.run(env["dir"], name, "Baylof, refresh running", ngspice.header(env["header"]), env["netlist"],
                 circuit.refresh_running(MID_CODE, VOUT, hold, pgate, periods * circuit.PERIOD, record,
-                                        hold_ends=False))
+                                        hold_ends=False, latched=False))
     data = read_columns(pathlib.Path(env["dir"]) / record, 16)
     return data[:, 0], data[:, 1], -data[:, 5:13:2]
 

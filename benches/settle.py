@@ -21,6 +21,8 @@ COLD_START = 20e-6  # settled_pct is taken one refresh period from here on, afte
 SHOOT_PERIODS = 14
 SHOOT_STEP = 0.010
 SLOW_STEP = 25e-9
+# first guesses of the shooting runs, in turn: (filter resistor's ends held at pgate, start-up latched)
+SHOOT_GUESSES = [(True, True), (False, True), (True, False), (False, False)]
 
 
 def static_currents(env, code, temp=None, vdd=None, name="static"):
@@ -41,16 +43,19 @@ def shoot(env, code, hold, pgate, name, vout=VOUT):
     record = f"{name}.dat"
     text = ngspice.header(env["header"])
     # The filter resistor's ends float while the switches are open, and the operating point is
-    # ill-conditioned. Of 64 runs of the crossings one went unsolved with the ends held at the start
-    # and another with them left free, never the same one, so a run that fails is run again free.
-    try:
-        body = circuit.refresh_running(code, vout, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record)
-        ngspice.run(env["dir"], name, "Baylof, refresh running", text, env["netlist"], body)
-    except ngspice.SimulationError as error:
-        print(f"{name}: {error}; run again with the filter resistor's ends free", file=sys.stderr)
+    # ill-conditioned. Tried alone on 64 to 80 shooting runs of the crossings, each first guess lost
+    # one, and no run was lost to both of the first two, so a run that fails is run with the next.
+    for attempt, (hold_ends, latched) in enumerate(SHOOT_GUESSES):
         body = circuit.refresh_running(code, vout, hold, pgate, SHOOT_PERIODS * circuit.PERIOD, record,
-                                       hold_ends=False)
-        ngspice.run(env["dir"], f"{name}_ends_free", "Baylof, refresh running", text, env["netlist"], body)
+                                       hold_ends=hold_ends, latched=latched)
+        try:
+            ngspice.run(env["dir"], name if attempt == 0 else f"{name}_guess{attempt}", "Baylof, refresh running",
+                        text, env["netlist"], body)
+            break
+        except ngspice.SimulationError as error:
+            if attempt == len(SHOOT_GUESSES) - 1:
+                raise
+            print(f"{name}: {error}; run again with first guess {attempt + 1}", file=sys.stderr)
     data = drop_repeated_times(read_columns(pathlib.Path(env["dir"]) / record, 16))
     columns = data[:, 1::2].copy()
     # the output sources see the sunk currents as negative

@@ -48,7 +48,12 @@ Iprobe_n 0 ngate dc 0 ac 1
 Iprobe_p 0 pgate dc 0 ac 0
 
 * The running state is seeded so that the operating point does not settle in the zero-current state.
-.nodeset v(ngate)=0.25 v(pgate)={vdd-0.55}
+* The start-up's latches are seeded as well, as in the mismatch decks, because without them the
+* operating point at ss, 1.32 V and -20 C with the slow passives went unsolved.
+.nodeset v(ngate)=0.25 v(pgate)={vdd-0.55} v(pgate_hold)={vdd-0.55}
+.nodeset v(xstart.k)={vdd-0.1} v(xstart.kb)=0 v(xstart.kl)=0 v(xstart.run)={vdd} v(xstart.km)=0 v(xstart.nand)=0 v(xstart.vok)={vdd}
++ v(xstart.r)={vdd-0.1} v(xstart.rl)=0 v(xstart.kh)=0 v(xstart.rh)=0 v(xstart.w2)=0 v(xstart.wq)=0
++ v(xstart.na1)=0 v(xstart.kc)=0 v(xstart.rc)=0 v(xstart.kbs)={vdd}
 
 .control
 set num_threads=1

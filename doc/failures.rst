@@ -1159,6 +1159,23 @@ ff_cold_high_bcs and ff_cold_low_bcs, to a failed source stepping. We then took 
 decks of those runs and of the sign-off corners and solved their operating points three ways:
 with pgate's guess alone, with the ends' guess as well, and with the ends held at pgate's guess by
 .ic. One, three and one decks failed, and the decks that failed with pgate's guess alone and with
-the ends held were not the same. A shooting run whose operating point fails is now run once more
-with the ends held. The first refresh pulse sets the ends, so the two runs differ only in the
-first of their 14 periods.
+the ends held were not the same.
+
+Left to the operating point, the ends sit a few hundred mV from pgate, and at the first refresh
+pulse their charge moves the hold node by about 0.15 mV in both shooting runs alike. That shifts
+the fixed point found from the two runs by the same amount. Refresh leaves the ends near pgate,
+so every shooting run of the settle, spur, wake, supply and clock-stop benches now starts them
+there, and a run whose operating point fails is run once more with them free. The hold offset
+that the spur bench prints moved from 0.141 to 0.035 mV at tt, from -0.087 to -0.208 mV at
+ss_cold and from 0.510 to 0.434 mV at ff_hot, and the spur did not move (``signoff sim
+crossings/baylof.toml spur`` on revisions 525b4f9 and b999989). The
+model bench fits the step and charge of each refresh from successive pulses, which the first
+pulse's charge does not bias, and keeps the ends free.
+
+The crossing run of revision b999989 still lost one shooting run at tt_cold_low, where both ways
+failed, and the stability bench's operating point at ss_cold_high_wcs. With the start-up's
+running state added to the first guess, 80 shooting decks of that run failed once held and once
+free, never the same deck, and the stability deck solved. A shooting run now tries four first
+guesses in turn (ends held or free, with the start-up's state, then without it), and the stability
+bench takes the start-up's state as the mismatch decks do. Both cases then solved (``signoff sim``
+of the spur bench at tt_cold_low and of the stability bench at ss_cold_high_wcs).

@@ -77,13 +77,14 @@ the earlier CI run of 2242ed7; it was not regenerated.
 Two budgets of the architecture are missed as well and stay on the pending list, although the
 rows that they serve hold:
 
-- The outputs reach 92.8% of their final value 20 us after a 10 us ramp at ss_cold, short of the
+- The outputs reach 93.1% of their final value 20 us after a 10 us ramp at ss_cold, short of the
   95% start-up budget, although the startup row's 90% holds (`signoff sim` of the settle bench on
-  revision 97de016). The start-up's kick and run latches are separate, so bias_ok rises within
+  revision 525b4f9). The start-up's kick and run latches are separate, so bias_ok rises within
   2.8 us of the ramp's end at every trim code and corner (`make bias-ok-codes`, outside CI).
-- The leakage into the hold node is about 370 pA at ff_hot (6.84 mV/ms in the model bench's
+- The leakage into the hold node is about 370 pA at ff_hot (6.94 mV/ms in the model bench's
   run with both switches open), past the 260 pA budget. The hold offset that the budget protects
-  is 0.43 mV against 0.6 mV (model_refresh_offset).
+  is 0.52 mV against the 0.9 mV of model_refresh_offset (model bench at ff_hot on revision
+  525b4f9).
 
 The corner crossings (doc/crossings.rst) ran each block's shortest bench at ten crossings of
 process, supply, temperature and passives, outside CI. Every row held there.
@@ -107,8 +108,11 @@ of the run above it has 82 cells and 1,520 um2 of cells on a 120 by 120 um die.
 Both are clean in the kit's DRC deck and match their schematics in LVS in that run. The project's
 own rule script (layout/rules.py) also measures LU.b and the wide-metal spacing rules of the
 Baylof specification on each GDS, because the kit's LU.b check does not cover every N+ point.
-The power-down switches and their inverter sit left of the cascode row of output_mirrors, inside
-its former outline, so its size is unchanged. `signoff run signoff/output_mirrors.toml` on
+The power-down switches and their inverter sit left of the cascode row of output_mirrors, and a
+0.73 pF cap_cmim from each cascode source node to vss lies over the unit rows, so its outline is
+unchanged. bias_filter's refresh phases come from long drivers that both switch on the refresh
+edge, so the switches' edges take 0.25 to 1 ns and the refresh spur stays below 0.06% at every
+crossing of supply and temperature (doc/crossings.rst). `signoff run signoff/output_mirrors.toml` on
 revision 2bda028 gave SIGNOFF PASS with them: clean in DRC, matched in LVS, mirror_mismatch at
 most 0.166% (ss_cold, 50 samples) and the layout fault caught.
 
