@@ -310,8 +310,10 @@ Cready ready 0 5f
 {outputs(vout)}
 .ic v(xdut.pgate_hold)={hold:.6f}
 * pgate lies within a few mV of the hold node, a first guess without which the operating point of
-* a refresh run at ss_cold went unsolved
+* a refresh run at ss_cold went unsolved, and the start-up's running state, without which it went
+* unsolved at tt
 .nodeset v(xdut.pgate)={hold:.6f}
+{START_LATCHED}
 {chr(10).join(initial)}
 .csparam half_vdd={{vdd/2}}
 * The cells' clock edges set the run time. KLU, reltol 3e-4 and a 20 ns longest step halve it,

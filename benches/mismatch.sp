@@ -42,12 +42,13 @@ Vout3 iout3 0 0.4
 * still 1.7% short at ss_cold. pgate starts near vdd less the mirror's Vsg, and a run counts only
 * with bias_ok high, so that the start-up latch did not settle in its off state.
 .nodeset v(xdut.pgate)={vdd-0.56} v(xdut.pgate_hold)={vdd-0.56}
-* The start-up's running state with both latches set. The fuller guess of the range mismatch
-* bench, with the comparator and the stacks' inner nodes, sent three of these samples at ff_hot
-* to ngspice's transient fallback.
+* The start-up's running state with both latches set, the comparator and the stacks' inner nodes,
+* as in the range mismatch bench. noopiter takes the operating point by gmin stepping from the
+* start, because two samples at ss_cold fell back on a transient operating point without it.
 .nodeset v(xdut.xstart.k)={vdd-0.1} v(xdut.xstart.kb)=0 v(xdut.xstart.kl)=0 v(xdut.xstart.run)={vdd} v(xdut.xstart.km)=0 v(xdut.xstart.nand)=0 v(xdut.xstart.vok)={vdd}
 + v(xdut.xstart.r)={vdd-0.1} v(xdut.xstart.rl)=0 v(xdut.xstart.kh)=0 v(xdut.xstart.rh)=0
-.options itl1=1000
++ v(xdut.xstart.w2)=0 v(xdut.xstart.wq)=0 v(xdut.xstart.na1)=0 v(xdut.xstart.kc)=0 v(xdut.xstart.rc)=0 v(xdut.xstart.kbs)={vdd}
+.options itl1=1000 noopiter
 .csparam half_vdd={vdd/2}
 .control
 set num_threads=1

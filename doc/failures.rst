@@ -1179,3 +1179,29 @@ free, never the same deck, and the stability deck solved. A shooting run now tri
 guesses in turn (ends held or free, with the start-up's state, then without it), and the stability
 bench takes the start-up's state as the mismatch decks do. Both cases then solved (``signoff sim``
 of the spur bench at tt_cold_low and of the stability bench at ss_cold_high_wcs).
+
+Convergence stops in CI after the spur changes
+----------------------------------------------
+
+CI's clean-clone run of revision b3b801d failed for baylof with six rows without a value, while
+bias_filter and output_mirrors gave SIGNOFF PASS. Every one was a convergence stop in a bench that
+the change did not touch, at one corner or sample:
+
+- mismatch at ss_cold, sample 19: gmin and source stepping failed and the transient operating
+  point stopped (sample 3 fell back on it and solved).
+- supply at tt: source stepping failed, and the run then stopped with a time step too small on
+  clk_pad.
+- model at ss_cold: source stepping failed in the run with refresh held closed.
+- range_trim at ss_cold, 0.4 V: the transient stopped with a time step too small on vdd at the end
+  of the supply ramp.
+
+The decks ran again outside signoff from CI's own run folders. The mismatch deck solved sample 19
+with the range mismatch bench's fuller guess of the start-up's state, with noopiter, or with both,
+and each of the three gave all 150 samples without a fallback (``signoff sim`` of the mismatch
+bench in scratch copies of the project); the deck now takes both. The supply deck solved with the
+start-up's running state as a first guess, which it now takes, and gave 21.45 uA. The model
+bench's run solved with noopiter and the range trim bench's ramp with trapezoidal integration or
+a 5 ns longest step. Every command bench's run that stops on convergence is now run again with
+noopiter, then with trapezoidal integration (measure/ngspice.py), and the log of each failed
+attempt is kept beside it. noopiter did not help the range mismatch bench, whose two fallbacks
+at ss_cold only moved to other samples, so that bench is unchanged.

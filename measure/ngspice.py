@@ -51,27 +51,51 @@ def header(path, temp=None, vdd=None):
     return text
 
 
+# Solver settings for a second and third attempt of a run that stops on convergence: the operating
+# point by gmin stepping from the start, then trapezoidal integration. Runs of the whole circuit
+# stop so now and then at one corner or another, and in one CI run the first setting solved an
+# operating point of the model bench and the second a supply ramp of the range trim bench.
+RETRIES = [".options noopiter", ".options method=trap"]
+CONVERGENCE = re.compile(r"(?i)source stepping failed|transient op|timestep too small")
+
+
+def with_options(body, options):
+    """body with an .options line placed before its .control block, or at its end."""
+    lines = body.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower().startswith(".control"):
+            return "\n".join(lines[:index] + [options] + lines[index:]) + "\n"
+    return body.rstrip("\n") + "\n" + options + "\n"
+
+
 def run(folder, name, title, header_text, netlist, body, timeout=3600):
     """Write NAME.sp in folder and run it in ngspice. Returns the log text.
 
-    Any ngspice error, a failed measurement or a time-out raises SimulationError."""
+    A run that stops on convergence is run again with each of RETRIES in turn, and the log of each
+    failed attempt is kept as NAME.attemptN.log. Any other ngspice error, a failed measurement, a
+    time-out or a last attempt that fails raises SimulationError."""
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"{title}\n{header_text}\n.include {netlist}\n.include {ROOT}/circuits/baylof.spice\n{body}\n.end\n"
-    )
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+    for attempt, options in enumerate([None] + RETRIES):
+        text = body if options is None else with_options(body, options)
+        deck.write_text(
+            f"{title}\n{header_text}\n.include {netlist}\n.include {ROOT}/circuits/baylof.spice\n{text}\n.end\n"
         )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck} ran past {timeout} s") from error
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = failures(log)
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{deck}: exit {result.returncode}; " + "; ".join(bad[:3]))
-    return log
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+            )
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{deck} ran past {timeout} s") from error
+        log = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(log)
+        bad = failures(log)
+        if result.returncode == 0 and not bad:
+            return log
+        message = f"{deck}: exit {result.returncode}; " + "; ".join(bad[:3])
+        if attempt == len(RETRIES) or not CONVERGENCE.search(log):
+            raise SimulationError(message)
+        (folder / f"{name}.attempt{attempt + 1}.log").write_text(log)
 
 
 def failures(log):

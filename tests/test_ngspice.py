@@ -72,3 +72,49 @@ def test_spice_number(text, number):
 def test_garbled_spice_number_fails(text):
     with pytest.raises(ValueError):
         spice_number(text)
+
+
+class FakeNgspice:
+    """Stands in for subprocess.run: gives the logs in turn and keeps each deck that it was given."""
+
+    def __init__(self, logs):
+        self.logs = list(logs)
+        self.decks = []
+
+    def __call__(self, command, cwd, **_):
+        import pathlib
+        import subprocess
+        self.decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 0, self.logs.pop(0), "")
+
+
+def fake_run(monkeypatch, tmp_path, logs):
+    from measure import ngspice
+    fake = FakeNgspice(logs)
+    monkeypatch.setattr(ngspice.subprocess, "run", fake)
+    return fake, lambda: ngspice.run(tmp_path, "deck", "title", "* header", "cells.spice", "R1 a 0 1\n.control\nop\n.endc")
+
+
+def test_run_retries_a_stop_on_convergence(monkeypatch, tmp_path):
+    stopped = "Warning: source stepping failed\nNote: Transient op started\n"
+    fake, run = fake_run(monkeypatch, tmp_path, [stopped, CLEAN])
+    assert run() == CLEAN
+    assert ".options noopiter" not in fake.decks[0]
+    assert ".options noopiter\n.control" in fake.decks[1]
+    assert (tmp_path / "deck.attempt1.log").read_text() == stopped
+    assert (tmp_path / "deck.log").read_text() == CLEAN
+
+
+def test_run_takes_each_retry_once_then_fails(monkeypatch, tmp_path):
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 1e-05\n"
+    fake, run = fake_run(monkeypatch, tmp_path, [stopped] * 3)
+    with pytest.raises(SimulationError):
+        run()
+    assert len(fake.decks) == 3 and ".options method=trap" in fake.decks[2]
+
+
+def test_run_does_not_retry_other_failures(monkeypatch, tmp_path):
+    fake, run = fake_run(monkeypatch, tmp_path, ["Error: unknown subckt: bias_filter\n", CLEAN])
+    with pytest.raises(SimulationError):
+        run()
+    assert len(fake.decks) == 1
